@@ -1,0 +1,23 @@
+# Power-down figures from powerdown.dat: VDDA plus VREF current with each input polarity, the
+# worst of the two, and the lowest input or top-plate voltage.
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tools waveform.tcl]
+
+set table [waveform::read_table [file join $env(SIGNOFF_DIR) powerdown.dat]]
+set times [waveform::column $table time]
+set supply [lmap analog [waveform::column $table i(vdda_source)] reference [waveform::column $table i(vref_source)] {
+    expr {-($analog + $reference)}
+}]
+
+# Each window is the last microsecond of one polarity, after the latches and leakage have settled.
+set positive [waveform::average $times $supply 1.5e-6 2.5e-6]
+set negative [waveform::average $times $supply 4.0e-6 5.0e-6]
+puts "current_positive_ua = [format %.5f [expr {1e6 * $positive}]]"
+puts "current_negative_ua = [format %.5f [expr {1e6 * $negative}]]"
+puts "current_ua = [format %.5f [expr {1e6 * max($positive, $negative)}]]"
+
+set lowest [tcl::mathfunc::min {*}[lmap node {v(vinp) v(vinn) v(xadc.xanalog.topp) v(xadc.xanalog.topn)} {
+    waveform::extreme min $times [waveform::column $table $node]
+}]]
+puts "lowest_input_v = [format %.4f $lowest]"

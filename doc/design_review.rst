@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was read against the specification twice before design work, by reading and hand
+calculation only. Each finding below gives the failing case, its severity, the fix taken into
+the design, and the test or run that shows the fix. "Now" marks a test that runs in CI today;
+"later" marks one that comes with a part that is not built yet, and that part stands on the pending
+list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the P array holding the trial code, keeping a bit on CMP high drives the search to 1023.
+     - blocks DC linearity
+     - The N array holds the trial code and the P array its complement. A bit is kept when CMP is
+       high, and the register is offset binary.
+     - Now: dcset at every corner shows a positive slope and end codes near 18 and 1006.
+       Later: the model's known-answer case.
+   * - R2
+     - The first EOC after release carries the stale register, which passes as valid at a 0 V input.
+     - blocks the wake-up measurement
+     - EOC and DOUT only at the end of a frame that sampled. The wake input sits at +0.9 V, far
+       from mid-scale.
+     - Now: RTL unit tests (no EOC within 16 cycles of release) and the wake bench at every corner.
+   * - R3
+     - The MIM edge growth makes a 1.5 um unit 6.8 fF at cap high, and the sampling and DAC
+       settling miss at ss_cold.
+     - risks DC linearity at the slow corners
+     - Unit 1.2 um x 1.2 um. Sampling and driver budgets are taken at cap high.
+     - Now: cdac block bench (make blocks) prints each side's capacitance and the MSB step residue
+       at tt, ss_cold and ff_hot.
+   * - R4
+     - At 1.62 V and -40 C both standard-Vt devices of the transmission gate are below threshold
+       near 0.9 V.
+     - blocks DC linearity at ss_cold
+     - The gate is sized at its weakest input, and its device flavour is chosen for it (design note).
+     - Now: sampler block bench at ss_cold and ss_hot, steps into 0.81, 0.90 and 0.99 V.
+   * - R5
+     - The VCM pin was unloaded in the benches, and a 180 kOhm divider leaves the first frame 121 mV
+       short at ss_hot.
+     - risks wake-up time
+     - The VCM pin carries 2 pF in every whole-converter bench. The divider is about 90 kOhm.
+     - Now: wake at every corner prints wake_us and the first frame's common mode.
+   * - R6
+     - A source that follows VCM to 0 V in power-down drives an input to -0.55 V.
+     - risks power-down current and wake-up
+     - The input driver is single-supply and clamps its outputs between VSS and VDDA.
+     - Now: powerdown at ff_hot and wake at every corner print the lowest input and top-plate voltage.
+   * - R7
+     - The comparator was budgeted at 0.78 V common mode, but the arrays present about 0.74 V at
+       1.62 V.
+     - risks decision time at ss_cold
+     - The comparator bench's low common mode is the divider's output less 50 mV.
+     - Now: comparator bench at every corner prints the common modes used.
+   * - R8
+     - An attenuation error above 0.35% costs 1 LSB of mean model error over the DC set.
+     - risks model agreement
+     - The attenuation is measured with the comparator in reset, after a real sample.
+     - Later: model agreement on the DC set at every corner.
+   * - R9
+     - Full scale is the attenuated reference, and clipping of ±1.1 V starts at an attenuation of
+       0.917.
+     - costs margin
+     - Range stated as the attenuated reference. Top-plate parasitic kept to 150 fF or less.
+     - Now: dcset prints the end codes at every corner.
+   * - R10
+     - The sampler's time constant depends on the input, so tracking error makes HD3 that an ideal
+       sampling model cannot see.
+     - risks model SNDR being true of the converter
+     - Spread budget of 5 ns. The model subtracts the tracking error with the sampler's time constant
+       at five levels.
+     - Now: sampler block bench prints the time constant at three levels. Later: the model bench at
+       ss_hot and a whole-converter ramp run.
+   * - R11
+     - No bench gives the logic power that the active row asks to report.
+     - leaves a reported figure without a source
+     - The flow bench reports the routed logic's power with the logic bench's activity.
+     - Later: flow bench.
+   * - R12
+     - The clock may stop while PD is high. If PD rises mid-frame and the clock stops before the
+       next edge, the synchroniser never sees PD, the frame resumes after waking with stale bits and
+       leaked charge, and its EOC counts as valid.
+     - gives a wrong first code after a sleep with the clock stopped
+     - PD high sets both synchroniser flops asynchronously, and their output clears the frame state,
+       the comparator enable, SAMPLE and EOC asynchronously. Release stays synchronous.
+     - Now: RTL unit test of a sleep with the clock stopped. Later: the same case in the logic bench.
+
+The review also checked these and found them sound: the arrays hold the sampled common mode through
+every trial, the top plates stay between the two inputs, CKC gating is glitch-free, the switches
+under the input pair leave no static current after a decision, the NOR latch holds through reset,
+and power-down leakage is tens of nA at ff_hot.

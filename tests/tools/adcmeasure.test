@@ -1,0 +1,110 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. .. tools adcmeasure.tcl]
+set cases [file join [file dirname [info script]] .. cases waveform]
+
+# CODES
+test codes-order {two conversions with different codes, bits MSB first} -body {
+    set table [waveform::read_table [file join $cases two_codes.dat]]
+    lmap conversion [adcmeasure::codes $table v(eoc) {v(dout1) v(dout0)} 1.8] {
+        list [format %.2g [lindex $conversion 0]] [lindex $conversion 1]
+    }
+} -result {{1.5e-09 2} {5.5e-09 1}}
+
+test codes-bit-order {swapping the bit order swaps the codes} -body {
+    set table [waveform::read_table [file join $cases two_codes.dat]]
+    lmap conversion [adcmeasure::codes $table v(eoc) {v(dout0) v(dout1)} 1.8] {lindex $conversion 1}
+} -result {1 2}
+
+test codes-undecided {a bit at mid supply is an error} -body {
+    adcmeasure::codes [waveform::read_table [file join $cases undecided_bit.dat]] v(eoc) {v(dout1) v(dout0)} 1.8
+} -returnCodes error -match glob -result {*not a logic level*}
+
+# LINE
+test fit-known {slope and intercept of an exact line} -body {
+    lmap value [adcmeasure::fit {-1 0 1 2} {-1 1 3 5}] {format %.6g $value}
+} -result {2 1}
+
+test fit-one-point {one point is no line} -body {
+    adcmeasure::fit {1} {2}
+} -returnCodes error -match glob -result {*two or more*}
+
+test fit-same-input {points at one input are no line} -body {
+    adcmeasure::fit {1 1 1} {2 3 4}
+} -returnCodes error -match glob -result {*same input*}
+
+# LINEARITY
+# An ideal converter at vref = 1.2 V: 512/1.2 codes a volt through 511.5.
+set ideal_in {-1.1 -0.5 0.0 0.5 1.1}
+set ideal_codes [lmap v $ideal_in {expr {512.0 / 1.2 * $v + 511.5}}]
+
+test linearity-ideal {an ideal line has no error, gain error or offset} -body {
+    set figures [adcmeasure::linearity $ideal_in $ideal_codes 1.2]
+    lmap name {max_error_lsb gain_error_pct offset_lsb} {format %.3f [dict get $figures $name]}
+} -result {0.000 0.000 0.000}
+
+test linearity-gain {a slope 5% steep reads +5%, not -5% or 10%} -body {
+    set codes [lmap v $ideal_in {expr {1.05 * 512.0 / 1.2 * $v + 511.5}}]
+    format %.2f [dict get [adcmeasure::linearity $ideal_in $codes 1.2] gain_error_pct]
+} -result 5.00
+
+test linearity-offset {codes 3 high read an offset of +3 LSB} -body {
+    set codes [lmap c $ideal_codes {expr {$c + 3}}]
+    format %.2f [dict get [adcmeasure::linearity $ideal_in $codes 1.2] offset_lsb]
+} -result 3.00
+
+# A code 4 LSB off at x = 1.1 pulls the fit by 0.8 LSB and 1.507 LSB/V, so the worst residual,
+# 1.55 LSB, is at x = 0.5 and not at the code that moved.
+test linearity-worst-last {one code 4 LSB off at the top end} -body {
+    set codes [lreplace $ideal_codes end end [expr {[lindex $ideal_codes end] + 4}]]
+    format %.2f [dict get [adcmeasure::linearity $ideal_in $codes 1.2] max_error_lsb]
+} -result 1.55
+
+test linearity-worst-first {the same error at the bottom end, the other way, gives the same figure} -body {
+    set codes [lreplace $ideal_codes 0 0 [expr {[lindex $ideal_codes 0] - 4}]]
+    format %.2f [dict get [adcmeasure::linearity $ideal_in $codes 1.2] max_error_lsb]
+} -result 1.55
+
+test linearity-ends {end codes are the least and the largest} -body {
+    set figures [adcmeasure::linearity {1 -1 0} {900 100 500} 1.2]
+    list [dict get $figures code_low] [dict get $figures code_high]
+} -result {100 900}
+
+# WAKE-UP
+test wake-first-good {the first conversion within tolerance of the last one counts} -body {
+    format %.3g [adcmeasure::wake_time 1e-6 {{0.5e-6 512} {2.2e-6 700} {3.2e-6 895} {4.2e-6 896}} 3]
+} -result 2.2e-06
+
+test wake-first-bad {a first conversion far off is passed over} -body {
+    format %.3g [adcmeasure::wake_time 1e-6 {{2.2e-6 880} {3.2e-6 899} {4.2e-6 896}} 3]
+} -result 2.2e-06
+
+test wake-tolerance {4 LSB off is outside a 3 LSB tolerance} -body {
+    format %.3g [adcmeasure::wake_time 1e-6 {{2.2e-6 892} {3.2e-6 896} {4.2e-6 896}} 3]
+} -result 2.2e-06
+
+test wake-too-few {one conversion after release is not enough} -body {
+    adcmeasure::wake_time 1e-6 {{0.5e-6 512} {2.2e-6 700}} 3
+} -returnCodes error -match glob -result {*two or more*}
+
+# DECISION TIME
+# Clock high from 1 to 3 ns and from 5 to 7 ns; q rises 0.4 ns after the first edge, qb 0.9 ns
+# after the second.
+proc decision_table {} {
+    dict create \
+        time {0 0.99e-9 1.01e-9 1.3e-9 1.5e-9 2.99e-9 3.01e-9 4.99e-9 5.01e-9 5.8e-9 6.0e-9 6.99e-9 7.01e-9 8e-9} \
+        v(ckc) {0 0 1.8 1.8 1.8 1.8 0 0 1.8 1.8 1.8 1.8 0 0} \
+        v(q) {0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8} \
+        v(qb) {1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 0 0 0 0}
+}
+
+test decision-both {one delay for each clock edge, in order} -body {
+    lmap delay [adcmeasure::decision_times [decision_table] v(ckc) {v(q) v(qb)} 1.8] {format %.2g $delay}
+} -result {4e-10 9e-10}
+
+test decision-no-change {a decision that moves no output is an error} -body {
+    adcmeasure::decision_times [decision_table] v(ckc) {v(q)} 1.8
+} -returnCodes error -match glob -result {*did not change*}
+
+cleanupTests

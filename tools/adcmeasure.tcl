@@ -1,0 +1,136 @@
+# Figures of the converter from its sampled outputs: codes, best-fit line, wake-up time, decision time.
+
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval adcmeasure {}
+
+# CODES AT END OF CONVERSION
+# One {time code} pair for each eoc pulse: the time of its rising edge, and the bits read in the
+# middle of the pulse, where dout is stable. Bits are given MSB first. A bit between 20% and 80% of
+# vdd is not a logic level.
+proc adcmeasure::codes {table eoc bits vdd} {
+    set times [waveform::column $table time]
+    set eocValues [waveform::column $table $eoc]
+    set rises [waveform::cross $times $eocValues [expr {$vdd / 2}] rise]
+    set falls [waveform::cross $times $eocValues [expr {$vdd / 2}] fall]
+    set result {}
+    foreach rise $rises {
+        set fall {}
+        foreach candidate $falls {
+            if {$candidate > $rise} {
+                set fall $candidate
+                break
+            }
+        }
+        if {$fall eq {}} {
+            break
+        }
+        set middle [expr {($rise + $fall) / 2}]
+        set code 0
+        foreach bit $bits {
+            set level [waveform::value_at $times [waveform::column $table $bit] $middle]
+            if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
+                error "bit $bit is at [format %.3f $level] V at [format %.4g $middle] s, not a logic level"
+            }
+            set code [expr {2 * $code + ($level > $vdd / 2)}]
+        }
+        lappend result [list $rise $code]
+    }
+    return $result
+}
+
+# LEAST-SQUARES LINE
+proc adcmeasure::fit {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "a line needs two or more points with one value each"
+    }
+    set sumX 0.0; set sumY 0.0; set sumXX 0.0; set sumXY 0.0
+    foreach x $xs y $ys {
+        set sumX [expr {$sumX + $x}]
+        set sumY [expr {$sumY + $y}]
+        set sumXX [expr {$sumXX + $x * $x}]
+        set sumXY [expr {$sumXY + $x * $y}]
+    }
+    set spread [expr {$count * $sumXX - $sumX * $sumX}]
+    if {$spread == 0} {
+        error "every point has the same input"
+    }
+    set slope [expr {($count * $sumXY - $sumX * $sumY) / $spread}]
+    set intercept [expr {($sumY - $slope * $sumX) / $count}]
+    return [list $slope $intercept]
+}
+
+# DC LINEARITY
+# inputs in volts (differential), codes offset binary. One LSB is 2 vref / 1024, so the ideal slope
+# is 512 / vref codes a volt and the ideal line passes 511.5 at zero input.
+proc adcmeasure::linearity {inputs codes vref} {
+    lassign [adcmeasure::fit $inputs $codes] slope intercept
+    set worst 0.0
+    foreach input $inputs code $codes {
+        set error [expr {abs($code - ($slope * $input + $intercept))}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    set ideal [expr {512.0 / $vref}]
+    return [dict create max_error_lsb $worst \
+        gain_error_pct [expr {100.0 * ($slope / $ideal - 1.0)}] \
+        offset_lsb [expr {$intercept - 511.5}] \
+        code_low [tcl::mathfunc::min {*}$codes] \
+        code_high [tcl::mathfunc::max {*}$codes]]
+}
+
+# WAKE-UP TIME
+# conversions: {time code} pairs in time order. The last one is the steady-state reference; the
+# result is the time from release to the first conversion after it within tolerance of that code.
+proc adcmeasure::wake_time {release conversions tolerance} {
+    set after {}
+    foreach conversion $conversions {
+        if {[lindex $conversion 0] > $release} {
+            lappend after $conversion
+        }
+    }
+    if {[llength $after] < 2} {
+        error "wake-up needs two or more conversions after release, found [llength $after]"
+    }
+    set reference [lindex $after end 1]
+    foreach conversion $after {
+        lassign $conversion time code
+        if {abs($code - $reference) <= $tolerance} {
+            return [expr {$time - $release}]
+        }
+    }
+}
+
+# DECISION TIME
+# The bench flips the latch at every decision, so each rising clock edge must move one latch output
+# across half supply before the clock falls again. Returns the delays, one for each clock edge.
+proc adcmeasure::decision_times {table clock outputs vdd {after -Inf}} {
+    set times [waveform::column $table time]
+    set half [expr {$vdd / 2}]
+    set clockValues [waveform::column $table $clock]
+    set falls [waveform::cross $times $clockValues $half fall $after]
+    set delays {}
+    foreach edge [waveform::cross $times $clockValues $half rise $after] {
+        set end Inf
+        foreach fall $falls {
+            if {$fall > $edge} {
+                set end $fall
+                break
+            }
+        }
+        set first {}
+        foreach output $outputs {
+            set crossings [waveform::cross $times [waveform::column $table $output] $half either $edge]
+            if {[llength $crossings] && [lindex $crossings 0] < $end && ($first eq {} || [lindex $crossings 0] < $first)} {
+                set first [lindex $crossings 0]
+            }
+        }
+        if {$first eq {}} {
+            error "the latch did not change while the clock was high after [format %.4g $edge] s"
+        }
+        lappend delays [expr {$first - $edge}]
+    }
+    return $delays
+}

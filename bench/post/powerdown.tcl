@@ -10,14 +10,21 @@ set supply [lmap analog [waveform::column $table i(vdda_source)] reference [wave
     expr {-($analog + $reference)}
 }]
 
-# Each window is the last microsecond of one polarity, after the latches and leakage have settled.
-set positive [waveform::average $times $supply 1.5e-6 2.5e-6]
-set negative [waveform::average $times $supply 4.0e-6 5.0e-6]
+# Each window is the last microsecond of one polarity, after the latches and VCM have settled.
+set positive [waveform::average $times $supply 2.0e-6 3.0e-6]
+set negative [waveform::average $times $supply 4.5e-6 5.5e-6]
 puts "current_positive_ua = [format %.5f [expr {1e6 * $positive}]]"
 puts "current_negative_ua = [format %.5f [expr {1e6 * $negative}]]"
 puts "current_ua = [format %.5f [expr {1e6 * max($positive, $negative)}]]"
 
+# LOWEST INPUT
+# Counted from the end of the first sampling phase after reset, as in the wake bench: before it the
+# top plates carry the operating point's charge, set with every drive line low.
+set settled [lindex [waveform::cross $times [waveform::column $table v(xadc.sample)] [expr {$env(SIGNOFF_VDD) / 2}] fall] 0]
+if {$settled eq {}} {
+    error "no sampling phase ended"
+}
 set lowest [tcl::mathfunc::min {*}[lmap node {v(vinp) v(vinn) v(xadc.xanalog.topp) v(xadc.xanalog.topn)} {
-    waveform::extreme min $times [waveform::column $table $node]
+    waveform::extreme min $times [waveform::column $table $node] $settled
 }]]
 puts "lowest_input_v = [format %.4f $lowest]"

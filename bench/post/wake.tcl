@@ -13,7 +13,12 @@ if {$release eq {}} {
     error "PD was never released"
 }
 set bits [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat v(dout $bit )}]
-set conversions [adcmeasure::codes $table v(eoc) $bits $vdd]
+set conversions {}
+foreach conversion [adcmeasure::codes $table v(eoc) $bits $vdd] {
+    if {[lindex $conversion 0] > $release} {
+        lappend conversions $conversion
+    }
+}
 if {[llength $conversions] != 3} {
     error "expected three conversions after release, found [llength $conversions]"
 }
@@ -33,7 +38,14 @@ set topN [waveform::value_at $times [waveform::column $table v(xadc.xanalog.topn
 puts "first_frame_cm_v = [format %.4f [expr {($topP + $topN) / 2}]]"
 
 # LOWEST INPUT
+# Counted from the end of the first sampling phase after reset. Before it the top plates carry the
+# operating point's charge, which is set with every drive line low, a state that the logic never
+# holds: the co-simulated logic has no outputs until the run starts.
+set settled [lindex [waveform::cross $times [waveform::column $table v(xadc.sample)] [expr {$vdd / 2}] fall] 0]
+if {$settled eq {}} {
+    error "no sampling phase ended"
+}
 set lowest [tcl::mathfunc::min {*}[lmap node {v(vinp) v(vinn) v(xadc.xanalog.topp) v(xadc.xanalog.topn)} {
-    waveform::extreme min $times [waveform::column $table $node]
+    waveform::extreme min $times [waveform::column $table $node] $settled
 }]]
 puts "lowest_input_v = [format %.4f $lowest]"

@@ -23,7 +23,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* in $@"; exit 1; }
 
 xschem/cdac.sch: tools/gen_cdac.tcl
-	tclsh tools/gen_cdac.tcl > $@
+	tclsh tools/gen_cdac.tcl
+
+xschem/comparator.sch: tools/gen_comparator.tcl xschem/comparator_devices.txt
+	tclsh tools/gen_comparator.tcl
 
 # LOGIC
 rtl: build/rtl/sar_logic.vvp

@@ -3,7 +3,9 @@ comparator input-referred offset from a differential staircase at mid-supply
 * STAIRCASE
 * The difference INP - INN steps once a cycle, during reset. Three passes of 5, 0.5 and 0.1 mV
 * steps each start one of their own steps below the last low level of the pass before, so that a
-* tie at exactly that level cannot hide the flip.
+* tie at exactly that level cannot hide the flip. The first cycle of a pass repeats its first level
+* and is not read, because the first decision after the operating point starts from other internal
+* node voltages than the periodic state.
 .param vstart = -27.5m
 .param vstep = 5m
 .param period = 62.5n
@@ -19,12 +21,12 @@ vclk clk 0 pulse(0 {vdd} {first - 0.1n} 0.2n 0.2n 31n {period})
 xbuf clk 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_4
 
 * INPUT SOURCES
-bp srcp 0 v = 'vdd/2 + 0.5*(vstart + vstep*max(0, floor((time + period - hold)/period)))'
-bn srcn 0 v = 'vdd/2 - 0.5*(vstart + vstep*max(0, floor((time + period - hold)/period)))'
+bp srcp 0 v = 'vdd/2 + 0.5*(vstart + vstep*max(0, floor((time + period - hold)/period) - 1))'
+bn srcn 0 v = 'vdd/2 - 0.5*(vstart + vstep*max(0, floor((time + period - hold)/period) - 1))'
 rp srcp inp 1k
 rn srcn inn 1k
 
-* ARRAY LOAD
+* ARRAY LOAD, ABOUT 4 PF A SIDE
 xcp1 inp 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcp2 inp 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcp3 inp 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -53,14 +55,14 @@ foreach stepv 5e-3 0.5e-3 0.1e-3
     alterparam vstart = $start
     alterparam vstep = $stepv
     reset
-    let tstop = 40e-9 + levels*62.5e-9
+    let tstop = 40e-9 + (levels + 1)*62.5e-9
     tran 50p $&tstop
 
     let vh = v(vdda)[0]/2
     let flip = -1
     let k = 0
     while k < levels
-      let tsample = 40e-9 + k*62.5e-9 + 25e-9
+      let tsample = 40e-9 + (k + 1)*62.5e-9 + 25e-9
       let qk = -1
       meas tran qk find v(q) at=$&tsample
       if qk < -0.5

@@ -104,15 +104,21 @@ proc adcmeasure::wake_time {release conversions tolerance} {
 }
 
 # DECISION TIME
-# The bench flips the latch at every decision, so each rising clock edge must move one latch output
-# across half supply before the clock falls again. Returns the delays, one for each clock edge.
-proc adcmeasure::decision_times {table clock outputs vdd {after -Inf}} {
+# For each chosen rising edge of the comparator clock (counted from 1), the delay until every listed
+# latch output has crossed half supply. Each of them must cross before the clock falls again, so the
+# bench must ask only for decisions that flip the latch.
+proc adcmeasure::decision_times {table clock outputs vdd edges} {
     set times [waveform::column $table time]
     set half [expr {$vdd / 2}]
     set clockValues [waveform::column $table $clock]
-    set falls [waveform::cross $times $clockValues $half fall $after]
+    set rises [waveform::cross $times $clockValues $half rise]
+    set falls [waveform::cross $times $clockValues $half fall]
     set delays {}
-    foreach edge [waveform::cross $times $clockValues $half rise $after] {
+    foreach number $edges {
+        if {$number < 1 || $number > [llength $rises]} {
+            error "the clock has [llength $rises] rising edges, so edge $number does not exist"
+        }
+        set edge [lindex $rises [expr {$number - 1}]]
         set end Inf
         foreach fall $falls {
             if {$fall > $edge} {
@@ -120,17 +126,45 @@ proc adcmeasure::decision_times {table clock outputs vdd {after -Inf}} {
                 break
             }
         }
-        set first {}
+        set last $edge
         foreach output $outputs {
-            set crossings [waveform::cross $times [waveform::column $table $output] $half either $edge]
-            if {[llength $crossings] && [lindex $crossings 0] < $end && ($first eq {} || [lindex $crossings 0] < $first)} {
-                set first [lindex $crossings 0]
+            set crossing [lindex [waveform::cross $times [waveform::column $table $output] $half either $edge] 0]
+            if {$crossing eq {} || $crossing >= $end} {
+                error "$output did not change while the clock was high after edge $number"
             }
+            set last [expr {max($last, $crossing)}]
         }
-        if {$first eq {}} {
-            error "the latch did not change while the clock was high after [format %.4g $edge] s"
-        }
-        lappend delays [expr {$first - $edge}]
+        lappend delays [expr {$last - $edge}]
     }
     return $delays
+}
+
+# LOGIC LEVEL AT THE END OF EACH CLOCK PULSE
+# 1 or 0 for each chosen rising clock edge, read from output just before the clock falls again.
+proc adcmeasure::levels_after {table clock output vdd edges} {
+    set times [waveform::column $table time]
+    set half [expr {$vdd / 2}]
+    set clockValues [waveform::column $table $clock]
+    set rises [waveform::cross $times $clockValues $half rise]
+    set falls [waveform::cross $times $clockValues $half fall]
+    set levels {}
+    foreach number $edges {
+        set edge [lindex $rises [expr {$number - 1}]]
+        set end {}
+        foreach fall $falls {
+            if {$fall > $edge} {
+                set end $fall
+                break
+            }
+        }
+        if {$edge eq {} || $end eq {}} {
+            error "the clock has no whole pulse at edge $number"
+        }
+        set level [waveform::value_at $times [waveform::column $table $output] [expr {$end - 0.1e-9}]]
+        if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
+            error "$output is at [format %.3f $level] V at the end of clock pulse $number, not a logic level"
+        }
+        lappend levels [expr {$level > $half}]
+    }
+    return $levels
 }

@@ -89,22 +89,40 @@ test wake-too-few {one conversion after release is not enough} -body {
 } -returnCodes error -match glob -result {*two or more*}
 
 # DECISION TIME
-# Clock high from 1 to 3 ns and from 5 to 7 ns; q rises 0.4 ns after the first edge, qb 0.9 ns
-# after the second.
+# Clock high from 1 to 3 ns and from 5 to 7 ns. After the first edge qb falls at 1.3 ns and q rises
+# at 1.5 ns; after the second q falls at 5.8 ns and qb rises at 6.0 ns.
 proc decision_table {} {
     dict create \
-        time {0 0.99e-9 1.01e-9 1.3e-9 1.5e-9 2.99e-9 3.01e-9 4.99e-9 5.01e-9 5.8e-9 6.0e-9 6.99e-9 7.01e-9 8e-9} \
-        v(ckc) {0 0 1.8 1.8 1.8 1.8 0 0 1.8 1.8 1.8 1.8 0 0} \
-        v(q) {0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8} \
-        v(qb) {1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 0 0 0 0}
+        time {0 0.99e-9 1.01e-9 1.2e-9 1.4e-9 1.6e-9 2.99e-9 3.01e-9 4.99e-9 5.01e-9 5.7e-9 5.9e-9 6.1e-9 6.99e-9 7.01e-9 8e-9} \
+        v(ckc) {0 0 1.8 1.8 1.8 1.8 1.8 0 0 1.8 1.8 1.8 1.8 1.8 0 0} \
+        v(q)   {0 0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8 0 0 0 0 0} \
+        v(qb)  {1.8 1.8 1.8 1.8 0 0 0 0 0 0 0 0 1.8 1.8 1.8 1.8}
 }
 
-test decision-both {one delay for each clock edge, in order} -body {
-    lmap delay [adcmeasure::decision_times [decision_table] v(ckc) {v(q) v(qb)} 1.8] {format %.2g $delay}
-} -result {4e-10 9e-10}
+test decision-later-output {the delay runs to the later of the two outputs, edge by edge} -body {
+    lmap delay [adcmeasure::decision_times [decision_table] v(ckc) {v(q) v(qb)} 1.8 {1 2}] {format %.2g $delay}
+} -result {5e-10 1e-09}
+
+test decision-one-output {with one output the delay runs to that output alone} -body {
+    lmap delay [adcmeasure::decision_times [decision_table] v(ckc) {v(q)} 1.8 {2 1}] {format %.2g $delay}
+} -result {8e-10 5e-10}
 
 test decision-no-change {a decision that moves no output is an error} -body {
-    adcmeasure::decision_times [decision_table] v(ckc) {v(q)} 1.8
-} -returnCodes error -match glob -result {*did not change*}
+    set table [dict replace [decision_table] v(qb) [lrepeat 16 1.8]]
+    adcmeasure::decision_times $table v(ckc) {v(q) v(qb)} 1.8 {1}
+} -returnCodes error -match glob -result {*v(qb) did not change*}
+
+test decision-no-edge {asking for an edge that the run does not hold is an error} -body {
+    adcmeasure::decision_times [decision_table] v(ckc) {v(q)} 1.8 {3}
+} -returnCodes error -match glob -result {*edge 3 does not exist*}
+
+test levels-after {the latch state at the end of each clock pulse} -body {
+    adcmeasure::levels_after [decision_table] v(ckc) v(q) 1.8 {1 2}
+} -result {1 0}
+
+test levels-undecided {an output at mid supply is an error} -body {
+    set table [dict replace [decision_table] v(q) [lrepeat 16 0.9]]
+    adcmeasure::levels_after $table v(ckc) v(q) 1.8 {1}
+} -returnCodes error -match glob -result {*not a logic level*}
 
 cleanupTests

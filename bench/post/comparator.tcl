@@ -38,3 +38,15 @@ foreach name {cm_low_v cm_high_v} number {2 5} {
 set start [expr {[lindex $edges 2] - 5e-9}]
 set average [waveform::average $times [waveform::column $table i(vdda)] $start [expr {$start + 62.5e-9}]]
 puts "current_ua = [format %.3f [expr {-$average * 62.5e-9 * 1e7 * 1e6}]]"
+
+# KICKBACK
+# Largest move of INP - INN within 5 ns of a measured clock edge, against its value just before.
+set difference [lmap plus [waveform::column $table v(inp)] minus [waveform::column $table v(inn)] {expr {$plus - $minus}}]
+set kick 0.0
+foreach number {2 3 5 6} {
+    set edge [lindex $edges [expr {$number - 1}]]
+    set before [waveform::value_at $times $difference [expr {$edge - 0.5e-9}]]
+    set moves [lmap value $difference {expr {abs($value - $before)}}]
+    set kick [expr {max($kick, [waveform::extreme max $times $moves $edge [expr {$edge + 5e-9}]])}]
+}
+puts "kickback_mv = [format %.3f [expr {1e3 * $kick}]]"

@@ -54,9 +54,9 @@ signoff: views
 # BLOCK BENCHES
 # Design figures for the design note; no row judges them.
 blocks: views
-	signoff sim $(CONFIG) sampler_block --corner ss_cold,ss_hot,tt --out build/blocks/sampler
+	signoff sim $(CONFIG) sampler_block --corner tt,ss_cold,ss_hot,ff_hot --out build/blocks/sampler
 	signoff sim $(CONFIG) cdac_block --corner tt,ss_cold,ff_hot --out build/blocks/cdac
-	signoff sim $(CONFIG) cmdiv_block --corner tt,ss_hot,ff_hot --out build/blocks/cmdiv
+	signoff sim $(CONFIG) cmdiv_block --corner tt,ss_cold,ss_hot,ff_hot --out build/blocks/cmdiv
 
 clean:
 	rm -rf build

@@ -1,0 +1,287 @@
+Design note
+===========
+
+miniwakeadc samples each input on the top plate of a binary MIM array and searches the code with
+conventional switching. The N array holds the trial code c and the P array its complement, so
+together they keep 1023 units at VREF and the comparator sees the sampled common mode through the
+whole conversion. With the attenuation α = C_array / (C_array + C_top), the top plates follow
+
+    TOPP - TOPN = (VINP - VINN) - 2 α VREF (c - 512) / 1024
+
+and a trial bit is kept when CMP is high. The register is then the offset-binary code. Full scale
+is ±α VREF. The DC set's slope gives α between 0.956 (ff_hot) and 0.977 (ss_cold), which clears the
+0.917 at which ±1.1 V would clip.
+
+Unless a figure names another run, it comes from ``signoff run signoff/miniwakeadc.toml`` on the
+schematics, the run that ``make test`` makes.
+
+Comparator
+----------
+
+The comparator is the double-tail dynamic comparator with a cross-coupled pMOS control pair on the
+first-stage nodes and nMOS switches under the input pair, carried from a 1.2 V 90 nm design to
+SKY130 at 1.8 V. The references are "Design of a Double Tail Dynamic Comparator for Low Power and
+High Speed Applications" (International Journal of Scientific & Engineering Research, vol. 7, no. 3,
+2016), Sections II and III, and "Design and simulation of a low-power regenerative double-tail CMOS
+comparator (90 nm GPDK)", Section III.
+
+In evaluation (CKC high) both first-stage nodes FN and FP fall from VDDA at a rate set by the input
+pair. The control pair pulls the slower node back up as the faster one falls, and the switch under
+the winning device's partner opens, because its gate sits on the node that fell. Once the decision
+is clear the losing branch carries no current, and no static current is left in the first stage.
+The second stage is a pMOS-tailed latch released by the first-stage nodes through nMOS reset
+devices, and a NOR SR latch holds the result while the comparator is in reset.
+
+What changed in the port, and why:
+
+- **Device flavours.** At 0.74 V common mode and ss_cold a standard-Vt input pair gave
+  wrong-sign decisions and took 3.4 ns, so the input pair is low Vt. A standard-Vt control pair is
+  below threshold near the first-stage balance level (about 0.7 V) at ss_cold, and the first stage
+  then stalls, so the control pair is low Vt too. The switches, precharge devices and tail stay
+  standard Vt.
+- **Input-pair sizing for offset.** The kit's low-Vt nMOS mismatch is 5.46 mV um a device, well
+  above the 3.4 mV um of the standard device that the plan assumed (standard pMOS 5.86, low-Vt
+  pMOS 10.89). The pair is 8/1 um, 8 um2 a device, for about 2.7 mV of offset sigma by estimate
+  from those coefficients. The control pair (6/0.5) adds about 1.5 mV and the switches (4/0.3)
+  about 0.3 mV, estimated the same way. The sigma over 30 fixed-seed
+  samples at tt is 3.46 mV, against the 4 mV budget and the 6 mV limit.
+- **Switch placement.** Each switch sits between its input device and the shared tail, with its
+  gate on the opposite first-stage node, as in the references. At 1.8 V it has enough overdrive at
+  standard Vt, and a length of 0.3 um keeps its share of the offset small.
+- **Second stage against first-stage kickback.** In the first cut the second stage decided while
+  the first stage was still balanced. The gate-drain coupling of the reset devices then flipped the
+  first stage, and its control pair overrode the second stage, which gave wrong-sign decisions at
+  ±1.2 mV. The reset devices are now low Vt and 2 um wide, and the second-stage tail and latch pMOS
+  are weak (1 um), so the outputs stay held until one first-stage node has fallen well below the
+  balance point. Decisions keep their sign down to ±0.02 mV at every corner (scratch runs of the
+  comparator bench).
+- **Kickback to the arrays.** The comparator bench loads each input with about 4 pF of MIM through
+  1 kOhm. The largest move of INP - INN within 5 ns of a decision is 5.96 mV at tt and 8.47 mV at
+  ff_hot. What the floating top plates keep of it after reset has not been measured on its own, and
+  it is part of the DC set's error below.
+- **Common mode.** The arrays keep the sampled common mode through the conversion. The wake bench
+  reads it on the top plates at the end of the first sampling phase after release: 0.877 V at tt,
+  0.791 V at ss_cold and ss_hot, and 0.963 V at ff_hot. The comparator bench tests down to
+  (VDDA - 0.04 V)/2 - 50 mV, 0.74 V at 1.62 V, and up to VDDA/2 + 50 mV. The low end is the slower
+  one at every corner.
+
+.. list-table:: Comparator figures (comparator bench, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Decision time at ±1.2 mV, worst common mode (ns)
+     - 1.39
+     - 1.54
+     - 2.03
+     - 1.36
+   * - Common modes tested (V)
+     - 0.83, 0.95
+     - 0.74, 0.86
+     - 0.74, 0.86
+     - 0.92, 1.04
+   * - Supply current at 10 decisions a microsecond (uA)
+     - 3.4
+     - 2.1
+     - 3.1
+     - 5.0
+
+Decision time runs from CKC at half supply until both latch outputs have crossed half supply, and
+the comparator's Q drives the D input of a kit flip-flop. The 2 ns stretch goal is missed by 0.03 ns
+at ss_hot. The input pair's gate capacitance, about 65 fF at most from the oxide, is a large share of
+the 150 fF top-plate budget. No noise estimate has been made yet. It comes with the model, from
+.noise.
+
+Sampler
+-------
+
+Each input is sampled on its array's top plate by a CMOS transmission gate, closed while SAMPLE is
+high. A local inverter on VDDA drives the pMOS gate.
+
+- Both switch devices are low Vt (nMOS 12/0.15 with two fingers, pMOS 24/0.35 with four). At
+  1.62 V and -40 C a standard-Vt pair is below threshold near a 0.9 V input, and a 10/20 gate
+  measured about 80 kOhm there.
+- The size is set by the spread of the time constant over the input range, which shapes the
+  tracking error that the model must carry, more than by its worst value.
+- With SAMPLE low the nMOS gate sits at VSS and the pMOS gate at VDDA, so neither device turns on
+  for any input between the rails, power-down included.
+
+The sampler block bench (``make blocks``, schematic) gives the time constant with the 1 kOhm source
+and the array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At VDDA/2 - 0.55 V (ns)
+     - At VDDA/2 (ns)
+     - At VDDA/2 + 0.55 V (ns)
+     - At 0.90 V (ns)
+     - Spread (ns)
+   * - tt
+     - 4.15
+     - 4.61
+     - 4.82
+     - 4.61
+     - 0.47
+   * - ss_cold
+     - 5.12
+     - 8.52
+     - 6.12
+     - 9.75
+     - 3.39
+   * - ss_hot
+     - 5.41
+     - 6.96
+     - 6.44
+     - 7.64
+     - 1.55
+   * - ff_hot
+     - 3.26
+     - 3.44
+     - 3.73
+     - 3.40
+     - 0.29
+
+The budgets are 30 ns at the weakest input and 5 ns of spread. At 375 ns the sampling error is
+below the simulator's resolution at every corner, so the bench cannot show a margin there and the
+time constant is the figure to watch.
+
+Capacitor arrays
+----------------
+
+A side holds 1023 units of cap_mim_m3_1, 1.2 um x 1.2 um, in binary groups, and one dummy unit on
+VSS. The kit's c0 terminal (capm) is the top plate and sits on TOP. Every unit is its own instance,
+written out by ``tools/gen_cdac.tcl``.
+
+- Each group has one inverter between VREF and VSS. The drivers are standard Vt, binary-scaled
+  from 16/4 um at the MSB down to minimum width. The pMOS body sits on VREF because the cell has
+  no VDDA port, and a high drive line at the 1.8 V logic level holds that pMOS firmly off.
+- A bottom plate sits at VREF when its drive line is low. The N array holds the trial code and the
+  P array its complement, so DN is the inverted code and DP the code itself.
+- The arrays are not drawn in this release. The converter netlist adds 40 fF of estimated wiring
+  on each top plate.
+
+The cdac block bench (``make blocks``, schematic) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - One side (pF)
+     - MSB tail time constant (ns)
+     - Residue at T/2 - 3 ns (mV)
+   * - tt
+     - 3.73
+     - 0.67
+     - 0.005
+   * - ss_cold
+     - 4.77
+     - 2.84
+     - 0.004
+   * - ff_hot
+     - 2.87
+     - 0.44
+     - 0.006
+
+The residue is the drift of the bench's 10 GOhm bias resistor, not settling. The budgets are
+3.5 ns for the MSB time constant and 0.59 mV of residue at ss_cold.
+
+Common-mode divider
+-------------------
+
+Two strings of four res_high_po_0p35 segments, each 10.3 um long and about 45 kOhm a string, run
+from a pMOS header on VDDA to VSS, with VCM at their midpoint and about 1 pF of MIM on it. The
+header is an 8/0.15 high-Vt pMOS, driven from PD through two inverters on VDDA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCM (V)
+     - Header drop (mV)
+     - Divider current (uA)
+     - Time constant from PD release, 2 pF outside (ns)
+     - Current in power-down (nA)
+   * - tt
+     - 0.895
+     - 11.0
+     - 19.9
+     - 68.3
+     - 0.022
+   * - ss_cold
+     - 0.804
+     - 11.7
+     - 16.7
+     - 76.6
+     - 0.006
+   * - ss_hot
+     - 0.805
+     - 10.7
+     - 15.8
+     - 81.0
+     - 0.058
+   * - ff_hot
+     - 0.982
+     - 15.6
+     - 24.1
+     - 59.8
+     - 3.75
+
+The figures come from the cmdiv block bench (``make blocks``, schematic). The header drops less
+than the 20 to 40 mV that the plan allowed, so VCM stays nearer VDDA/2 and the comparator bench's
+low common mode of 0.74 V at ss_cold is conservative.
+
+SAR logic
+---------
+
+The logic is clocked on the rising edge of CLK (T = 62.5 ns), and a conversion takes 16 cycles.
+We name each edge by the phase that it starts.
+
+- Edge 15 returns the trial code to mid-scale (c = 512) and raises SAMPLE. If the frame sampled,
+  it also loads DOUT and gives a one-cycle EOC.
+- SAMPLE falls at edge 5, after 6 T, and the comparator enable rises. CKC is the inverted clock
+  gated by the registered enable, so it rises at 5.5 + k and bit 9 - k is decided in the low half
+  of the cycle.
+- At edge 6 + k the logic keeps bit 9 - k when CMP is high and sets trial bit 8 - k. Edge 15 reads
+  bit 0 and drops the enable.
+
+PD and RST_N both set a two-flop synchroniser asynchronously, and its output clears the frame
+state without a clock. This is needed because a sleeping host may stop CLK before the next edge,
+and a synchronous clear would then resume the old frame after waking and report a stale code.
+While asleep, SAMPLE, CKC and EOC are low, DP and DN hold the sampling state, and DOUT keeps its
+last value. Release is synchronous. The frame starts sampling on the third edge after PD falls,
+and its EOC comes on the 19th edge, about 1.19 us after release. A frame that PD cuts never gives
+an EOC.
+
+In the whole-converter benches the RTL runs in ngspice through d_cosim and Icarus. Its outputs
+reach the arrays through bridges with 200 ps edges, and CKC and SAMPLE pass a kit buffer
+(sky130_fd_sc_hd__buf_4) on VDDD as transistors. CMP is loaded by the D input of a kit flip-flop.
+
+Whole converter
+---------------
+
+The converter netlist (spice/adc_analog.spice) joins two samplers, two arrays, the comparator and
+the divider, and adds estimated wiring: 40 fF on each top plate, 20 fF on SAMPLE and CKC, 30 fF on
+VCM. The benches feed it as the architecture asks. The supplies and VREF come through 1 Ohm, the
+clock has 200 ps edges, and the input driver is single-supply. Its common mode follows VCM, it
+loads VCM with 2 pF, its outputs are clamped between VSS and VDDA, and it feeds each input through
+1 kOhm.
+
+- **DC set.** Seven inputs from -1.1 V to +1.1 V, one conversion each after one that is discarded.
+  The worst distance from the best-fit line is 0.93 LSB (ff_hot). The gain error is +2.4% to +4.6%,
+  which is the array attenuation, and the offset is 0.07 LSB.
+- **Wake-up.** The converter runs one frame, PD rises in the middle of a conversion and is held for
+  1.75 us, long enough for VCM to fall to ground, and then PD is released 4 ns after a clock edge
+  with +0.9 V at the input. The first conversion after release is already within 3 LSB of the third
+  at every corner, so the wake-up time is that of the first EOC, 1.18 us.
+- **Power-down.** With ±1.1 V held at the input the analog supplies draw 0.129 uA at ff_hot. No
+  input or top plate goes below -0.001 V once the first sample has been taken.
+- **Active current.** 26.6 uA at tt, of which the divider takes about 20 uA.
+
+The co-simulated logic has no outputs at the operating point, so every drive line starts low there.
+The power-down and wake benches therefore start with the converter active, and the lowest input
+voltage is counted from the end of the first sampling phase.

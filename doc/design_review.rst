@@ -3,9 +3,10 @@ Design review
 
 The plan was read against the specification twice before design work, by reading and hand
 calculation only. Each finding below gives the failing case, its severity, the fix taken into
-the design, and the test or run that shows the fix. "Now" marks a test that runs in CI today;
-"later" marks one that comes with a part that is not built yet, and that part stands on the pending
-list (signoff/pending).
+the design, and the test or run that shows the fix. "Now" marks a test or run that exists today,
+in CI unless it names ``make blocks``, whose figures are recorded in the design note. "Later" marks
+one that comes with a part that is not built yet, and that part stands on the pending list
+(signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +22,8 @@ list (signoff/pending).
      - blocks DC linearity
      - The N array holds the trial code and the P array its complement. A bit is kept when CMP is
        high, and the register is offset binary.
-     - Now: dcset at every corner shows a positive slope and end codes near 18 and 1006.
-       Later: the model's known-answer case.
+     - Now: dcset at every corner shows a positive slope, with end codes between 21 and 31 at
+       -1.1 V and between 992 and 1002 at +1.1 V. Later: the model's known-answer case.
    * - R2
      - The first EOC after release carries the stale register, which passes as valid at a 0 V input.
      - blocks the wake-up measurement
@@ -41,7 +42,7 @@ list (signoff/pending).
        near 0.9 V.
      - blocks DC linearity at ss_cold
      - The gate is sized at its weakest input, and its device flavour is chosen for it (design note).
-     - Now: sampler block bench at ss_cold and ss_hot, steps into 0.81, 0.90 and 0.99 V.
+     - Now: sampler block bench (make blocks) at every corner, steps into 0.81, 0.90 and 0.99 V.
    * - R5
      - The VCM pin was unloaded in the benches, and a 180 kOhm divider leaves the first frame 121 mV
        short at ss_hot.
@@ -76,7 +77,7 @@ list (signoff/pending).
      - risks model SNDR being true of the converter
      - Spread budget of 5 ns. The model subtracts the tracking error with the sampler's time constant
        at five levels.
-     - Now: sampler block bench prints the time constant at three levels. Later: the model bench at
+     - Now: sampler block bench (make blocks) prints the time constant at four levels. Later: the model bench at
        ss_hot and a whole-converter ramp run.
    * - R11
      - No bench gives the logic power that the active row asks to report.

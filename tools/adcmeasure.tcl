@@ -103,34 +103,46 @@ proc adcmeasure::wake_time {release conversions tolerance} {
     }
 }
 
-# DECISION TIME
-# For each chosen rising edge of the comparator clock (counted from 1), the delay until every listed
-# latch output has crossed half supply. Each of them must cross before the clock falls again, so the
-# bench must ask only for decisions that flip the latch.
-proc adcmeasure::decision_times {table clock outputs vdd edges} {
+# CLOCK PULSES
+# {rise fall} of every whole high pulse of a clock, at half supply.
+proc adcmeasure::pulses {table clock vdd} {
     set times [waveform::column $table time]
-    set half [expr {$vdd / 2}]
-    set clockValues [waveform::column $table $clock]
-    set rises [waveform::cross $times $clockValues $half rise]
-    set falls [waveform::cross $times $clockValues $half fall]
-    set delays {}
-    foreach number $edges {
-        if {$number < 1 || $number > [llength $rises]} {
-            error "the clock has [llength $rises] rising edges, so edge $number does not exist"
-        }
-        set edge [lindex $rises [expr {$number - 1}]]
-        set end Inf
+    set values [waveform::column $table $clock]
+    set falls [waveform::cross $times $values [expr {$vdd / 2}] fall]
+    set result {}
+    foreach rise [waveform::cross $times $values [expr {$vdd / 2}] rise] {
         foreach fall $falls {
-            if {$fall > $edge} {
-                set end $fall
+            if {$fall > $rise} {
+                lappend result [list $rise $fall]
                 break
             }
         }
+    }
+    return $result
+}
+
+proc adcmeasure::pulse {pulses number} {
+    if {$number < 1 || $number > [llength $pulses]} {
+        error "the clock has [llength $pulses] whole pulses, so pulse $number does not exist"
+    }
+    return [lindex $pulses [expr {$number - 1}]]
+}
+
+# DECISION TIME
+# For each chosen clock pulse (counted from 1), the delay from its rising edge until every listed
+# latch output has crossed half supply. Each of them must cross before the clock falls again, so the
+# bench must ask only for decisions that flip the latch.
+proc adcmeasure::decision_times {table clock outputs vdd numbers} {
+    set times [waveform::column $table time]
+    set pulses [adcmeasure::pulses $table $clock $vdd]
+    set delays {}
+    foreach number $numbers {
+        lassign [adcmeasure::pulse $pulses $number] edge end
         set last $edge
         foreach output $outputs {
-            set crossing [lindex [waveform::cross $times [waveform::column $table $output] $half either $edge] 0]
+            set crossing [lindex [waveform::cross $times [waveform::column $table $output] [expr {$vdd / 2}] either $edge] 0]
             if {$crossing eq {} || $crossing >= $end} {
-                error "$output did not change while the clock was high after edge $number"
+                error "$output did not change while the clock was high in pulse $number"
             }
             set last [expr {max($last, $crossing)}]
         }
@@ -140,31 +152,31 @@ proc adcmeasure::decision_times {table clock outputs vdd edges} {
 }
 
 # LOGIC LEVEL AT THE END OF EACH CLOCK PULSE
-# 1 or 0 for each chosen rising clock edge, read from output just before the clock falls again.
-proc adcmeasure::levels_after {table clock output vdd edges} {
+# 1 or 0 for each chosen clock pulse, read from output 0.1 ns before the clock falls.
+proc adcmeasure::levels_after {table clock output vdd numbers} {
     set times [waveform::column $table time]
-    set half [expr {$vdd / 2}]
-    set clockValues [waveform::column $table $clock]
-    set rises [waveform::cross $times $clockValues $half rise]
-    set falls [waveform::cross $times $clockValues $half fall]
+    set pulses [adcmeasure::pulses $table $clock $vdd]
     set levels {}
-    foreach number $edges {
-        set edge [lindex $rises [expr {$number - 1}]]
-        set end {}
-        foreach fall $falls {
-            if {$fall > $edge} {
-                set end $fall
-                break
-            }
-        }
-        if {$edge eq {} || $end eq {}} {
-            error "the clock has no whole pulse at edge $number"
-        }
+    foreach number $numbers {
+        set end [lindex [adcmeasure::pulse $pulses $number] 1]
         set level [waveform::value_at $times [waveform::column $table $output] [expr {$end - 0.1e-9}]]
         if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
             error "$output is at [format %.3f $level] V at the end of clock pulse $number, not a logic level"
         }
-        lappend levels [expr {$level > $half}]
+        lappend levels [expr {$level > $vdd / 2}]
     }
     return $levels
+}
+
+# LOWEST VOLTAGE ON A SET OF NODES
+# From the first falling edge of strobe on, so that a bench can leave out its own start-up.
+proc adcmeasure::lowest_after {table strobe nodes vdd} {
+    set times [waveform::column $table time]
+    set start [lindex [waveform::cross $times [waveform::column $table $strobe] [expr {$vdd / 2}] fall] 0]
+    if {$start eq {}} {
+        error "$strobe never fell"
+    }
+    return [tcl::mathfunc::min {*}[lmap node $nodes {
+        waveform::extreme min $times [waveform::column $table $node] $start
+    }]]
 }

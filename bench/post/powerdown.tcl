@@ -2,7 +2,7 @@
 # worst of the two, and the lowest input or top-plate voltage.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root tools waveform.tcl]
+source [file join $root tools adcmeasure.tcl]
 
 set table [waveform::read_table [file join $env(SIGNOFF_DIR) powerdown.dat]]
 set times [waveform::column $table time]
@@ -20,11 +20,5 @@ puts "current_ua = [format %.5f [expr {1e6 * max($positive, $negative)}]]"
 # LOWEST INPUT
 # Counted from the end of the first sampling phase after reset, as in the wake bench: before it the
 # top plates carry the operating point's charge, set with every drive line low.
-set settled [lindex [waveform::cross $times [waveform::column $table v(xadc.sample)] [expr {$env(SIGNOFF_VDD) / 2}] fall] 0]
-if {$settled eq {}} {
-    error "no sampling phase ended"
-}
-set lowest [tcl::mathfunc::min {*}[lmap node {v(vinp) v(vinn) v(xadc.xanalog.topp) v(xadc.xanalog.topn)} {
-    waveform::extreme min $times [waveform::column $table $node] $settled
-}]]
+set lowest [adcmeasure::lowest_after $table v(xadc.sample) {v(vinp) v(vinn) v(xadc.xanalog.topp) v(xadc.xanalog.topn)} $env(SIGNOFF_VDD)]
 puts "lowest_input_v = [format %.4f $lowest]"

@@ -41,11 +41,5 @@ puts "first_frame_cm_v = [format %.4f [expr {($topP + $topN) / 2}]]"
 # Counted from the end of the first sampling phase after reset. Before it the top plates carry the
 # operating point's charge, which is set with every drive line low, a state that the logic never
 # holds: the co-simulated logic has no outputs until the run starts.
-set settled [lindex [waveform::cross $times [waveform::column $table v(xadc.sample)] [expr {$vdd / 2}] fall] 0]
-if {$settled eq {}} {
-    error "no sampling phase ended"
-}
-set lowest [tcl::mathfunc::min {*}[lmap node {v(vinp) v(vinn) v(xadc.xanalog.topp) v(xadc.xanalog.topn)} {
-    waveform::extreme min $times [waveform::column $table $node] $settled
-}]]
+set lowest [adcmeasure::lowest_after $table v(xadc.sample) {v(vinp) v(vinn) v(xadc.xanalog.topp) v(xadc.xanalog.topn)} $vdd]
 puts "lowest_input_v = [format %.4f $lowest]"

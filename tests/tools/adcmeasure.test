@@ -114,7 +114,23 @@ test decision-no-change {a decision that moves no output is an error} -body {
 
 test decision-no-edge {asking for an edge that the run does not hold is an error} -body {
     adcmeasure::decision_times [decision_table] v(ckc) {v(q)} 1.8 {3}
-} -returnCodes error -match glob -result {*edge 3 does not exist*}
+} -returnCodes error -match glob -result {*pulse 3 does not exist*}
+
+# LOWEST VOLTAGE
+test lowest-after-strobe {a dip before the strobe falls is left out} -body {
+    set table [dict create time {0 1 2 3 4} v(s) {1.8 1.8 0 0 0} v(a) {-0.5 0.2 0.3 0.1 0.4} v(b) {0.9 0.9 0.8 0.6 -0.02}]
+    adcmeasure::lowest_after $table v(s) {v(a) v(b)} 1.8
+} -result -0.02
+
+test lowest-after-order {the least value wins whichever node holds it} -body {
+    set table [dict create time {0 1 2 3 4} v(s) {1.8 1.8 0 0 0} v(a) {-0.5 0.2 0.3 -0.03 0.4} v(b) {0.9 0.9 0.8 0.6 -0.02}]
+    adcmeasure::lowest_after $table v(s) {v(b) v(a)} 1.8
+} -result -0.03
+
+test lowest-no-strobe {a strobe that never falls is an error} -body {
+    set table [dict create time {0 1 2} v(s) {1.8 1.8 1.8} v(a) {0 0 0}]
+    adcmeasure::lowest_after $table v(s) {v(a)} 1.8
+} -returnCodes error -match glob -result {*never fell*}
 
 test levels-after {the latch state at the end of each clock pulse} -body {
     adcmeasure::levels_after [decision_table] v(ckc) v(q) 1.8 {1 2}

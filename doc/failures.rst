@@ -4,6 +4,37 @@ Design failures
 Each entry is a failure met while designing, with its cause and the fix now in the design or the
 benches.
 
+Comparator
+----------
+
+- The first cut gave wrong-sign decisions at ±1.2 mV at tt, ss_cold and ss_hot, and at ±0.1 mV at
+  every corner. The second stage decided while the first stage was still balanced, and the
+  gate-drain coupling of its reset devices flipped the first stage, whose control pair then
+  overrode the second stage. The reset devices are now low Vt and 2 um wide, and the second-stage
+  tail and latch pMOS are 1 um wide, so the outputs stay held until the first stage has decided.
+- A standard-Vt input pair at 0.74 V common mode and ss_cold gave the wrong sign and took 3.4 ns.
+  The input pair is now low Vt.
+- A standard-Vt control pair barely conducts near the first-stage balance level (about 0.7 V) at
+  ss_cold, so the first stage stalled and ±0.1 mV inputs were inverted. The control pair is now low
+  Vt.
+- The input pair was first sized with the standard nMOS mismatch of 3.4 mV um, but the kit's low-Vt
+  nMOS has 5.46 mV um. The pair was resized to 8 um2 a device with the low-Vt figure.
+- In 2 of 30 offset samples the bench found no flip, because the first decision after the operating
+  point starts from other internal voltages than the periodic state and disagreed with the levels
+  after it. Each pass of the offset staircase now starts with a cycle that is not read.
+- The offset bench's check for a failed measure fired on a Q level of -9 uV. It now uses a sentinel
+  of -1 checked against -0.5.
+- ngspice drops the vectors of one transient when the next one starts a new plot, so the offset
+  bench lost its earlier results. It carries them across in control variables.
+- A near-metastable decision read 3.40 ns with a 10 ps step and 2.23 ns with 100 ps. The comparator
+  bench keeps a 10 ps step. The offset bench uses 50 ps, which gave the same offset as 20 ps on one
+  sample.
+- A deck run by hand in plain ngspice gave other mismatch draws than the same seed under signoff
+  (7.05 against 7.95 mV), because signoff selects ngspice's hsa compatibility mode. A run by hand
+  needs ``set ngbehavior=hsa`` in its start-up file.
+- The comparator bench's last decision ended after the transient stopped once its measurement moved
+  to Tcl, which reads each clock pulse to its falling edge. The transient now runs to 400 ns.
+
 Sampler
 -------
 

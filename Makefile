@@ -6,7 +6,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/miniwakeadc.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all views netlists rtl typical test test-tools test-rtl signoff blocks clean
+.PHONY: all views netlists rtl typical test test-tools test-rtl pending signoff blocks clean
 
 all: views typical
 
@@ -36,17 +36,24 @@ build/rtl/sar_logic.vvp: rtl/sar_logic.sv
 	iverilog -g2012 -o $@ $<
 
 # ONE TYPICAL CONVERSION OF THE DC SET
+# signoff sim exits non-zero while any row of dcset is unmeasured (the model's agreement is not
+# built yet), so success is the printed line of codes.
 typical: views
-	signoff sim $(CONFIG) dcset --corner tt --out build/typical
+	-signoff sim $(CONFIG) dcset --corner tt --out build/typical > build/typical.log 2>&1
+	@grep '^dcset tt: code_1=' build/typical.log || { cat build/typical.log; exit 1; }
 
 # CHECKS
-test: test-tools test-rtl signoff
+test: test-tools test-rtl pending signoff
 
 test-tools:
 	tclsh tests/tools/all.tcl
 
 test-rtl: rtl
 	bash tests/rtl/run.sh
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 signoff: views
 	signoff run $(CONFIG) -j $(JOBS)

@@ -95,7 +95,8 @@ CPU time of one bench run, one ngspice thread, from the signoff run above:
 | powerdown | ff_hot | 12 s |
 | active | tt | 18 s |
 
-The whole signoff run took 2 minutes on 8 cores, and the planted fault another 3.5 minutes.
+A whole CI run, the planted fault's rerun of the offset row included, took 3 minutes on 8 cores
+(21 CPU minutes).
 
 ## Layout of the repository
 

@@ -1,5 +1,3 @@
-# miniwakeadc build and checks
-
 CELLS := comparator sampler cdac cmdiv
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))

@@ -1,6 +1,3 @@
-# Whole converter on the DC set: seven inputs from -1.1 V to +1.1 V, one conversion each, after one
-# conversion that settles the arrays. Run by signoff as a command bench at each corner.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools adcmeasure.tcl]
 source [file join $root tools spicedeck.tcl]

@@ -1,5 +1,3 @@
-# Figures of the converter from its sampled outputs: codes, best-fit line, wake-up time, decision time.
-
 source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval adcmeasure {}

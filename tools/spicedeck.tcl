@@ -1,5 +1,3 @@
-# Writing and running ngspice decks from command benches.
-
 namespace eval spicedeck {}
 
 # INLINE THE PROJECT'S INCLUDES

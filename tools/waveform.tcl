@@ -1,5 +1,3 @@
-# Reading ngspice wrdata tables and measuring on sampled waveforms.
-
 namespace eval waveform {
     namespace export read_table cross value_at average extreme
 }

@@ -1,6 +1,3 @@
-# Active current from active.dat: VDDA plus VREF averaged over whole conversions, from the first
-# end of conversion to the third.
-
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tools waveform.tcl]
 

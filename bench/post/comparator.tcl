@@ -1,6 +1,3 @@
-# Comparator figures from comparator.dat: decision time at both common modes and both signs, the
-# common modes used, and the supply current scaled to the converter's decision rate.
-
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tools adcmeasure.tcl]
 

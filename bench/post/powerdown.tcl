@@ -1,6 +1,3 @@
-# Power-down figures from powerdown.dat: VDDA plus VREF current with each input polarity, the
-# worst of the two, and the lowest input or top-plate voltage.
-
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tools adcmeasure.tcl]
 

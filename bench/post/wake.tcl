@@ -1,6 +1,3 @@
-# Wake-up figures from wake.dat: time to the first valid code, first frame's common mode, lowest
-# input or top-plate voltage.
-
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tools adcmeasure.tcl]
 

@@ -1,0 +1,2 @@
+* broken
+.include sub/absent.spice

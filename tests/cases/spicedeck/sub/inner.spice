@@ -1,0 +1,2 @@
+* inner
+.model m d_cosim simulation="ivlng" sim_args=["$ROOT/logic.vvp"]

@@ -82,3 +82,12 @@ Whole converter
 - With ngspice's default tolerances the end codes of the DC set moved by 1 to 2 codes against a
   run with reltol 1e-4 (ss_cold: 30 and 993 against 32 and 992). Every bench now runs with
   reltol 1e-4.
+
+Build and sign-off
+------------------
+
+- ``make`` first failed after a good typical conversion, because ``signoff sim`` exits non-zero while
+  any row of the bench is unmeasured, and the model's agreement row has no figure yet. The typical
+  target now succeeds on the printed line of codes and fails without it.
+- The power-down current at tt (0.9 nA) was refused as a figure without its unit's prefix. The
+  powerdown bench now lists current_ua as printed in uA.

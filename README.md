@@ -84,7 +84,7 @@ in the design note. CI runs `.ci/run`, which checks the tools and calls `make te
 
 ## Run time
 
-CPU time of one bench run, one ngspice thread, from the signoff run above:
+CPU time of one bench run, one ngspice thread, from a whole signoff run on 8 cores:
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
@@ -95,8 +95,8 @@ CPU time of one bench run, one ngspice thread, from the signoff run above:
 | powerdown | ff_hot | 12 s |
 | active | tt | 18 s |
 
-A whole CI run, the planted fault's rerun of the offset row included, took 3 minutes on 8 cores
-(21 CPU minutes).
+A whole run of `.ci/run` on a clean clone, the planted fault's rerun of the offset row included,
+took 3.7 minutes on 8 cores (26 CPU minutes).
 
 ## Layout of the repository
 

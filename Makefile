@@ -4,11 +4,11 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/miniwakeadc.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all views netlists rtl typical test test-tools test-rtl pending signoff blocks clean
+.PHONY: all views netlists rtl typical test test-tools test-rtl pending signoff blocks crossings layout layout-png clean
 
 all: views typical
 
-views: netlists rtl
+views: netlists rtl layout
 
 # SCHEMATICS
 # xschem makes its folder in HOME on first use, and several starting together can fail without it.
@@ -22,9 +22,6 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 xschem/cdac.sch: tools/gen_cdac.tcl
 	tclsh tools/gen_cdac.tcl
-
-xschem/comparator.sch: tools/gen_comparator.tcl xschem/comparator_devices.txt
-	tclsh tools/gen_comparator.tcl
 
 # LOGIC
 rtl: build/rtl/sar_logic.vvp
@@ -53,7 +50,9 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
+# The comparator's own configuration first, because it is short and the converter reads its layout.
 signoff: views
+	signoff run signoff/comparator.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # BLOCK BENCHES
@@ -62,6 +61,43 @@ blocks: views
 	signoff sim $(CONFIG) sampler_block --corner tt,ss_cold,ss_hot,ff_hot --out build/blocks/sampler
 	signoff sim $(CONFIG) cdac_block --corner tt,ss_cold,ff_hot --out build/blocks/cdac
 	signoff sim $(CONFIG) cmdiv_block --corner tt,ss_cold,ss_hot,ff_hot --out build/blocks/cmdiv
+
+# CROSSING CORNERS
+# Outside CI. signoff sim exits non-zero on dcset while the model's row is unmeasured, so its
+# output is checked here for codes at every corner, codes within 1 to 1022 and a met DC row.
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot
+CROSSING_JOBS ?= 2
+
+crossings: views
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS) comparator sampler_block cdac_block cmdiv_block --corner $(CROSSING_CORNERS) \
+		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/blocks
+	signoff sim $(CROSSINGS) cdac_block --corner ss_hot --samples 0 --out build/crossings/cdac_ss_hot
+	-signoff sim $(CROSSINGS) dcset --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) \
+		--out build/crossings/dcset > build/crossings/dcset.log 2>&1
+	@cat build/crossings/dcset.log
+	@for corner in $$(echo $(CROSSING_CORNERS) | tr , ' '); do \
+		grep -q "^dcset $$corner: code_1=" build/crossings/dcset.log || { echo "dcset gave no codes at $$corner"; exit 1; }; \
+	done
+	@awk -F 'code_low=|, code_high=' '/^dcset .*: code_1=/ && ($$2 < 1 || $$3 > 1022) { print "codes out of range: " $$0; bad = 1 } END { exit bad }' \
+		build/crossings/dcset.log
+	@grep -q '^row dc_linearity, met' build/crossings/dcset.log || { echo "dc_linearity is not met at every crossing"; exit 1; }
+
+# COMPARATOR LAYOUT
+# Magic ends with status 0 even when its script stops on an error, so the GDS is removed first and
+# must be there afterwards.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/comparator.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > build/layout/comparator.log 2>&1
+	@test -s build/layout/comparator.gds || { cat build/layout/comparator.log; echo "Magic wrote no build/layout/comparator.gds"; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/comparator.gds doc/comparator_layout.png 480
 
 clean:
 	rm -rf build

@@ -12,6 +12,10 @@ and a trial bit is kept when CMP is high. The register is then the offset-binary
 is ±α VREF. The DC set's slope gives α between 0.956 (ff_hot) and 0.977 (ss_cold), which clears the
 0.917 at which ±1.1 V would clip.
 
+Every analog block is dynamic or passive. The macro has no feedback amplifier and no self-biased
+block, so no stability or start-up row applies. The divider is the only block that must settle after
+power-down, and the wake-up row covers its start.
+
 Unless a figure names another run, it comes from ``signoff run signoff/miniwakeadc.toml`` on the
 schematics, the run that ``make test`` makes.
 

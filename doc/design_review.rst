@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was read against the specification twice before design work, by reading and hand
-calculation only. Each finding below gives the failing case, its severity, the fix taken into
-the design, and the test or run that shows the fix. "Now" marks a test or run that exists today,
-in CI unless it names ``make blocks``, whose figures are recorded in the design note. "Later" marks
-one that comes with a part that is not built yet, and that part stands on the pending list
-(signoff/pending).
+calculation only. The first cut was then read as built (R13 to R16), and the work on corners,
+layout, model and flow once more before it started (R17 to R21). Each finding below gives the
+failing case, its severity, the fix taken into the design, and the test or run that shows the fix.
+"Now" marks a test or run that exists today, in CI unless it says otherwise, and the figures of the
+runs outside CI are recorded in the design note. "Later" marks one that comes with a part that is
+not built yet, and that part stands on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +93,65 @@ one that comes with a part that is not built yet, and that part stands on the pe
      - PD high sets both synchroniser flops asynchronously, and their output clears the frame state,
        the comparator enable, SAMPLE and EOC asynchronously. Release stays synchronous.
      - Now: RTL unit test of a sleep with the clock stopped. Later: the same case in the logic bench.
+
+   * - R13
+     - The comparator schematic was written by a script as a grid of devices joined only by labels,
+       so it could not be read as a circuit, and the layout is checked against it.
+     - blocks the layout's review
+     - The schematic is drawn by hand in the order of the signal path, each size with its reason
+       beside the device. The generator and its table are gone.
+     - Now: LVS of the drawn layout against it in ``signoff run signoff/comparator.toml``.
+   * - R14
+     - The array drive lines came straight from the co-simulation's output bridges, ideal sources
+       with 200 ps edges, while CKC and SAMPLE passed a kit buffer.
+     - bench optimism
+     - Each drive line passes a kit buffer (sky130_fd_sc_hd__buf_2) on VDDD.
+     - Now: every whole-converter bench at every corner.
+   * - R15
+     - The comparator bench drives its inputs through 1 kOhm, so its kickback figure says nothing of
+       what a decision leaves on the floating top plates.
+     - unmeasured error
+     - The kickback bench samples through the real samplers onto floating array-sized plates and
+       reads the difference left after each decision, in LSB, on the extracted comparator. The
+       model carries it if it is above 0.1 LSB.
+     - Now: kickback bench at tt and ff_hot, recorded in the design note (outside CI).
+   * - R16
+     - Only the comparator ran under mismatch. The arrays' and samplers' matching was never
+       simulated in the converter.
+     - unrun mismatch
+     - A row of the project's own holds the DC set at tt under fixed-seed mismatch, every sample
+       within 3 LSB.
+     - Now: dc_linearity_mismatch, 5 samples, in CI.
+   * - R17
+     - The input-pair fault patched the comparator's device table, which is gone, and once the
+       comparator is simulated from its layout a schematic edit reaches no bench.
+     - breaks a planted fault
+     - The fault is the same slip in the schematic and the layout script, rebuilt by the layout
+       target.
+     - Now: the fault's own run of offset_sigma in CI.
+   * - R18
+     - ``signoff sim --corner`` takes only the corners that a configuration defines, and crossing
+       corners in signoff/ would bind every row in CI.
+     - crossings cannot run as planned
+     - The crossing corners sit in crossings/crossings.toml, used only by ``make crossings``.
+     - Now: make crossings (outside CI), recorded in the design note.
+   * - R19
+     - The kickback left on the top plates stays until the next sample, and the attenuation already
+       takes 0.56 LSB of the 1 LSB agreement budget.
+     - risks model agreement
+     - A kickback term in the model wherever the measured residue is above 0.1 LSB.
+     - Later: model agreement at every corner.
+   * - R20
+     - The DC set has no slope, so a tracking term wrong by 2x passes every CI check.
+     - leaves R10 untested
+     - A whole-converter ramp run against the model, as a make target with its result recorded.
+     - Later: that make target.
+   * - R21
+     - With equal unit capacitors in the model, its INL and DNL over all codes read near zero by
+       construction.
+     - flattering record
+     - Unit capacitors drawn with fixed seeds from the kit's MIM mismatch (about 0.35% a unit).
+     - Later: the INL and DNL record.
 
 The review also checked these and found them sound: the arrays hold the sampled common mode through
 every trial, the top plates stay between the two inputs, CKC gating is glitch-free, the switches

@@ -35,6 +35,18 @@ Comparator
 - The comparator bench's last decision ended after the transient stopped once its measurement moved
   to Tcl, which reads each clock pulse to its falling edge. The transient now runs to 400 ns.
 
+- The 2 ns stretch decision time was missed at ss_hot (2.03 ns on the schematic), and about 4 fF of
+  wiring on each inner node was seen to add 0.4 ns there. Most of the time is the first-stage
+  fall: FN reached half supply 1.55 ns after CKC, and the second stage and SR latch took the other
+  0.5 ns. Three attempts were recorded with scratch runs of the comparator bench (schematic, ss_hot):
+
+  - A 4 um tail in place of 2 um gave 1.85 ns.
+  - The 4 um tail with an input pair of 16/0.5 um (the same 8 um2 of gate) gave 1.40 ns, but the
+    offset sigma over the 30 fixed-seed samples rose from 3.46 to 3.86 mV, so it was not kept.
+  - The 4 um tail with an input pair of 12/0.75 um (9 um2) gave 1.56 ns with the offset sigma
+    unchanged at 3.46 mV, and decisions kept their sign at ±0.02 mV at every corner. This is the
+    design now. The larger gate adds about 9 fF to each top plate.
+
 Sampler
 -------
 

@@ -178,3 +178,65 @@ proc adcmeasure::lowest_after {table strobe nodes vdd} {
         waveform::extreme min $times [waveform::column $table $node] $start
     }]]
 }
+
+# RESIDUES ON FLOATING INPUTS
+# One dict for each frame from a falling edge of sample to its next rise: the difference plus - minus
+# and the common mode read before seconds ahead of the first clock rise, the difference left after
+# each decision against that reference, and the common-mode step of each decision. A decision is
+# read before seconds ahead of the next rise, or of where it would come for the last one, so the
+# comparator must be back in reset by then and sample must still be low.
+proc adcmeasure::frame_residues {table clock sample plus minus vdd before} {
+    set times [waveform::column $table time]
+    set clockValues [waveform::column $table $clock]
+    set sampleValues [waveform::column $table $sample]
+    set differences [lmap p [waveform::column $table $plus] m [waveform::column $table $minus] {expr {$p - $m}}]
+    set commons [lmap p [waveform::column $table $plus] m [waveform::column $table $minus] {expr {($p + $m) / 2}}]
+    set level [expr {$vdd / 2}]
+    set sampleRises [waveform::cross $times $sampleValues $level rise]
+    set falls [waveform::cross $times $sampleValues $level fall]
+    if {$falls eq {}} {
+        error "$sample never fell"
+    }
+
+    set frames {}
+    foreach fall $falls {
+        set end [lindex $times end]
+        foreach candidate $sampleRises {
+            if {$candidate > $fall} {
+                set end $candidate
+                break
+            }
+        }
+        set rises [lmap rise [waveform::cross $times $clockValues $level rise $fall] {
+            if {$rise >= $end} continue
+            set rise
+        }]
+        if {[llength $rises] < 2} {
+            error "the frame from [format %.4g $fall] s holds [llength $rises] clock rises, and two or more are needed"
+        }
+        set period [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
+        set start [expr {[lindex $rises 0] - $before}]
+        if {$start <= $fall} {
+            error "the reference at [format %.4g $start] s comes before $sample fell"
+        }
+        set reads [lmap rise [lrange $rises 1 end] {expr {$rise - $before}}]
+        lappend reads [expr {[lindex $rises end] + $period - $before}]
+        if {[lindex $reads end] >= $end} {
+            error "the reading after the last decision of the frame from [format %.4g $fall] s comes after $sample rose or the run ended"
+        }
+
+        set reference [waveform::value_at $times $differences $start]
+        set previous [waveform::value_at $times $commons $start]
+        set residues {}
+        set steps {}
+        foreach at $reads {
+            lappend residues [expr {[waveform::value_at $times $differences $at] - $reference}]
+            set common [waveform::value_at $times $commons $at]
+            lappend steps [expr {$common - $previous}]
+            set previous $common
+        }
+        lappend frames [dict create start $fall rises $rises difference $reference \
+            common [waveform::value_at $times $commons $start] residues $residues steps $steps]
+    }
+    return $frames
+}

@@ -141,4 +141,58 @@ test levels-undecided {an output at mid supply is an error} -body {
     adcmeasure::levels_after $table v(ckc) v(q) 1.8 {1}
 } -returnCodes error -match glob -result {*not a logic level*}
 
+# RESIDUES ON FLOATING INPUTS
+# SAMPLE falls at 2 and rises at 20, the clock rises at 4, 6 and 8. Each decision moves v(p) up by
+# 1 mV and v(n) down by 0.5 mV, from 2 mV apart at 0.9 V common mode. v(p) jumps by 6 mV after 10,
+# where the last decision must no longer be read.
+proc floating_table {} {
+    dict create \
+        time   {0    1    1.9  2.1  3.5  3.9  4.1  4.9    5.1    5.5    5.9    6.1    6.9   7.1   7.5   7.9   8.1   8.9    9.1    9.5    10     10.5   19.9   20.1   21} \
+        v(s)   {1.8  1.8  1.8  0    0    0    0    0      0      0      0      0      0     0     0     0     0     0      0      0      0      0      0      1.8    1.8} \
+        v(ckc) {0    0    0    0    0    0    1.8  1.8    0      0      0      1.8    1.8   0     0     0     1.8   1.8    0      0      0      0      0      0      0} \
+        v(p)   {.901 .901 .901 .901 .901 .901 .901 .902   .902   .902   .902   .902   .903  .903  .903  .903  .903  .904   .904   .904   .904   .910   .910   .910   .910} \
+        v(n)   {.899 .899 .899 .899 .899 .899 .899 .8985  .8985  .8985  .8985  .8985  .898  .898  .898  .898  .898  .8975  .8975  .8975  .8975  .8975  .8975  .8975  .8975}
+}
+
+proc in_mv {values} {
+    lmap value $values {format %.4f [expr {1e3 * $value}]}
+}
+
+test residues-known {the difference left after each decision, read half a unit before the next rise} -body {
+    set frame [lindex [adcmeasure::frame_residues [floating_table] v(ckc) v(s) v(p) v(n) 1.8 0.5] 0]
+    list [in_mv [dict get $frame difference]] [in_mv [dict get $frame residues]]
+} -result {2.0000 {1.5000 3.0000 4.5000}}
+
+test residues-sign {swapping the inputs swaps the sign of every residue} -body {
+    set frame [lindex [adcmeasure::frame_residues [floating_table] v(ckc) v(s) v(n) v(p) 1.8 0.5] 0]
+    in_mv [dict get $frame residues]
+} -result {-1.5000 -3.0000 -4.5000}
+
+test residues-common {the common mode and its step at each decision} -body {
+    set frame [lindex [adcmeasure::frame_residues [floating_table] v(ckc) v(s) v(p) v(n) 1.8 0.5] 0]
+    list [format %.4f [dict get $frame common]] [in_mv [dict get $frame steps]]
+} -result {0.9000 {0.2500 0.2500 0.2500}}
+
+test residues-one-rise {a frame with one clock rise gives no period} -body {
+    set table [floating_table]
+    dict set table v(ckc) [lreplace [dict get $table v(ckc)] 11 17 0 0 0 0 0 0 0]
+    adcmeasure::frame_residues $table v(ckc) v(s) v(p) v(n) 1.8 0.5
+} -returnCodes error -match glob -result {*holds 1 clock rises*}
+
+test residues-late-read {a last reading after SAMPLE rose is an error} -body {
+    set table [floating_table]
+    dict set table v(s) [lreplace [dict get $table v(s)] 19 24 1.8 1.8 1.8 1.8 1.8 1.8]
+    adcmeasure::frame_residues $table v(ckc) v(s) v(p) v(n) 1.8 0.5
+} -returnCodes error -match glob -result {*comes after v(s) rose*}
+
+test residues-no-sample {a SAMPLE that never falls is an error} -body {
+    set table [floating_table]
+    dict set table v(s) [lrepeat 25 1.8]
+    adcmeasure::frame_residues $table v(ckc) v(s) v(p) v(n) 1.8 0.5
+} -returnCodes error -match glob -result {*never fell*}
+
+test residues-missing-vector {a vector the run did not write is an error} -body {
+    adcmeasure::frame_residues [dict remove [floating_table] v(n)] v(ckc) v(s) v(p) v(n) 1.8 0.5
+} -returnCodes error -match glob -result {*no vector v(n)*}
+
 cleanupTests

@@ -1,0 +1,473 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file join $root build layout]
+
+# DEVICE SIZES
+# W and L in um, as in the schematic (xschem/comparator.sch).
+set sizes {
+    MT1 nfet_01v8     8 0.15
+    M1  nfet_01v8_lvt 12 0.75
+    M2  nfet_01v8_lvt 12 0.75
+    MS1 nfet_01v8     4 0.3
+    MS2 nfet_01v8     4 0.3
+    MP1 pfet_01v8     1 0.15
+    MP2 pfet_01v8     1 0.15
+    MC1 pfet_01v8_lvt 4 0.5
+    MC2 pfet_01v8_lvt 4 0.5
+    MIP pfet_01v8     2 0.15
+    MIN nfet_01v8     1 0.15
+    MT2 pfet_01v8     1 0.15
+    MR1 nfet_01v8_lvt 2 0.15
+    MR2 nfet_01v8_lvt 2 0.15
+    ML1 pfet_01v8     1 0.15
+    ML2 pfet_01v8     1 0.15
+    ML3 nfet_01v8     1 0.15
+    ML4 nfet_01v8     1 0.15
+    MQ1 pfet_01v8     2 0.15
+    MQ2 pfet_01v8     2 0.15
+    MQ3 nfet_01v8     1 0.15
+    MQ4 nfet_01v8     1 0.15
+    MB1 pfet_01v8     2 0.15
+    MB2 pfet_01v8     2 0.15
+    MB3 nfet_01v8     1 0.15
+    MB4 nfet_01v8     1 0.15
+}
+
+# Drawn as halves of W/2 in parallel (A left, B right), so that every row is a mirror image about
+# x = 0. The input pair's dummies (DL, DR) take the size of one half of M1.
+set halved {M1 M2 MT1 MIP MT2 MIN}
+
+foreach {name model width length} $sizes {
+    set size($name) [list $model $width $length]
+}
+foreach name $halved {
+    lassign $size($name) model width length
+    foreach half {A B} {
+        set size($name$half) [list $model [expr {$width / 2.0}] $length]
+    }
+}
+set size(DL) $size(M1A)
+set size(DR) $size(M1A)
+
+# PLACEMENT
+# Device centres along x (um), one row a line from the bottom, and the side that faces the row's
+# gate channel. Left of the axis lie FP, ON and Q, right of it FN, OP and QB, except in the ABBA
+# input pair, whose pitch follows its length.
+set step [expr {max(2.0, [lindex $size(M1) 2] + 1.25)}]
+set rows [list \
+    tail   top    {MS1 -2.505 MT1A -0.8 MT1B 0.8 MS2 2.505} \
+    pair   bottom [list DL [expr {-2.5 * $step}] M1A [expr {-1.5 * $step}] M2A [expr {-0.5 * $step}] \
+                      M2B [expr {0.5 * $step}] M1B [expr {1.5 * $step}] DR [expr {2.5 * $step}]] \
+    load   bottom {MP1 -3.4 MC2 -2 MIPA -0.55 MIPB 0.55 MC1 2 MP2 3.4} \
+    latch  top    {MQ2 -4.7 MQ1 -3.65 ML2 -2.6 MT2A -0.5 MT2B 0.5 ML1 2.6 MB1 3.65 MB2 4.7} \
+    reset  bottom {MQ4 -4.7 MQ3 -3.65 ML4 -2.6 MR2 -1.55 MINA -0.5 MINB 0.5 MR1 1.55 ML3 2.6
+                   MB3 3.65 MB4 4.7}]
+
+# Vertical metal3 lines (um), each used over part of the height. FN and FP pass the pair midway
+# between their strips, and VSS stands on the pair's side taps, 0.64 um outside the dummies.
+set landing [expr {2.5 * $step + [lindex $size(M1) 2] / 2.0 + 0.145}]
+foreach {left right offset} [list FP FN $step FNL FPR [expr {1.5 * $step}] INP INN [expr {1.4 * $step}] \
+        SN1 SN2 [expr {2 * $step}] CKCOL CKCOR [expr {2 * $step + 0.7}] VSSL VSSR [expr {$landing + 0.64}] \
+        CKCL CKCR 0.7 ON OP 3.1 Q QB 4.92] {
+    set column($left) [expr {-$offset}]
+    set column($right) $offset
+}
+set column(CKC) 0
+set column(CKB) 0
+set edge [expr {$column(VSSR) + 0.45}]   ;# half width of the rails and the well
+set rail 1.0            ;# rail height
+set clear 0.3           ;# rail to diffusion
+set pitch 0.5           ;# metal2 track pitch
+set reach 0.45          ;# gate contact to its first track
+
+# GEOMETRY HELPERS
+# Units are um; Magic's internal grid is 5 nm.
+proc grid {value} {expr {int(round($value * 200))}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.32}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.23}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Vias are painted last, so that no metal painted later covers a cut.
+set cuts {}
+proc via1 {x y} {lappend ::cuts [list via1 $x $y]}
+proc via2 {x y} {lappend ::cuts [list via2 $x $y]}
+proc stack {x y} {via1 $x $y; via2 $x $y}
+
+proc paint_cuts {} {
+    foreach cut $::cuts {
+        lassign $cut kind x y
+        if {$kind eq "via1"} {
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        } else {
+            rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+            rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        }
+    }
+}
+
+# DEVICES
+# Each device is the kit's generator cell with one finger and no guard ring, placed by the centre
+# of its diffusion. The source and drain contacts lie 0.145 um outside the gate, and the gate
+# contact lies 0.275 um (nMOS) or 0.32 um (pMOS) beyond the diffusion.
+
+proc place {name x y gate} {
+    global size device
+    lassign $size($name) model width length
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name w $width l $length nf 1 m 1 guard 0 \
+        topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}]
+    set cell [instance list celldef $name]
+    load $cell
+    select top cell
+    lassign [box values] left bottom
+    select area ndiffc,pdiffc
+    lassign [select bbox] x1 y1 x2 y2
+    load comparator
+    select cell $name
+    move e [expr {[grid $x] - ($x1 + $x2) / 2 + $left}]
+    move n [expr {[grid $y] - ($y1 + $y2) / 2 + $bottom}]
+    select clear
+    set device($name) [list $x $y $width $length [string index $model 0] $gate]
+}
+
+proc place_row {row y} {
+    foreach {name gate devices} $::rows {
+        if {$name ne $row} continue
+        foreach {device x} $devices {place $device $x $y $gate}
+    }
+}
+
+proc widest {row} {
+    set widest 0
+    foreach {name gate devices} $::rows {
+        if {$name ne $row} continue
+        foreach {device x} $devices {
+            set widest [expr {max($widest, [lindex $::size($device) 1])}]
+        }
+    }
+    return $widest
+}
+
+proc highest_gate {row} {
+    set highest -1e9
+    foreach {name gate devices} $::rows {
+        if {$name ne $row} continue
+        foreach {device x} $devices {set highest [expr {max($highest, [gate $device])}]}
+    }
+    return $highest
+}
+
+proc xof {name} {lindex $::device($name) 0}
+proc top {name} {lassign $::device($name) x y width; expr {$y + $width / 2.0}}
+proc bottom {name} {lassign $::device($name) x y width; expr {$y - $width / 2.0}}
+
+proc strip {name side} {
+    lassign $::device($name) x y width length
+    set offset [expr {$length / 2.0 + 0.145}]
+    expr {$side eq "L" ? $x - $offset : $x + $offset}
+}
+
+proc gate {name} {
+    lassign $::device($name) x y width length kind side
+    set offset [expr {$width / 2.0 + ($kind eq "n" ? 0.275 : 0.32)}]
+    expr {$side eq "top" ? $y + $offset : $y - $offset}
+}
+
+# Terminal to a metal2 track: a strip through a via where it crosses the track, or carried on
+# metal1 past its diffusion first, and a gate through a metal1 stub.
+proc tap_strip {name side y} {
+    if {$y > [top $name] - 0.16} {
+        vwire metal1 [strip $name $side] [top $name] $y
+    }
+    via1 [strip $name $side] $y
+}
+
+proc stub {name y} {
+    vwire metal1 [xof $name] [gate $name] $y
+    via1 [xof $name] $y
+}
+
+proc to_rail {name side y} {
+    vwire metal1 [strip $name $side] [expr {$y > [top $name] ? [top $name] : [bottom $name]}] $y
+}
+
+# Track along y from x1 to x2, with its strips, gates and columns.
+proc track {y x1 x2 args} {
+    hwire metal2 $y $x1 $x2
+    foreach {kind what} $args {
+        switch $kind {
+            strip {tap_strip {*}$what $y}
+            gate {stub $what $y}
+            pad {via1 [xof $what] $y}
+            column {via2 $::column($what) $y}
+        }
+    }
+}
+
+# TAPS
+# A rail is a metal1 strip over a tap diffusion of the same length.
+proc tap_rail {kind y} {
+    set x [expr {$::edge - 0.18}]
+    rect [expr {$kind eq "n" ? "nsd" : "psd"}] -$x [expr {$y + 0.25}] $x [expr {$y + 0.75}]
+    rect locali [expr {-$x + 0.04}] [expr {$y + 0.33}] [expr {$x - 0.04}] [expr {$y + 0.67}]
+    rect metal1 -$::edge $y $::edge [expr {$y + $::rail}]
+    rect [expr {$kind eq "n" ? "nsc" : "psc"}] [expr {-$x + 0.12}] [expr {$y + 0.415}] \
+        [expr {$x - 0.12}] [expr {$y + 0.585}]
+    rect mcon [expr {-$x + 0.17}] [expr {$y + 0.415}] [expr {$x - 0.17}] [expr {$y + 0.585}]
+}
+
+# A substrate tap along y, with a metal1 strip over it.
+proc tap_column {x y1 y2} {
+    rect psd [expr {$x - 0.21}] $y1 [expr {$x + 0.21}] $y2
+    rect locali [expr {$x - 0.085}] [expr {$y1 + 0.04}] [expr {$x + 0.085}] [expr {$y2 - 0.04}]
+    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    rect psc [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
+    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.17}] [expr {$x + 0.085}] [expr {$y2 - 0.17}]
+}
+
+# START
+drc off
+snap internal
+load comparator
+
+# ROWS AND CHANNELS
+# From the bottom: VSS rail, tail and switches, channel A, input pair, channel B, precharge and
+# control pair, VDDA rail, second-stage and NOR pMOS, channel C, reset and NOR nMOS, VSS rail.
+# Where two mirror nets must cross (FN and FP in the pair row, OP and ON, Q and QB in channel C),
+# they take neighbouring tracks with mirror nets either side, so that each sees nearly the same
+# capacitance.
+set y(vss_bottom) 0
+set y(tail) [expr {$rail + $clear + [widest tail] / 2.0}]
+place_row tail $y(tail)
+
+set y(ckc_a) [expr {[highest_gate tail] + $reach}]
+set y(fnfp_a) [expr {$y(ckc_a) + $pitch}]
+set y(inp_a) [expr {$y(fnfp_a) + $pitch}]
+set y(inn_a) [expr {$y(inp_a) + $pitch}]
+
+set half [lindex $size(M1A) 1]
+set y(pair) [expr {$y(inn_a) + $half / 2.0 + 0.275}]
+place_row pair $y(pair)
+set y(sn1) [expr {$y(pair) - 0.3 * $half}]
+set y(fn_pair) [expr {$y(pair) - 0.1 * $half}]
+set y(fp_pair) [expr {$y(pair) + 0.1 * $half}]
+set y(sn2) [expr {$y(pair) + 0.3 * $half}]
+
+set y(ckc_b) [expr {$y(pair) + $half / 2.0 + 0.7}]
+set y(fnfp_b) [expr {$y(ckc_b) + $pitch}]
+set y(load) [expr {$y(fnfp_b) + $reach + [widest load] / 2.0 + 0.32}]
+place_row load $y(load)
+
+set y(vdda) [expr {$y(load) + [widest load] / 2.0 + $clear}]
+set y(latch) [expr {$y(vdda) + $rail + $clear + [widest latch] / 2.0}]
+place_row latch $y(latch)
+
+set y(ckb_c) [expr {[highest_gate latch] + $reach}]
+set y(q_c) [expr {$y(ckb_c) + $pitch}]
+set y(op_c) [expr {$y(q_c) + $pitch}]
+set y(on_c) [expr {$y(op_c) + $pitch}]
+set y(qb_c) [expr {$y(on_c) + $pitch}]
+set y(top_c) [expr {$y(qb_c) + $pitch}]
+set y(reset) [expr {$y(top_c) + $reach + [widest reset] / 2.0 + 0.275}]
+place_row reset $y(reset)
+set y(vss_top) [expr {$y(reset) + [widest reset] / 2.0 + $clear}]
+set y(top) [expr {$y(vss_top) + $rail}]
+
+# RAILS AND WELL
+tap_rail p $y(vss_bottom)
+tap_rail n $y(vdda)
+tap_rail p $y(vss_top)
+foreach name {vss_bottom vdda vss_top} {set middle($name) [expr {$y($name) + $rail / 2.0}]}
+
+set well_bottom $y(vdda)
+set well_top $y(vdda)
+foreach {row gate devices} $rows {
+    if {$row ni {load latch}} continue
+    foreach {name x} $devices {
+        select cell $name
+        lassign [box values] left lower right upper
+        set well_bottom [expr {min($well_bottom, $lower / 200.0)}]
+        set well_top [expr {max($well_top, $upper / 200.0)}]
+    }
+}
+select clear
+rect nwell -$edge $well_bottom $edge $well_top
+
+# TAIL AND SWITCHES
+foreach {name side} {MT1A R MT1B L} {to_rail $name $side $middle(vss_bottom)}
+track $y(tail) [strip MS1 R] [strip MS2 L] \
+    strip {MS1 R} strip {MT1A L} strip {MT1B R} strip {MS2 L}
+track $y(tail) $column(SN1) [strip MS1 L] strip {MS1 L} column SN1
+track $y(tail) [strip MS2 R] $column(SN2) strip {MS2 R} column SN2
+
+# CHANNEL A
+track $y(ckc_a) $column(CKCOL) $column(CKCOR) gate MT1A gate MT1B column CKC column CKCOL column CKCOR
+track $y(fnfp_a) [xof MS1] $column(FP) gate MS1 column FP
+track $y(fnfp_a) [xof MS2] $column(FN) gate MS2 column FN
+track $y(inp_a) [xof M1A] [xof M1B] gate M1A gate M1B column INP
+track $y(inn_a) $column(INP) $column(INN) pad M2A pad M2B column INN
+
+# INPUT PAIR
+# ABBA: M1 at both ends with its drains towards the middle, M2 inside with its drains outwards.
+# FN and FP take the middle tracks, each beside one source track, and all four are equally long.
+# The source columns stand outside M1, because a column beside FN's strips alone would load FN
+# more than FP.
+set span $column(SN2)
+track $y(sn1) -$span $span strip {M1A L} strip {M1B R} column SN1
+track $y(fn_pair) [strip M1A L] [strip M1B R] strip {M1A R} strip {M1B L} column FN column FNL
+track $y(fp_pair) [strip M1A L] [strip M1B R] strip {M2A L} strip {M2B R} column FP column FPR
+track $y(sn2) -$span $span strip {M2A R} strip {M2B L} column SN2
+# Both source columns run up to the upper source track, although SN1 ends on the lower one.
+foreach net {SN1 SN2} {vwire metal3 $column($net) $y(tail) $y(sn2) 0.3}
+
+# DUMMIES AND SIDE TAPS
+# Gate, drain and source are tied to the outer strip, and that to a substrate tap beside it, which
+# keeps the pair within the kit's latch-up distance of a tap however tall it is drawn.
+foreach name {DL DR} side {L R} other {R L} net {VSSL VSSR} {
+    set sign [expr {$side eq "L" ? -1 : 1}]
+    set outer [strip $name $side]
+    set inner [strip $name $other]
+    rect metal1 [expr {$outer + $sign * 0.115}] [expr {[top $name] - 0.3}] \
+        [expr {$inner - $sign * 0.115}] [expr {[top $name] + 0.3}]
+    rect metal1 [expr {$outer + $sign * 0.115}] [expr {[gate $name] - 0.115}] \
+        [xof $name] [expr {[bottom $name] + 0.4}]
+    tap_column $column($net) [bottom $name] [top $name]
+    hwire metal1 $y(pair) $outer $column($net) 0.3
+    stack $column($net) $y(pair)
+}
+
+# CHANNEL B
+track $y(ckc_b) $column(CKCOL) $column(CKCOR) gate MP1 gate MIPA gate MIPB gate MP2 \
+    column CKCOL column CKCOR column CKCL column CKCR
+track $y(fnfp_b) [xof MC2] $column(FP) gate MC2 column FP
+track $y(fnfp_b) [xof MC1] $column(FN) gate MC1 column FN
+
+# PRECHARGE, CONTROL PAIR AND CLOCK INVERTER PMOS
+# The drains of FN on the left reach the pair's FN track through a column of their own, and FP's
+# on the right likewise, so that no FN and FP tracks cross in this row.
+foreach {name side} {MP1 L MC2 R MIPA L MIPB R MC1 L MP2 R} {to_rail $name $side $middle(vdda)}
+track $y(load) [strip MP1 R] [strip MC2 L] strip {MP1 R} strip {MC2 L} column FNL
+track $y(load) [strip MIPA R] [strip MIPB L] strip {MIPA R} strip {MIPB L} column CKB
+track $y(load) [strip MC1 R] [strip MP2 L] strip {MC1 R} strip {MP2 L} column FPR
+
+# SECOND STAGE AND NOR PMOS
+foreach {name side} {MQ1 R MT2A R MT2B L MB1 L} {to_rail $name $side $middle(vdda)}
+hwire metal1 $y(latch) [strip MQ2 R] [strip MQ1 L] 0.23
+hwire metal1 $y(latch) [strip MB1 R] [strip MB2 L] 0.23
+track $y(latch) [strip ML2 R] [strip ML1 L] \
+    strip {ML2 R} strip {MT2A L} strip {MT2B R} strip {ML1 L}
+track $y(latch) [strip ML2 L] $column(ON) strip {ML2 L} column ON
+track $y(latch) [strip ML1 R] $column(OP) strip {ML1 R} column OP
+stack [strip MQ2 L] $y(latch)
+stack [strip MB2 R] $y(latch)
+
+# CHANNEL C
+# Devices that share a gate net in the two rows share one metal1 line.
+foreach {upper lower} {MQ2 MQ4 MQ1 MQ3 ML2 ML4 ML1 ML3 MB1 MB3 MB2 MB4} {
+    vwire metal1 [xof $upper] [gate $upper] [gate $lower]
+}
+track $y(ckb_c) [xof MT2A] [xof MT2B] gate MT2A gate MT2B column CKB
+track $y(q_c) $column(Q) [xof MB2] pad MB2 column Q
+track $y(op_c) [xof ML2] [xof MB1] pad ML2 pad MB1 column OP
+track $y(on_c) [xof MQ1] [xof ML1] pad MQ1 pad ML1 column ON
+track $y(qb_c) [xof MQ2] $column(QB) pad MQ2 column QB
+track $y(top_c) $column(CKCL) $column(CKCR) gate MINA gate MINB column CKCL column CKCR
+track $y(top_c) [xof MR2] $column(FP) gate MR2 column FP
+track $y(top_c) [xof MR1] $column(FN) gate MR1 column FN
+
+# RESET, LATCH AND NOR NMOS
+foreach {name side} {MQ4 R MQ3 R ML4 R MR2 R MINA L MINB R MR1 L ML3 L MB3 L MB4 L} {
+    to_rail $name $side $middle(vss_top)
+}
+track $y(reset) [strip MINA R] [strip MINB L] strip {MINA R} strip {MINB L} column CKB
+track $y(reset) $column(ON) [strip MR2 L] strip {ML4 L} strip {MR2 L} column ON
+track $y(reset) [strip MR1 R] $column(OP) strip {MR1 R} strip {ML3 R} column OP
+track $y(reset) [strip MQ4 L] [strip MQ3 L] strip {MQ3 L}
+track $y(reset) [strip MB3 R] [strip MB4 R] strip {MB3 R}
+stack [strip MQ4 L] $y(reset)
+stack [strip MB4 R] $y(reset)
+
+# COLUMNS
+foreach {net from to} [list \
+        CKC 0 $y(ckc_a) \
+        CKCOL $y(ckc_a) $y(ckc_b) \
+        CKCOR $y(ckc_a) $y(ckc_b) \
+        FNL $y(fn_pair) $y(load) \
+        FPR $y(fn_pair) $y(load) \
+        CKCL $y(ckc_b) $y(top_c) \
+        CKCR $y(ckc_b) $y(top_c) \
+        CKB $y(load) $y(reset) \
+        FP $y(fnfp_a) $y(top_c) \
+        FN $y(fnfp_a) $y(top_c) \
+        INP 0 $y(inp_a) \
+        INN 0 $y(inn_a) \
+        ON $y(latch) $y(reset) \
+        OP $y(latch) $y(reset) \
+        Q $y(latch) $y(top) \
+        QB $y(latch) $y(top) \
+        VSSL $middle(vss_bottom) $middle(vss_top) \
+        VSSR $middle(vss_bottom) $middle(vss_top)] {
+    vwire metal3 $column($net) $from $to 0.3
+}
+foreach net {VSSL VSSR} {
+    stack $column($net) $middle(vss_bottom)
+    stack $column($net) $middle(vss_top)
+}
+
+paint_cuts
+
+# PORTS
+proc pin {name layer x1 y1 x2 y2 index} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    port make $index
+}
+foreach {name index} {INP 1 INN 2 CKC 3} {
+    pin $name metal3 [expr {$column($name) - 0.15}] 0 [expr {$column($name) + 0.15}] 0.3 $index
+}
+foreach {name index} {Q 4 QB 5} {
+    pin $name metal3 [expr {$column($name) - 0.15}] [expr {$y(top) - 0.3}] \
+        [expr {$column($name) + 0.15}] $y(top) $index
+}
+pin VDDA metal1 -$edge $y(vdda) $edge [expr {$y(vdda) + $rail}] 6
+pin VSS metal1 -$edge $y(vss_bottom) $edge [expr {$y(vss_bottom) + $rail}] 7
+
+# INNER NET NAMES
+# The schematic's names, so that the extracted netlist and probes use them.
+foreach {name layer x height} [list \
+        FN metal3 $column(FN) $y(fnfp_b) \
+        FP metal3 $column(FP) $y(fnfp_b) \
+        SN1 metal3 $column(SN1) $y(tail) \
+        SN2 metal3 $column(SN2) $y(tail) \
+        TAIL metal2 0 $y(tail) \
+        CKB metal3 $column(CKB) $y(ckb_c) \
+        TAIL2 metal2 0 $y(latch) \
+        OP metal3 $column(OP) $y(op_c) \
+        ON metal3 $column(ON) $y(on_c) \
+        QM metal1 [expr {([strip MQ2 R] + [strip MQ1 L]) / 2}] $y(latch) \
+        QBM metal1 [expr {([strip MB1 R] + [strip MB2 L]) / 2}] $y(latch)] {
+    box values [grid $x] [grid $height] [grid $x] [grid $height]
+    label $name c $layer
+}
+
+# OUTPUT
+file mkdir $out
+select top cell
+puts "comparator: [format %.3f [expr {2 * $edge}]] um x [format %.3f $y(top)] um"
+gds write [file join $out comparator.gds]
+quit -noprompt

@@ -44,8 +44,16 @@ Comparator
   - The 4 um tail with an input pair of 16/0.5 um (the same 8 um2 of gate) gave 1.40 ns, but the
     offset sigma over the 30 fixed-seed samples rose from 3.46 to 3.86 mV, so it was not kept.
   - The 4 um tail with an input pair of 12/0.75 um (9 um2) gave 1.56 ns with the offset sigma
-    unchanged at 3.46 mV, and decisions kept their sign at ±0.02 mV at every corner. This is the
-    design now. The larger gate adds about 9 fF to each top plate.
+    unchanged at 3.46 mV, and decisions kept their sign at ±0.02 mV at every corner. The input pair
+    kept these sizes. The larger gate adds about 9 fF to each top plate.
+
+- On the first drawn comparator the decision time at ss_hot was 2.20 ns extracted, against 1.56 ns
+  on the schematic, because FN and FP each carried 13 fF of wiring. A fourth attempt was made on
+  the extracted cell. An 8 um tail with a control pair of 4/0.5 um gave 1.95 ns and an offset sigma
+  of 2.95 mV, but on the schematic the decisions at ±0.02 mV took the wrong sign at ss_cold. The
+  weaker control pair let the second stage's kickback decide, as in the first cut. The control
+  pair stays 6/0.5 um, and the tail is now 8 um (1.47 ns at ss_hot on the schematic, with the sign
+  kept at ±0.02 mV at every corner).
 
 Sampler
 -------

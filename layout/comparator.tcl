@@ -4,15 +4,15 @@ set out [file join $root build layout]
 # DEVICE SIZES
 # W and L in um, as in the schematic (xschem/comparator.sch).
 set sizes {
-    MT1 nfet_01v8     8 0.15
+    MT1 nfet_01v8     16 0.15
     M1  nfet_01v8_lvt 12 0.75
     M2  nfet_01v8_lvt 12 0.75
     MS1 nfet_01v8     4 0.3
     MS2 nfet_01v8     4 0.3
     MP1 pfet_01v8     1 0.15
     MP2 pfet_01v8     1 0.15
-    MC1 pfet_01v8_lvt 4 0.5
-    MC2 pfet_01v8_lvt 4 0.5
+    MC1 pfet_01v8_lvt 6 0.5
+    MC2 pfet_01v8_lvt 6 0.5
     MIP pfet_01v8     2 0.15
     MIN nfet_01v8     1 0.15
     MT2 pfet_01v8     1 0.15
@@ -32,8 +32,11 @@ set sizes {
     MB4 nfet_01v8     1 0.15
 }
 
-# Drawn as halves of W/2 in parallel (A left, B right), so that every row is a mirror image about
-# x = 0. The input pair's dummies (DL, DR) take the size of one half of M1.
+# The input pair is a cross-quad: each device is split into two halves of W/2, M1A and M2A in the
+# lower row and M2B and M1B above them, so that both devices share one centroid and each has one
+# half on either side of the axis. Every half has its gate at the bottom and its drain towards the
+# axis, and both rows end in dummies the size of one half. The other halved devices stand side by
+# side, so that every row is a mirror image about x = 0.
 set halved {M1 M2 MT1 MIP MT2 MIN}
 
 foreach {name model width length} $sizes {
@@ -45,35 +48,38 @@ foreach name $halved {
         set size($name$half) [list $model [expr {$width / 2.0}] $length]
     }
 }
-set size(DL) $size(M1A)
-set size(DR) $size(M1A)
+foreach name {DL1 DR1 DL2 DR2} {set size($name) $size(M1A)}
 
 # PLACEMENT
 # Device centres along x (um), one row a line from the bottom, and the side that faces the row's
-# gate channel. Left of the axis lie FP, ON and Q, right of it FN, OP and QB, except in the ABBA
-# input pair, whose pitch follows its length.
+# gate channel. The pair rows' pitch follows the pair's length.
 set step [expr {max(2.0, [lindex $size(M1) 2] + 1.25)}]
+proc spread {names} {
+    set places {}
+    foreach name $names offset {-1.5 -0.5 0.5 1.5} {lappend places $name [expr {$offset * $::step}]}
+    return $places
+}
 set rows [list \
-    tail   top    {MS1 -2.505 MT1A -0.8 MT1B 0.8 MS2 2.505} \
-    pair   bottom [list DL [expr {-2.5 * $step}] M1A [expr {-1.5 * $step}] M2A [expr {-0.5 * $step}] \
-                      M2B [expr {0.5 * $step}] M1B [expr {1.5 * $step}] DR [expr {2.5 * $step}]] \
-    load   bottom {MP1 -3.4 MC2 -2 MIPA -0.55 MIPB 0.55 MC1 2 MP2 3.4} \
+    tail   top    {MS1 -2 MT1A -0.8 MT1B 0.8 MS2 2} \
+    lower  bottom [spread {DL1 M1A M2A DR1}] \
+    upper  bottom [spread {DL2 M2B M1B DR2}] \
+    load   bottom {MIPA -4.45 MP1 -3.4 MC2 -2 MC1 2 MP2 3.4 MIPB 4.45} \
     latch  top    {MQ2 -4.7 MQ1 -3.65 ML2 -2.6 MT2A -0.5 MT2B 0.5 ML1 2.6 MB1 3.65 MB2 4.7} \
     reset  bottom {MQ4 -4.7 MQ3 -3.65 ML4 -2.6 MR2 -1.55 MINA -0.5 MINB 0.5 MR1 1.55 ML3 2.6
                    MB3 3.65 MB4 4.7}]
 
-# Vertical metal3 lines (um), each used over part of the height. FN and FP pass the pair midway
-# between their strips, and VSS stands on the pair's side taps, 0.64 um outside the dummies.
-set landing [expr {2.5 * $step + [lindex $size(M1) 2] / 2.0 + 0.145}]
-foreach {left right offset} [list FP FN $step FNL FPR [expr {1.5 * $step}] INP INN [expr {1.4 * $step}] \
-        SN1 SN2 [expr {2 * $step}] CKCOL CKCOR [expr {2 * $step + 0.7}] VSSL VSSR [expr {$landing + 0.64}] \
-        CKCL CKCR 0.7 ON OP 3.1 Q QB 4.92] {
+# Vertical metal3 lines (um) in mirror pairs, each used over part of the height. VSS stands on the
+# pair's side taps, at least 0.64 um outside the dummies.
+set landing [expr {1.5 * $step + [lindex $size(M1) 2] / 2.0 + 0.145}]
+set vss [expr {max($landing + 0.64, 4.16)}]
+foreach {left right offset} [list FP FN 2.0 INNL INPR [expr {0.5 * $step}] INP INN 2.7 \
+        SN1 SN2 3.4 VSSL VSSR $vss CKCOL CKCOR [expr {$vss + 0.74}] CKCL CKCR 0.7 ON OP 3.1 \
+        Q QB 4.92] {
     set column($left) [expr {-$offset}]
     set column($right) $offset
 }
-set column(CKC) 0
 set column(CKB) 0
-set edge [expr {$column(VSSR) + 0.45}]   ;# half width of the rails and the well
+set edge [expr {$column(CKCOR) + 0.5}]   ;# half width of the rails and the well
 set rail 1.0            ;# rail height
 set clear 0.3           ;# rail to diffusion
 set pitch 0.5           ;# metal2 track pitch
@@ -202,6 +208,14 @@ proc stub {name y} {
     via1 [xof $name] $y
 }
 
+# A gate to the metal3 column over it, moved along a metal1 stub where the vias would crowd the
+# device's strips.
+proc lift {name net offset} {
+    set y [expr {[gate $name] + $offset}]
+    vwire metal1 [xof $name] [gate $name] $y
+    stack $::column($net) $y
+}
+
 proc to_rail {name side y} {
     vwire metal1 [strip $name $side] [expr {$y > [top $name] ? [top $name] : [bottom $name]}] $y
 }
@@ -246,31 +260,23 @@ snap internal
 load comparator
 
 # ROWS AND CHANNELS
-# From the bottom: VSS rail, tail and switches, channel A, input pair, channel B, precharge and
-# control pair, VDDA rail, second-stage and NOR pMOS, channel C, reset and NOR nMOS, VSS rail.
-# Where two mirror nets must cross (FN and FP in the pair row, OP and ON, Q and QB in channel C),
-# they take neighbouring tracks with mirror nets either side, so that each sees nearly the same
-# capacitance.
+# From the bottom: VSS rail, tail and switches, channel A, the two pair rows, channel B, precharge
+# and control pair, VDDA rail, second-stage and NOR pMOS, channel C, reset and NOR nMOS, VSS rail.
 set y(vss_bottom) 0
 set y(tail) [expr {$rail + $clear + [widest tail] / 2.0}]
 place_row tail $y(tail)
 
-set y(ckc_a) [expr {[highest_gate tail] + $reach}]
-set y(fnfp_a) [expr {$y(ckc_a) + $pitch}]
-set y(inp_a) [expr {$y(fnfp_a) + $pitch}]
-set y(inn_a) [expr {$y(inp_a) + $pitch}]
+set y(ckc_a) [expr {[highest_gate tail] + 0.2 + $pitch}]
+set y(in_a) [expr {$y(ckc_a) + $pitch}]
 
 set half [lindex $size(M1A) 1]
-set y(pair) [expr {$y(inn_a) + $half / 2.0 + 0.275}]
-place_row pair $y(pair)
-set y(sn1) [expr {$y(pair) - 0.3 * $half}]
-set y(fn_pair) [expr {$y(pair) - 0.1 * $half}]
-set y(fp_pair) [expr {$y(pair) + 0.1 * $half}]
-set y(sn2) [expr {$y(pair) + 0.3 * $half}]
+set y(lower) [expr {$y(in_a) + $reach + $half / 2.0 + 0.275}]
+place_row lower $y(lower)
+set y(upper) [expr {$y(lower) + $half + 0.9}]
+place_row upper $y(upper)
 
-set y(ckc_b) [expr {$y(pair) + $half / 2.0 + 0.7}]
-set y(fnfp_b) [expr {$y(ckc_b) + $pitch}]
-set y(load) [expr {$y(fnfp_b) + $reach + [widest load] / 2.0 + 0.32}]
+set y(ckc_b) [expr {$y(upper) + $half / 2.0 + 0.7}]
+set y(load) [expr {$y(ckc_b) + $pitch + [widest load] / 2.0 + 0.32}]
 place_row load $y(load)
 
 set y(vdda) [expr {$y(load) + [widest load] / 2.0 + $clear}]
@@ -308,6 +314,19 @@ foreach {row gate devices} $rows {
 select clear
 rect nwell -$edge $well_bottom $edge $well_top
 
+# MIRROR NETS THAT CROSS
+# Magic couples a wire to the nearest wire of its own layer up to 8 um away, so two mirror nets
+# that cross cannot just take neighbouring tracks. A crossing track must see the same neighbours
+# as its mirror: both lie between tracks of one net on either side, over a row that looks the
+# same at both heights, and every column that meets them runs on past both.
+
+# INPUTS
+# Each input reaches its lower half in channel A and its upper half through a column on the other
+# side. The two cross over the VSS rail, under a VSS track and away from every other signal.
+track 0.25 $column(INNL) $column(INN) column INNL column INN
+track 0.75 $column(INP) $column(INPR) column INP column INPR
+track 1.25 $column(VSSL) $column(VSSR) column VSSL column VSSR
+
 # TAIL AND SWITCHES
 foreach {name side} {MT1A R MT1B L} {to_rail $name $side $middle(vss_bottom)}
 track $y(tail) [strip MS1 R] [strip MS2 L] \
@@ -316,54 +335,67 @@ track $y(tail) $column(SN1) [strip MS1 L] strip {MS1 L} column SN1
 track $y(tail) [strip MS2 R] $column(SN2) strip {MS2 R} column SN2
 
 # CHANNEL A
-track $y(ckc_a) $column(CKCOL) $column(CKCOR) gate MT1A gate MT1B column CKC column CKCOL column CKCOR
-track $y(fnfp_a) [xof MS1] $column(FP) gate MS1 column FP
-track $y(fnfp_a) [xof MS2] $column(FN) gate MS2 column FN
-track $y(inp_a) [xof M1A] [xof M1B] gate M1A gate M1B column INP
-track $y(inn_a) $column(INP) $column(INN) pad M2A pad M2B column INN
+foreach name {MS1 MS2} net {FP FN} {lift $name $net 0.2}
+track $y(ckc_a) $column(CKCOL) $column(CKCOR) gate MT1A gate MT1B column CKCOL column CKCOR
+track $y(in_a) $column(INP) [xof M1A] gate M1A column INP
+track $y(in_a) [xof M2A] $column(INN) gate M2A column INN
 
 # INPUT PAIR
-# ABBA: M1 at both ends with its drains towards the middle, M2 inside with its drains outwards.
-# FN and FP take the middle tracks, each beside one source track, and all four are equally long.
-# The source columns stand outside M1, because a column beside FN's strips alone would load FN
-# more than FP.
-set span $column(SN2)
-track $y(sn1) -$span $span strip {M1A L} strip {M1B R} column SN1
-track $y(fn_pair) [strip M1A L] [strip M1B R] strip {M1A R} strip {M1B L} column FN column FNL
-track $y(fp_pair) [strip M1A L] [strip M1B R] strip {M2A L} strip {M2B R} column FP column FPR
-track $y(sn2) -$span $span strip {M2A R} strip {M2B L} column SN2
-# Both source columns run up to the upper source track, although SN1 ends on the lower one.
-foreach net {SN1 SN2} {vwire metal3 $column($net) $y(tail) $y(sn2) 0.3}
+# The drains cross to the far column over the lower row and the sources over the upper one, each
+# pair of crossing tracks between two VSS tracks tied to the dummies.
+foreach offset {-1.25 1.25} {
+    foreach row {lower upper} left {DL1 DL2} right {DR1 DR2} {
+        track [expr {$y($row) + $offset}] [expr {[strip $left L] - 0.1}] \
+            [expr {[strip $right R] + 0.1}] strip [list $left R] strip [list $right L]
+    }
+}
+track [expr {$y(lower) - 0.25}] [strip M1A R] $column(FN) strip {M1A R} column FN
+track [expr {$y(lower) + 0.25}] $column(FP) [strip M2A L] strip {M2A L} column FP
+track [expr {$y(lower) - 1.75}] $column(SN1) [strip M1A L] strip {M1A L} column SN1
+track [expr {$y(lower) - 1.75}] [strip M2A R] $column(SN2) strip {M2A R} column SN2
+
+track [expr {$y(upper) - 0.25}] $column(SN1) [strip M1B R] strip {M1B R} column SN1
+track [expr {$y(upper) + 0.25}] [strip M2B L] $column(SN2) strip {M2B L} column SN2
+track [expr {$y(upper) - 1.75}] $column(FP) [strip M2B R] strip {M2B R} column FP
+track [expr {$y(upper) - 1.75}] [strip M1B L] $column(FN) strip {M1B L} column FN
+foreach name {M2B M1B} net {INNL INPR} {lift $name $net -0.2}
 
 # DUMMIES AND SIDE TAPS
 # Gate, drain and source are tied to the outer strip, and that to a substrate tap beside it, which
 # keeps the pair within the kit's latch-up distance of a tap however tall it is drawn.
-foreach name {DL DR} side {L R} other {R L} net {VSSL VSSR} {
+foreach name {DL1 DR1 DL2 DR2} side {L R L R} other {R L R L} net {VSSL VSSR VSSL VSSR} {
     set sign [expr {$side eq "L" ? -1 : 1}]
     set outer [strip $name $side]
     set inner [strip $name $other]
     rect metal1 [expr {$outer + $sign * 0.115}] [expr {[top $name] - 0.3}] \
         [expr {$inner - $sign * 0.115}] [expr {[top $name] + 0.3}]
     rect metal1 [expr {$outer + $sign * 0.115}] [expr {[gate $name] - 0.115}] \
-        [xof $name] [expr {[bottom $name] + 0.4}]
+        [xof $name] [expr {[gate $name] + 0.115}]
+    rect metal1 [expr {$outer + $sign * 0.115}] [expr {[gate $name] - 0.115}] \
+        [expr {$outer - $sign * 0.115}] [expr {[bottom $name] + 0.4}]
     tap_column $column($net) [bottom $name] [top $name]
-    hwire metal1 $y(pair) $outer $column($net) 0.3
-    stack $column($net) $y(pair)
+    hwire metal1 [lindex $device($name) 1] $outer $column($net) 0.3
+    stack $column($net) [lindex $device($name) 1]
 }
 
 # CHANNEL B
-track $y(ckc_b) $column(CKCOL) $column(CKCOR) gate MP1 gate MIPA gate MIPB gate MP2 \
+track $y(ckc_b) $column(CKCOL) $column(CKCOR) gate MIPA gate MP1 gate MP2 gate MIPB \
     column CKCOL column CKCOR column CKCL column CKCR
-track $y(fnfp_b) [xof MC2] $column(FP) gate MC2 column FP
-track $y(fnfp_b) [xof MC1] $column(FN) gate MC1 column FN
+foreach name {MC2 MC1} net {FP FN} {lift $name $net 0}
 
 # PRECHARGE, CONTROL PAIR AND CLOCK INVERTER PMOS
-# The drains of FN on the left reach the pair's FN track through a column of their own, and FP's
-# on the right likewise, so that no FN and FP tracks cross in this row.
-foreach {name side} {MP1 L MC2 R MIPA L MIPB R MC1 L MP2 R} {to_rail $name $side $middle(vdda)}
-track $y(load) [strip MP1 R] [strip MC2 L] strip {MP1 R} strip {MC2 L} column FNL
+# The drains cross to the far column on either side of the CKB track, between two VDDA tracks.
+# The clock inverter stands at the ends, away from both.
+foreach {name side} {MIPA L MP1 L MC2 R MC1 L MP2 R MIPB R} {to_rail $name $side $middle(vdda)}
+hwire metal1 $y(load) [strip MP1 R] [strip MC2 L] 0.23
+hwire metal1 $y(load) [strip MC1 R] [strip MP2 L] 0.23
 track $y(load) [strip MIPA R] [strip MIPB L] strip {MIPA R} strip {MIPB L} column CKB
-track $y(load) [strip MC1 R] [strip MP2 L] strip {MC1 R} strip {MP2 L} column FPR
+track [expr {$y(load) - $pitch}] [strip MC2 L] $column(FN) strip {MC2 L} column FN
+track [expr {$y(load) + $pitch}] $column(FP) [strip MC1 R] strip {MC1 R} column FP
+foreach offset {-1.5 1.5} {
+    track [expr {$y(load) + $offset}] [expr {[strip MC2 L] - 0.3}] [expr {[strip MC1 R] + 0.3}] \
+        strip {MC2 R} strip {MC1 L}
+}
 
 # SECOND STAGE AND NOR PMOS
 foreach {name side} {MQ1 R MT2A R MT2B L MB1 L} {to_rail $name $side $middle(vdda)}
@@ -377,7 +409,8 @@ stack [strip MQ2 L] $y(latch)
 stack [strip MB2 R] $y(latch)
 
 # CHANNEL C
-# Devices that share a gate net in the two rows share one metal1 line.
+# Devices that share a gate net in the two rows share one metal1 line. OP and ON cross between Q
+# and QB, which hold still while FN and FP fall.
 foreach {upper lower} {MQ2 MQ4 MQ1 MQ3 ML2 ML4 ML1 ML3 MB1 MB3 MB2 MB4} {
     vwire metal1 [xof $upper] [gate $upper] [gate $lower]
 }
@@ -404,18 +437,19 @@ stack [strip MB4 R] $y(reset)
 
 # COLUMNS
 foreach {net from to} [list \
-        CKC 0 $y(ckc_a) \
-        CKCOL $y(ckc_a) $y(ckc_b) \
-        CKCOR $y(ckc_a) $y(ckc_b) \
-        FNL $y(fn_pair) $y(load) \
-        FPR $y(fn_pair) $y(load) \
+        CKCOL 0 $y(ckc_b) \
+        CKCOR 0 $y(ckc_b) \
+        INP 0 $y(in_a) \
+        INN 0 $y(in_a) \
+        INPR 0.25 [expr {[gate M1B] - 0.2}] \
+        INNL 0.25 [expr {[gate M2B] - 0.2}] \
+        SN1 $y(tail) [expr {$y(upper) + 1.25}] \
+        SN2 $y(tail) [expr {$y(upper) + 1.25}] \
+        FP [expr {[gate MS1] + 0.2}] $y(top_c) \
+        FN [expr {[gate MS2] + 0.2}] $y(top_c) \
         CKCL $y(ckc_b) $y(top_c) \
         CKCR $y(ckc_b) $y(top_c) \
-        CKB $y(load) $y(reset) \
-        FP $y(fnfp_a) $y(top_c) \
-        FN $y(fnfp_a) $y(top_c) \
-        INP 0 $y(inp_a) \
-        INN 0 $y(inn_a) \
+        CKB [expr {$y(load) - 2}] $y(reset) \
         ON $y(latch) $y(reset) \
         OP $y(latch) $y(reset) \
         Q $y(latch) $y(top) \
@@ -437,8 +471,8 @@ proc pin {name layer x1 y1 x2 y2 index} {
     label $name c $layer
     port make $index
 }
-foreach {name index} {INP 1 INN 2 CKC 3} {
-    pin $name metal3 [expr {$column($name) - 0.15}] 0 [expr {$column($name) + 0.15}] 0.3 $index
+foreach {name line index} {INP INP 1 INN INN 2 CKC CKCOL 3} {
+    pin $name metal3 [expr {$column($line) - 0.15}] 0 [expr {$column($line) + 0.15}] 0.3 $index
 }
 foreach {name index} {Q 4 QB 5} {
     pin $name metal3 [expr {$column($name) - 0.15}] [expr {$y(top) - 0.3}] \
@@ -450,8 +484,8 @@ pin VSS metal1 -$edge $y(vss_bottom) $edge [expr {$y(vss_bottom) + $rail}] 7
 # INNER NET NAMES
 # The schematic's names, so that the extracted netlist and probes use them.
 foreach {name layer x height} [list \
-        FN metal3 $column(FN) $y(fnfp_b) \
-        FP metal3 $column(FP) $y(fnfp_b) \
+        FN metal3 $column(FN) $y(ckc_b) \
+        FP metal3 $column(FP) $y(ckc_b) \
         SN1 metal3 $column(SN1) $y(tail) \
         SN2 metal3 $column(SN2) $y(tail) \
         TAIL metal2 0 $y(tail) \

@@ -43,18 +43,18 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {precharges FN} -430 -268 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -80 -300 0 1 {name=MC2 L=0.5 W=4 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -80 -300 0 1 {name=MC2 L=0.5 W=6 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {matched to MC1} -110 -268 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -300 0 0 {name=MC1 L=0.5 W=4 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -300 0 0 {name=MC1 L=0.5 W=6 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {control pair in low Vt, as a standard
 pMOS stays below threshold near 0.7 V
-(ss_cold). 4/0.5 keeps FN and FP light} 110 -268 0 0 0.2 0.2 {}
+(ss_cold). 3 um2 for offset} 110 -268 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -300 0 1 {name=MP2 L=0.15 W=1 model=pfet_01v8 nf=1 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -83,11 +83,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {matched to MS1} 430 12 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -20 140 0 0 {name=MT1 L=0.15 W=8 model=nfet_01v8 nf=1 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -20 140 0 0 {name=MT1 L=0.15 W=16 model=nfet_01v8 nf=1 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {8 um tail sets the first-stage current at ss_hot} 30 72 0 0 0.2 0.2 {}
+T {16 um tail sets the first-stage current at ss_hot} 30 72 0 0 0.2 0.2 {}
 N -600 -140 -480 -140 {lab=INP}
 N 480 -140 600 -140 {lab=INN}
 N -480 -300 -540 -300 {lab=CKC}

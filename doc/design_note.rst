@@ -9,15 +9,16 @@ whole conversion. With the attenuation α = C_array / (C_array + C_top), the top
     TOPP - TOPN = (VINP - VINN) - 2 α VREF (c - 512) / 1024
 
 and a trial bit is kept when CMP is high. The register is then the offset-binary code. Full scale
-is ±α VREF. The DC set's slope gives α between 0.956 (ff_hot) and 0.977 (ss_cold), which clears the
+is ±α VREF. The DC set's slope gives α between 0.948 (ff_hot) and 0.973 (ss_hot), which clears the
 0.917 at which ±1.1 V would clip.
 
 Every analog block is dynamic or passive. The macro has no feedback amplifier and no self-biased
 block, so no stability or start-up row applies. The divider is the only block that must settle after
 power-down, and the wake-up row covers its start.
 
-Unless a figure names another run, it comes from ``signoff run signoff/miniwakeadc.toml`` on the
-schematics, the run that ``make test`` makes.
+Unless a figure names another run, it comes from ``signoff run signoff/miniwakeadc.toml``, the run
+that ``make test`` makes. That run simulates the comparator from its extracted layout (capacitance
+only) and every other block from its schematic, so a figure of the whole converter mixes the two.
 
 Comparator
 ----------
@@ -43,12 +44,16 @@ What changed in the port, and why:
   below threshold near the first-stage balance level (about 0.7 V) at ss_cold, and the first stage
   then stalls, so the control pair is low Vt too. The switches, precharge devices and tail stay
   standard Vt.
-- **Input-pair sizing for offset.** The kit's low-Vt nMOS mismatch is 5.46 mV um a device, well
-  above the 3.4 mV um of the standard device that the plan assumed (standard pMOS 5.86, low-Vt
-  pMOS 10.89). The pair is 8/1 um, 8 um2 a device, for about 2.7 mV of offset sigma by estimate
-  from those coefficients. The control pair (6/0.5) adds about 1.5 mV and the switches (4/0.3)
-  about 0.3 mV, estimated the same way. The sigma over 30 fixed-seed
-  samples at tt is 3.46 mV, against the 4 mV budget and the 6 mV limit.
+- **Input-pair sizing for offset and speed.** The kit's low-Vt nMOS mismatch is 5.46 mV um a
+  device, well above the 3.4 mV um of the standard device that the plan assumed (standard pMOS
+  5.86, low-Vt pMOS 10.89). The pair is 12/0.75 um, 9 um2 a device, for about 2.6 mV of offset
+  sigma by estimate from that coefficient, and its W/L of 16 gives the first-stage current that the
+  decision time needs. The control pair (6/0.5) and the switches (4/0.3) add less, because the
+  pair's gain divides their share.
+- **Tail.** The first-stage fall sets most of the decision time at ss_hot, so the tail is 16/0.15.
+  Beyond 8 um it gains little (2.03, 2.00 and 1.98 ns extracted at ss_hot for 8, 12 and 16 um, scratch runs of the comparator
+  bench), and
+  the failure notes keep the attempts that led here.
 - **Switch placement.** Each switch sits between its input device and the shared tail, with its
   gate on the opposite first-stage node, as in the references. At 1.8 V it has enough overdrive at
   standard Vt, and a length of 0.3 um keeps its share of the offset small.
@@ -57,47 +62,165 @@ What changed in the port, and why:
   first stage, and its control pair overrode the second stage, which gave wrong-sign decisions at
   ±1.2 mV. The reset devices are now low Vt and 2 um wide, and the second-stage tail and latch pMOS
   are weak (1 um), so the outputs stay held until one first-stage node has fallen well below the
-  balance point. Decisions keep their sign down to ±0.02 mV at every corner (scratch runs of the
-  comparator bench).
-- **Kickback to the arrays.** The comparator bench loads each input with about 4 pF of MIM through
-  1 kOhm. The largest move of INP - INN within 5 ns of a decision is 5.96 mV at tt and 8.47 mV at
-  ff_hot. What the floating top plates keep of it after reset has not been measured on its own, and
-  it is part of the DC set's error below.
+  balance point. A control pair of 4/0.5 um brought the same failure back at ss_cold, so it stays
+  6/0.5 um.
+- **Kickback to the arrays.** The comparator bench drives each input through 1 kOhm into about
+  4 pF of MIM. There the largest move of INP - INN within 5 ns of a decision is 7.6 mV at tt and
+  10.7 mV at ff_hot (extracted), most of which the source takes back. What counts is what a
+  decision leaves on the floating top plates, which the kickback bench measures (below).
 - **Common mode.** The arrays keep the sampled common mode through the conversion. The wake bench
   reads it on the top plates at the end of the first sampling phase after release: 0.877 V at tt,
   0.791 V at ss_cold and ss_hot, and 0.963 V at ff_hot. The comparator bench tests down to
   (VDDA - 0.04 V)/2 - 50 mV, 0.74 V at 1.62 V, and up to VDDA/2 + 50 mV. The low end is the slower
   one at every corner.
 
-.. list-table:: Comparator figures (comparator bench, schematic)
+The decision time runs from CKC at half supply until both latch outputs have crossed half supply,
+and the comparator's Q drives the D input of a kit flip-flop. The extracted figures come from
+``signoff run signoff/miniwakeadc.toml`` (the run that ``make test`` makes), which simulates the
+comparator's extracted layout with the other blocks from their schematics. The schematic figures
+come from ``signoff sim signoff/miniwakeadc.toml comparator --schematic`` and ``offset
+--schematic --samples 30`` on the same sizes.
+
+.. list-table:: Comparator figures (comparator and offset benches)
    :header-rows: 1
 
    * - Figure
+     - Source
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
    * - Decision time at ±1.2 mV, worst common mode (ns)
-     - 1.39
-     - 1.54
-     - 2.03
-     - 1.36
+     - extracted
+     - 1.33
+     - 1.71
+     - 1.98
+     - 1.18
+   * - Decision time at ±1.2 mV, worst common mode (ns)
+     - schematic
+     - 0.98
+     - 1.16
+     - 1.43
+     - 0.90
+   * - Offset sigma, 30 fixed-seed samples (mV)
+     - extracted
+     - 2.39
+     -
+     -
+     -
+   * - Offset sigma, 30 fixed-seed samples (mV)
+     - schematic
+     - 3.34
+     -
+     -
+     -
    * - Common modes tested (V)
+     -
      - 0.83, 0.95
      - 0.74, 0.86
      - 0.74, 0.86
      - 0.92, 1.04
    * - Supply current at 10 decisions a microsecond (uA)
-     - 3.4
-     - 2.1
-     - 3.1
-     - 5.0
+     - extracted
+     - 4.4
+     - 2.9
+     - 4.0
+     - 6.4
 
-Decision time runs from CKC at half supply until both latch outputs have crossed half supply, and
-the comparator's Q drives the D input of a kit flip-flop. The 2 ns stretch goal is missed by 0.03 ns
-at ss_hot. The input pair's gate capacitance, about 65 fF at most from the oxide, is a large share of
-the 150 fF top-plate budget. No noise estimate has been made yet. It comes with the model, from
-.noise.
+The extracted decision time meets the 2 ns stretch goal at every corner, by 0.02 ns at ss_hot. The
+two offset figures draw the same fixed seeds on two different netlists (the extracted one splits
+the pair into halves and orders its devices otherwise), so they are two samples of one spread
+rather than a gain from the layout. Decisions keep their sign at ±0.02 mV at every corner, both on
+the schematic and extracted (scratch runs of the comparator bench with its input set to
+±0.02 mV), so the systematic offset of the drawn cell is below 0.02 mV. The input pair's gate
+capacitance, about 73 fF at most from the oxide, is a large share of the 150 fF top-plate budget.
+No noise estimate has been made yet. It comes with the model, from .noise.
+
+Kickback on the floating top plates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kickback bench (``bench/kickback.sp``) samples ±1.2 mV and ±50 mV at VDDA/2 through the two
+samplers onto 1024 unit MIM cells a side, with the converter's 40 fF wiring estimate, and the
+comparator then makes six decisions on the floating plates. The difference left 5 ns before each
+following CKC rise, against the difference sampled, is read from ``signoff sim
+signoff/miniwakeadc.toml kickback`` on the extracted comparator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residue (mV)
+     - Residue (LSB)
+     - Common-mode step of the first decision (mV)
+   * - tt
+     - 0.060
+     - 0.026
+     - -0.30
+   * - ss_cold
+     - 0.043
+     - 0.018
+     - -0.17
+   * - ss_hot
+     - 0.051
+     - 0.022
+     - -0.30
+   * - ff_hot
+     - 0.080
+     - 0.034
+     - -0.46
+
+The residue comes from the first decision of a frame and always shrinks the difference. Later
+decisions move the difference and the common mode by about 1 uV. At ±1.2 mV the residue is below
+0.004 mV, which is at the simulator's tolerance. The worst figure, 0.034 LSB at ff_hot, is well
+below the 0.1 LSB above which the model must carry a kickback term.
+
+Comparator layout
+~~~~~~~~~~~~~~~~~
+
+``layout/comparator.tcl`` draws the cell in Magic from the kit's device generators, one finger a
+device, and wires it on metal 1 to metal 3. The rows are, from the bottom: the tail and switches,
+the input pair in two rows, the precharge devices and control pair, the VDDA rail, the second
+stage's and the SR latch's pMOS, and their nMOS under the top VSS rail.
+
+- The input pair is a cross-quad. Each device is two 6/0.75 um halves, placed A B over B A, with
+  a dummy at both ends of both rows. The dummies have every terminal on VSS, with substrate taps
+  beside them.
+- Every other device pair, and the tail and clock inverter drawn as two halves, is mirrored about
+  the vertical axis, so the cell is a mirror image with FN and FP, SN1 and SN2, INP and INN, OP and
+  ON, and Q and QB exchanged.
+- Mirror nets must cross the axis somewhere. Each crossing lies between tracks of one net over a
+  row that looks the same at both track heights, and every column that meets a crossing runs on
+  past both tracks. This is needed because Magic couples a wire to its nearest neighbour on the
+  same layer up to 8 um away, and an FN-to-CKC difference of 0.1 fF gives about 2 mV of offset.
+  In the extracted netlist FN and FP agree within 2 aF.
+- All seven ports are labelled on metal in the top cell.
+
+The cell is 10.80 um x 42.82 um (462 um2). Its extracted wiring capacitance (``signoff extract``,
+capacitance only) is 105 fF in all:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - FN, FP
+     - 14.0 each, 2.0 of it between them
+   * - SN1, SN2
+     - 9.3 each
+   * - OP, ON
+     - 6.6 each
+   * - Q, QB
+     - 5.8, 5.9
+   * - INP, INN
+     - 8.5, 8.2
+   * - CKC
+     - 19.0
+
+The extracted wiring adds 0.55 ns to the schematic's decision time at ss_hot. In scratch runs on
+the first drawn cell, FN and FP's wiring alone was worth about 0.36 ns of it. ``signoff run
+signoff/comparator.toml`` holds the drawn cell alone to Magic's and KLayout's DRC, LVS against the
+schematic and the 4 ns decision time at the four corners. A plot of the cell is in
+``doc/comparator_layout.png`` (``make layout-png``).
 
 Sampler
 -------
@@ -262,8 +385,10 @@ and its EOC comes on the 19th edge, about 1.19 us after release. A frame that PD
 an EOC.
 
 In the whole-converter benches the RTL runs in ngspice through d_cosim and Icarus. Its outputs
-reach the arrays through bridges with 200 ps edges, and CKC and SAMPLE pass a kit buffer
-(sky130_fd_sc_hd__buf_4) on VDDD as transistors. CMP is loaded by the D input of a kit flip-flop.
+leave through bridges with 200 ps edges, and every line that reaches an analog block passes a kit
+cell on VDDD as transistors: CKC and SAMPLE a sky130_fd_sc_hd__buf_4, each array drive line a
+sky130_fd_sc_hd__buf_2, so that the array drivers see a real gate's edge. CMP is loaded by the D
+input of a kit flip-flop.
 
 Whole converter
 ---------------
@@ -276,16 +401,171 @@ loads VCM with 2 pF, its outputs are clamped between VSS and VDDA, and it feeds 
 1 kOhm.
 
 - **DC set.** Seven inputs from -1.1 V to +1.1 V, one conversion each after one that is discarded.
-  The worst distance from the best-fit line is 0.93 LSB (ff_hot). The gain error is +2.4% to +4.6%,
-  which is the array attenuation, and the offset is 0.07 LSB.
+  The worst distance from the best-fit line is 0.71 LSB (tt and ss_cold). The gain error is +2.8%
+  to +5.5%, which is the array attenuation, and the offset is 0.07 LSB. The end codes are 17 and
+  1006 at ff_hot, where the arrays are smallest.
 - **Wake-up.** The converter runs one frame, PD rises in the middle of a conversion and is held for
   1.75 us, long enough for VCM to fall to ground, and then PD is released 4 ns after a clock edge
   with +0.9 V at the input. The first conversion after release is already within 3 LSB of the third
   at every corner, so the wake-up time is that of the first EOC, 1.18 us.
-- **Power-down.** With ±1.1 V held at the input the analog supplies draw 0.129 uA at ff_hot. No
+- **Power-down.** With ±1.1 V held at the input the analog supplies draw 0.114 uA at ff_hot. No
   input or top plate goes below -0.001 V once the first sample has been taken.
-- **Active current.** 26.6 uA at tt, of which the divider takes about 20 uA.
+- **Active current.** 27.6 uA at tt, of which the divider takes about 20 uA.
 
 The co-simulated logic has no outputs at the operating point, so every drive line starts low there.
 The power-down and wake benches therefore start with the converter active, and the lowest input
 voltage is counted from the end of the first sampling phase.
+
+DC set under mismatch
+~~~~~~~~~~~~~~~~~~~~~
+
+The row dc_linearity_mismatch converts the DC set at tt with fixed-seed mismatch on every device
+of the converter, seeds 1 to 5. The kit draws each MIM unit on its own (about 0.35% a unit), so
+the arrays, samplers and comparator all carry their own mismatch. Every sample meets the 3 LSB
+limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Worst error (LSB)
+     - Gain error (%)
+     - Offset (LSB)
+     - Codes at ±1.1 V
+   * - no mismatch
+     - 0.71
+     - 4.099
+     - -0.07
+     - 23, 1000
+   * - 1
+     - 0.71
+     - 4.099
+     - 1.07
+     - 24, 1001
+   * - 2
+     - 0.46
+     - 4.076
+     - 0.79
+     - 24, 1001
+   * - 3
+     - 0.71
+     - 4.099
+     - -0.93
+     - 22, 999
+   * - 4
+     - 0.71
+     - 4.099
+     - 0.93
+     - 24, 1001
+   * - 5
+     - 0.46
+     - 4.076
+     - 1.21
+     - 24, 1001
+
+Across the five samples the offset has a mean of +0.61 LSB and a sigma of 0.88 LSB (-0.93 to
++1.21), close to the comparator's 2.39 mV (1.02 LSB) of offset sigma. The gain error has a sigma
+of 0.013% (4.076% to 4.099%), so the units' mismatch moves the slope by less than the DC set can
+resolve.
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` (outside CI) runs the comparator and block benches and the DC set at the
+crossing corners of ``crossings/crossings.toml``, with the comparator extracted. Each block bench
+was first run at -40 C and 85 C, 1.62 V and 1.98 V on the passive crossings, and every timing or
+settling figure was worse at 1.62 V, so the passive crossings are taken at 1.62 V at both
+temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+   * - ss_cold_hv
+     - ss, 1.98 V, -40 C, high
+   * - ff_hot_lv
+     - ff, 1.62 V, 85 C, low
+   * - ss_low_cold, ss_low_hot
+     - ss, 1.62 V, -40 C and 85 C, low
+   * - ff_high_cold, ff_high_hot
+     - ff, 1.62 V, -40 C and 85 C, high
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_low_cold
+     - ss_low_hot
+     - ff_high_cold
+     - ff_high_hot
+   * - Decision time (ns, 4 at most)
+     - 1.06
+     - 1.70
+     - 1.71
+     - 1.98
+     - 1.39
+     - 1.70
+   * - Sampler time constant, weakest input (ns)
+     - 5.40
+     - 3.91
+     - 6.00
+     - 4.72
+     - 6.46
+     - 6.32
+   * - Sampler time-constant spread (ns)
+     - 0.50
+     - 0.43
+     - 2.08
+     - 0.97
+     - 0.73
+     - 0.65
+   * - Array side (pF)
+     - 4.77
+     - 2.87
+     - 2.87
+     - 2.87
+     - 4.77
+     - 4.77
+   * - MSB time constant (ns)
+     - 2.84
+     - 0.46
+     - 1.19
+     - 0.57
+     - 1.01
+     - 0.73
+   * - VCM (V)
+     - 0.985
+     - 0.802
+     - 0.802
+     - 0.803
+     - 0.802
+     - 0.804
+   * - VCM time constant (ns)
+     - 76
+     - 60
+     - 53
+     - 56
+     - 82
+     - 87
+   * - DC set worst error (LSB, 3 at most)
+     - 1.00
+     - 0.57
+     - 0.86
+     - 0.43
+     - 0.43
+     - 0.43
+   * - DC set codes at ±1.1 V
+     - 21, 1002
+     - 20, 1003
+     - 20, 1003
+     - 21, 1002
+     - 27, 996
+     - 28, 995
+
+No block stops working and no row of the specification is missed at a crossing, so no crossing is
+kept as a row in CI. The cdac block bench also ran at ss_hot, which ``make blocks`` leaves out:
+4.77 pF a side and an MSB time constant of 0.90 ns. The sampler's settling error at 375 ns is
+below the simulator's resolution at every crossing.

@@ -114,7 +114,8 @@ not built yet, and that part stands on the pending list (signoff/pending).
      - The kickback bench samples through the real samplers onto floating array-sized plates and
        reads the difference left after each decision, in LSB, on the extracted comparator. The
        model carries it if it is above 0.1 LSB.
-     - Now: kickback bench at tt and ff_hot, recorded in the design note (outside CI).
+     - Now: kickback bench on the extracted comparator at every corner, recorded in the design
+       note (outside CI). The worst residue is 0.034 LSB at ff_hot.
    * - R16
      - Only the comparator ran under mismatch. The arrays' and samplers' matching was never
        simulated in the converter.
@@ -127,8 +128,11 @@ not built yet, and that part stands on the pending list (signoff/pending).
        comparator is simulated from its layout a schematic edit reaches no bench.
      - breaks a planted fault
      - The fault is the same slip in the schematic and the layout script, rebuilt by the layout
-       target.
-     - Now: the fault's own run of offset_sigma in CI.
+       target. A second slip in both views, the switches left at the symbol's default size, is
+       planted beside it.
+     - Now: both faults' runs of offset_sigma in CI. The pair at minimum length gives 5.78 mV,
+       inside the limit at this pair's width, and stands on the pending list as a miss. The
+       switches at default size give 9.57 mV and are caught.
    * - R18
      - ``signoff sim --corner`` takes only the corners that a configuration defines, and crossing
        corners in signoff/ would bind every row in CI.

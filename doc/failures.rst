@@ -38,22 +38,48 @@ Comparator
 - The 2 ns stretch decision time was missed at ss_hot (2.03 ns on the schematic), and about 4 fF of
   wiring on each inner node was seen to add 0.4 ns there. Most of the time is the first-stage
   fall: FN reached half supply 1.55 ns after CKC, and the second stage and SR latch took the other
-  0.5 ns. Three attempts were recorded with scratch runs of the comparator bench (schematic, ss_hot):
+  0.5 ns. Each attempt below was a scratch run of the comparator bench at ss_hot, and the offset
+  sigma came from the offset bench over the 30 fixed-seed samples.
 
-  - A 4 um tail in place of 2 um gave 1.85 ns.
+  - A 4 um tail in place of 2 um gave 1.85 ns (schematic).
   - The 4 um tail with an input pair of 16/0.5 um (the same 8 um2 of gate) gave 1.40 ns, but the
-    offset sigma over the 30 fixed-seed samples rose from 3.46 to 3.86 mV, so it was not kept.
+    offset sigma rose from 3.46 to 3.86 mV, so it was not kept.
   - The 4 um tail with an input pair of 12/0.75 um (9 um2) gave 1.56 ns with the offset sigma
     unchanged at 3.46 mV, and decisions kept their sign at ±0.02 mV at every corner. The input pair
     kept these sizes. The larger gate adds about 9 fF to each top plate.
+  - On the first drawn cell this gave 2.20 ns extracted, because FN and FP each carried 13 fF of
+    wiring. An 8 um tail with a control pair of 4/0.5 um then gave 1.95 ns extracted, but on the
+    schematic the decisions at ±0.02 mV took the wrong sign at ss_cold, because the weaker control
+    pair let the second stage's kickback decide, as in the first cut. The control pair stays
+    6/0.5 um.
+  - With the cross-quad layout below and an 8 um tail the cell gave 2.03 ns extracted, 12 um gave
+    2.00 ns and 16 um 1.98 ns. The tail is now 16 um, and the extracted decision time of the sign-off
+    run is 1.98 ns at ss_hot, which meets the stretch goal by 0.02 ns.
 
-- On the first drawn comparator the decision time at ss_hot was 2.20 ns extracted, against 1.56 ns
-  on the schematic, because FN and FP each carried 13 fF of wiring. A fourth attempt was made on
-  the extracted cell. An 8 um tail with a control pair of 4/0.5 um gave 1.95 ns and an offset sigma
-  of 2.95 mV, but on the schematic the decisions at ±0.02 mV took the wrong sign at ss_cold. The
-  weaker control pair let the second stage's kickback decide, as in the first cut. The control
-  pair stays 6/0.5 um, and the tail is now 8 um (1.47 ns at ss_hot on the schematic, with the sign
-  kept at ±0.02 mV at every corner).
+- The first drawn comparator had a systematic offset of 0.45 mV extracted (0.005 mV on the
+  schematic), so decisions at ±0.02 mV took the wrong sign at every corner. Its input pair was a
+  one-row ABBA, in which FN's halves sit at the row ends and FP's in the middle, so FN and FP saw
+  different wiring. The schematic showed that 0.1 fF between FN and CKC moves the offset by about
+  2 mV. The pair is now a cross-quad, the cell is a mirror image with FN and FP exchanged, and each
+  crossing of mirror nets is shielded so that both nets see the same neighbours. FN and FP now agree
+  within 2 aF and the sign holds at ±0.02 mV at every corner.
+- An earlier extracted cell read Q high at every input, because FN and FP saw about 1 fF of
+  different coupling to CKC and CKB. Every row was then mirrored, the clock columns were kept away
+  from FN and FP, and FN and FP got columns of their own.
+- The layout script once stopped on a Tcl error and left the previous GDS in place, and Magic still
+  ended with status 0. ``make layout`` now removes the GDS first and fails if none is written.
+- Metal 2 and metal 3 spacing errors came from via pads of neighbouring tracks and from VSS columns
+  next to Q and QB. Tracks are now as tall as their via pads, and the VSS columns moved onto
+  substrate taps beside the dummies. Vias stacked on the switches' gate contacts crowded metal 1,
+  so they sit on a short lift.
+- The planted fault of an input pair at minimum length no longer breaks the specification. With
+  the pair at 12/0.15 in place of 12/0.75 the extracted offset sigma is 5.78 mV, inside the 6 mV
+  limit, because the short pair's gain divides the share of the switches and control pair. The
+  fault stays planted and listed as a miss on the pending list. A second slip, the switches left
+  at the symbol's default size of 1/0.15, gives 9.57 mV and is caught by the same row. A pair
+  typed as 1.2 um wide was tried too, but its 0.6 um halves broke the layout's DRC and the
+  comparator found no flip in the offset bench's range, and a fault must fail a row rather than
+  stop its bench.
 
 Sampler
 -------

@@ -23,50 +23,72 @@ SystemVerilog on sky130_fd_sc_hd.
 
 ## Results
 
-Every figure below comes from the schematics (transistors, with junction areas and estimated wire
-loads), through `signoff run signoff/miniwakeadc.toml`, the run that `make test` makes, with ngspice
-at reltol 1e-4. The SAR logic runs as RTL inside ngspice in every whole-converter bench. Nothing is
-extracted yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot
-(1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C, passives low).
+Every figure below comes from `signoff run` on `signoff/miniwakeadc.toml`, the run that `make test`
+makes, with ngspice at reltol 1e-4, unless the row names another run. The comparator is simulated
+from its extracted layout (Magic, capacitance only) in every bench that holds it. The samplers,
+arrays and divider are schematics with junction areas and estimated wire loads. The SAR logic
+runs as RTL inside ngspice in every whole-converter bench. Corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C, passives high), ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C,
+passives low).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| DC set, worst distance from best-fit line (LSB) | 3 | 0.71 | 0.71 | 0.43 | 0.93 | met |
-| DC set, gain error (%) | reported | 3.46 | 2.36 | 2.41 | 4.60 | |
-| DC set, offset (LSB) | reported | 0.07 | 0.07 | 0.07 | 0.07 | |
-| DC set, codes at -1.1 V and +1.1 V | within 1 and 1022 | 26, 997 | 31, 992 | 31, 992 | 21, 1002 | |
-| Comparator decision time at ±1.2 mV (ns) | 4 | 1.39 | 1.54 | 2.03 | 1.36 | met |
-| Comparator decision time, stretch (ns) | 2 | 1.39 | 1.54 | 2.03 | 1.36 | missed at ss_hot |
-| Comparator offset sigma, 30 samples (mV) | 6 | 3.46 | | | | met |
-| Wake-up, PD release to a code within 3 LSB (us) | 2 | 1.18 | 1.18 | 1.18 | 1.18 | met |
-| Power-down current, VDDA + VREF (uA) | 1 | | | | 0.129 | met |
-| Active current at 1 MS/s, VDDA + VREF (uA) | 120 | 26.6 | | | | met |
-| Model SNDR, -1 dBFS near fs/10 (dB) | 56 | | | | | not built |
-| Model against transistors on the DC set (LSB) | 1 | | | | | not built |
+| Row | Source | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| DC set, worst distance from best-fit line (LSB) | transistors | 3 | 0.71 | 0.71 | 0.61 | 0.57 | met |
+| DC set, gain error (%) | transistors | reported | 4.10 | 3.00 | 2.80 | 5.47 | |
+| DC set, offset (LSB) | transistors | reported | -0.07 | 0.07 | -0.07 | -0.07 | |
+| DC set, codes at -1.1 V and +1.1 V | transistors | within 1 and 1022 | 23, 1000 | 28, 995 | 29, 994 | 17, 1006 | |
+| DC set under mismatch, worst of 5 fixed-seed samples (LSB) | transistors | 3 | 0.71 | | | | met |
+| Comparator decision time at ±1.2 mV (ns) | extracted | 4 | 1.33 | 1.71 | 1.98 | 1.18 | met |
+| Comparator decision time at ±1.2 mV (ns) | schematic | 4 | 0.98 | 1.16 | 1.43 | 0.90 | |
+| Comparator decision time, stretch (ns) | extracted | 2 | 1.33 | 1.71 | 1.98 | 1.18 | met |
+| Comparator offset sigma, 30 samples (mV) | extracted | 6 | 2.39 | | | | met |
+| Comparator offset sigma, 30 samples (mV) | schematic | 6 | 3.34 | | | | |
+| Wake-up, PD release to a code within 3 LSB (us) | transistors | 2 | 1.18 | 1.18 | 1.18 | 1.18 | met |
+| Power-down current, VDDA + VREF (uA) | transistors | 1 | | | | 0.114 | met |
+| Active current at 1 MS/s, VDDA + VREF (uA) | transistors | 120 | 27.6 | | | | met |
+| Model SNDR, -1 dBFS near fs/10 (dB) | model | 56 | | | | | not built |
+| Model against transistors on the DC set (LSB) | model | 1 | | | | | not built |
 
-The comparator's decision time and offset are schematic figures. The specification asks for them on
-the extracted layout, which is not drawn yet. The logic power that the active row asks to report
-separately comes with the OpenROAD flow, which is not built yet. Every row that is not met or not
-built stands in `signoff/pending` with its reason.
+The schematic rows of the comparator come from `signoff sim signoff/miniwakeadc.toml comparator
+--schematic` and `offset --schematic --samples 30` on the same sizes, and the two offset figures
+are two netlists' draws of one spread (see the design note). `signoff run signoff/comparator.toml`
+holds the drawn comparator alone to the 4 ns decision time at the four corners, and its figures
+equal the extracted row above within 0.01 ns. The comparator is 10.80 um x 42.82 um (462 um2),
+from Magic's extraction; the rest of the macro is not drawn, and its area is not estimated yet.
+The logic power that the active row asks to report separately comes with the OpenROAD flow, which
+is not built yet. Every row that is not met or not built stands in `signoff/pending` with its
+reason.
 
 ## Sign-off
 
 `signoff` is a tool this project needs. It is installed on the machine image, not in this
 repository. It runs the project's benches at every corner, holds each figure to the specification's
 limits in `signoff/miniwakeadc.limits.toml` (a locked copy that is never edited), and plants the
-faults listed in `signoff/miniwakeadc.toml`. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. Today the run ends SIGNOFF OPEN, because the model, the logic bench, the OpenROAD flow
-and the comparator layout are not built yet and stand on the pending list.
+faults listed in the configurations. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. CI runs two configurations:
+
+- `signoff/comparator.toml` holds the drawn comparator to Magic's and KLayout's DRC, LVS against
+  its schematic, and its decision time on the extracted netlist. A missing via in the layout script
+  is planted there and caught by LVS. It ends SIGNOFF PASS.
+- `signoff/miniwakeadc.toml` holds the whole converter to the specification's rows. It ends
+  SIGNOFF OPEN, because the model, the logic bench and the OpenROAD flow are not built yet, and
+  because the planted fault of an input pair at minimum length is no longer caught: at this pair's
+  width the slip leaves the offset sigma at 5.78 mV, inside the limit. It stays planted and listed.
+  The other planted fault, the switches under the input pair left at the symbol's default size,
+  is caught by the offset row (9.57 mV).
 
 ## Use
 
 ```
-make        # netlists every schematic, compiles the logic, converts the DC set once at tt
-make test   # the measurement and logic tests, then signoff run on signoff/miniwakeadc.toml
+make        # netlists, logic, the comparator's layout, and the DC set once at tt
+make test   # the measurement and logic tests, then signoff run on both configurations
 ```
 
-`make blocks` runs the block benches of the sampler, the arrays and the divider, whose figures are
-in the design note. CI runs `.ci/run`, which checks the tools and calls `make test`.
+`make layout` draws the comparator into build/layout/comparator.gds and `make layout-png` renders
+doc/comparator_layout.png. `make blocks` runs the block benches of the sampler, the arrays and the
+divider, and `make crossings` runs the comparator, the block benches and the DC set at the
+crossing corners of `crossings/crossings.toml`. Their figures are in the design note, and neither
+runs in CI. CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 ## Ports
 
@@ -102,13 +124,15 @@ took 3.7 minutes on 8 cores (26 CPU minutes).
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols (comparator, sampler, cdac, cmdiv) and the comparator's device table |
+| xschem/ | leaf schematics and symbols (comparator, sampler, cdac, cmdiv) |
 | spice/ | the analog core that joins the leaves, with estimated wire loads |
 | rtl/ | SAR logic |
+| layout/ | the Magic script that draws the comparator |
 | bench/ | ngspice decks, the DC-set command bench, their Tcl post-processing and the shared bench netlists |
-| tools/ | Tcl measurements and the schematic generators |
-| tests/ | tests of the measurements and the logic, their cases, and the planted fault |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design note, design review, design failures |
+| tools/ | Tcl measurements, the array's schematic generator and the layout plot |
+| tests/ | tests of the measurements and the logic, their cases, and the planted faults |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, used only by `make crossings` |
+| doc/ | design note, design review, design failures, layout plot |
 
 Every tool that the specification names is on the machine image, so none was replaced.

@@ -51,9 +51,8 @@ What changed in the port, and why:
   decision time needs. The control pair (6/0.5) and the switches (4/0.3) add less, because the
   pair's gain divides their share.
 - **Tail.** The first-stage fall sets most of the decision time at ss_hot, so the tail is 16/0.15.
-  Beyond 8 um it gains little (2.03, 2.00 and 1.98 ns extracted at ss_hot for 8, 12 and 16 um, scratch runs of the comparator
-  bench), and
-  the failure notes keep the attempts that led here.
+  Beyond 8 um it gains little (2.03, 2.00 and 1.98 ns extracted at ss_hot for 8, 12 and 16 um, in
+  scratch runs of the comparator bench), and the failure notes keep the attempts that led here.
 - **Switch placement.** Each switch sits between its input device and the shared tail, with its
   gate on the opposite first-stage node, as in the references. At 1.8 V it has enough overdrive at
   standard Vt, and a length of 0.3 um keeps its share of the offset small.

@@ -19,8 +19,9 @@ xcomparator TOPP TOPN CKC CMP CMPB VDDA VSS comparator
 xdivider PD VCM VDDA VSS cmdiv
 
 * ESTIMATED WIRE LOADS
-* The arrays, samplers and comparator are not drawn in this release, so their routing is an estimate:
-* 40 fF on each top plate (about 200 um of metal 3 over the array), 20 fF on each clock line.
+* Only the comparator is drawn, and its own wiring comes with its extracted netlist. The routing
+* between blocks is an estimate: 40 fF on each top plate (about 200 um of metal 3 over the array),
+* 20 fF on each clock line.
 cwiretopp TOPP VSS 40f
 cwiretopn TOPN VSS 40f
 cwiresample SAMPLE VSS 20f

@@ -33,19 +33,19 @@ passives low).
 
 | Row | Source | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| DC set, worst distance from best-fit line (LSB) | transistors | 3 | 0.71 | 0.71 | 0.61 | 0.57 | met |
-| DC set, gain error (%) | transistors | reported | 4.10 | 3.00 | 2.80 | 5.47 | |
-| DC set, offset (LSB) | transistors | reported | -0.07 | 0.07 | -0.07 | -0.07 | |
-| DC set, codes at -1.1 V and +1.1 V | transistors | within 1 and 1022 | 23, 1000 | 28, 995 | 29, 994 | 17, 1006 | |
-| DC set under mismatch, worst of 5 fixed-seed samples (LSB) | transistors | 3 | 0.71 | | | | met |
+| DC set, worst distance from best-fit line (LSB) | schematic, comparator extracted | 3 | 0.71 | 0.71 | 0.61 | 0.57 | met |
+| DC set, gain error (%) | schematic, comparator extracted | reported | 4.10 | 3.00 | 2.80 | 5.47 | |
+| DC set, offset (LSB) | schematic, comparator extracted | reported | -0.07 | 0.07 | -0.07 | -0.07 | |
+| DC set, codes at -1.1 V and +1.1 V | schematic, comparator extracted | within 1 and 1022 | 23, 1000 | 28, 995 | 29, 994 | 17, 1006 | |
+| DC set under mismatch, worst of 5 fixed-seed samples (LSB) | schematic, comparator extracted | 3 | 0.71 | | | | met |
 | Comparator decision time at ±1.2 mV (ns) | extracted | 4 | 1.33 | 1.71 | 1.98 | 1.18 | met |
 | Comparator decision time at ±1.2 mV (ns) | schematic | 4 | 0.98 | 1.16 | 1.43 | 0.90 | |
 | Comparator decision time, stretch (ns) | extracted | 2 | 1.33 | 1.71 | 1.98 | 1.18 | met |
 | Comparator offset sigma, 30 samples (mV) | extracted | 6 | 2.39 | | | | met |
 | Comparator offset sigma, 30 samples (mV) | schematic | 6 | 3.34 | | | | |
-| Wake-up, PD release to a code within 3 LSB (us) | transistors | 2 | 1.18 | 1.18 | 1.18 | 1.18 | met |
-| Power-down current, VDDA + VREF (uA) | transistors | 1 | | | | 0.114 | met |
-| Active current at 1 MS/s, VDDA + VREF (uA) | transistors | 120 | 27.6 | | | | met |
+| Wake-up, PD release to a code within 3 LSB (us) | schematic, comparator extracted | 2 | 1.18 | 1.18 | 1.18 | 1.18 | met |
+| Power-down current, VDDA + VREF (uA) | schematic, comparator extracted | 1 | | | | 0.114 | met |
+| Active current at 1 MS/s, VDDA + VREF (uA) | schematic, comparator extracted | 120 | 27.6 | | | | met |
 | Model SNDR, -1 dBFS near fs/10 (dB) | model | 56 | | | | | not built |
 | Model against transistors on the DC set (LSB) | model | 1 | | | | | not built |
 
@@ -53,8 +53,8 @@ The schematic rows of the comparator come from `signoff sim signoff/miniwakeadc.
 --schematic` and `offset --schematic --samples 30` on the same sizes, and the two offset figures
 are two netlists' draws of one spread (see the design note). `signoff run signoff/comparator.toml`
 holds the drawn comparator alone to the 4 ns decision time at the four corners, and its figures
-equal the extracted row above within 0.01 ns. The comparator is 10.80 um x 42.82 um (462 um2),
-from Magic's extraction; the rest of the macro is not drawn, and its area is not estimated yet.
+equal the extracted row above within 0.01 ns. The drawn comparator is 10.80 um x 42.82 um (462 um2).
+The rest of the macro is not drawn, and its area is not estimated yet.
 The logic power that the active row asks to report separately comes with the OpenROAD flow, which
 is not built yet. Every row that is not met or not built stands in `signoff/pending` with its
 reason.
@@ -106,19 +106,22 @@ runs in CI. CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 ## Run time
 
-CPU time of one bench run, one ngspice thread, from a whole signoff run on 8 cores:
+Time of one bench run, one ngspice thread, read from the run folders of a whole CI run on 8 cores
+(each run's own wall time while all cores were busy, so close to its CPU time):
 
-| Bench | Runs in CI | CPU time a run |
+| Bench | Runs in CI | Time a run |
 |---|---|---|
-| dcset | 4 corners | 45 s |
-| wake | 4 corners | 32 s |
-| comparator | 4 corners | 13 s |
-| offset | 30 samples at tt | 15 s |
-| powerdown | ff_hot | 12 s |
-| active | tt | 18 s |
+| dcset | 4 corners, and 5 mismatch samples at tt | 63 to 73 s |
+| wake | 4 corners | 47 to 50 s |
+| comparator | 4 corners in each configuration | 9 to 11 s |
+| offset | 30 samples at tt, and 30 more for each of the two planted faults | 12 s |
+| powerdown | ff_hot | 16 s |
+| active | tt | 26 s |
 
-A whole run of `.ci/run` on a clean clone, the planted fault's rerun of the offset row included,
-took 3.7 minutes on 8 cores (26 CPU minutes).
+A whole run of `.ci/run` on a clean clone, with the comparator's own configuration, its DRC, LVS
+and extraction, and both configurations' planted faults, took 5.5 minutes on 8 cores (36 CPU
+minutes). `make crossings` takes 5.5 minutes with two jobs, and the kickback bench about 30 s a
+corner.
 
 ## Layout of the repository
 

@@ -137,3 +137,11 @@ Build and sign-off
   target now succeeds on the printed line of codes and fails without it.
 - The power-down current at tt (0.9 nA) was refused as a figure without its unit's prefix. The
   powerdown bench now lists current_ua as printed in uA.
+- ``signoff sim --corner`` replaces the corners of every row, so a first crossing run of the DC set
+  also ran the five mismatch samples at each crossing corner. ``make crossings`` passes
+  ``--samples 0``.
+- The first frame of the kickback bench starts from the operating point and left 0.146 mV on the
+  floating plates, far above the periodic state. The bench now opens with a frame that is not read.
+- A known-answer test of the kickback measurement did not fail when the reading after the last
+  decision of a frame was taken at the wrong time, because the test signal was flat there. The test
+  signal now steps after the last decision.

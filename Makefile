@@ -4,7 +4,8 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/miniwakeadc.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all views netlists rtl typical test test-tools test-rtl pending signoff blocks crossings layout layout-png clean
+.PHONY: all views netlists rtl typical test test-tools test-rtl pending signoff blocks crossings layout layout-png \
+	records ramp plots flow clean
 
 all: views typical
 
@@ -31,11 +32,10 @@ build/rtl/sar_logic.vvp: rtl/sar_logic.sv
 	iverilog -g2012 -o $@ $<
 
 # ONE TYPICAL CONVERSION OF THE DC SET
-# signoff sim exits non-zero while any row of dcset is unmeasured (the model's agreement is not
-# built yet), so success is the printed line of codes.
 typical: views
-	-signoff sim $(CONFIG) dcset --corner tt --out build/typical > build/typical.log 2>&1
-	@grep '^dcset tt: code_1=' build/typical.log || { cat build/typical.log; exit 1; }
+	signoff sim $(CONFIG) dcset --corner tt --samples 0 --out build/typical > build/typical.log 2>&1 \
+		|| { cat build/typical.log; exit 1; }
+	@grep '^dcset tt: code_1=' build/typical.log
 
 # CHECKS
 test: test-tools test-rtl pending signoff
@@ -63,8 +63,9 @@ blocks: views
 	signoff sim $(CONFIG) cmdiv_block --corner tt,ss_cold,ss_hot,ff_hot --out build/blocks/cmdiv
 
 # CROSSING CORNERS
-# Outside CI. signoff sim exits non-zero on dcset while the model's row is unmeasured, so its
-# output is checked here for codes at every corner, codes within 1 to 1022 and a met DC row.
+# Outside CI. Only the DC row is held at these corners, while signoff sim exits non-zero when any
+# row of dcset misses, so its output is checked here for codes at every corner, codes within 1 to
+# 1022 and a met DC row.
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot
 CROSSING_JOBS ?= 2
@@ -98,6 +99,54 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/comparator.gds doc/comparator_layout.png 480
+
+# OPENROAD FLOW
+# The flow bench runs the flow again in its own run folder; this target is for looking at it.
+flow:
+	tclsh flow/flow.tcl build/flow
+
+# RECORDS TOO LONG FOR CI
+# The model's spectra at every corner, its INL and DNL over drawn unit capacitors, and the whole
+# converter against the model on ramps at ss_hot. Each log keeps its figures, failures too.
+RECORDS := records/records.toml
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_hot
+RECORD_JOBS ?= 4
+
+records: views
+	@mkdir -p build/records
+	-signoff sim $(RECORDS) model_spectrum model_spectrum_drawn --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) \
+		--out build/records/spectrum > build/records/spectrum.log 2>&1
+	-signoff sim $(RECORDS) model_linearity --corner tt,ss_hot -j 2 --out build/records/linearity \
+		> build/records/linearity.log 2>&1
+	@grep -h '^model_' build/records/spectrum.log build/records/linearity.log
+	@for corner in $$(echo $(RECORD_CORNERS) | tr , ' '); do \
+		grep -q "^model_spectrum $$corner: .*sndr_db=" build/records/spectrum.log || { echo "no spectrum at $$corner"; exit 1; }; \
+	done
+
+ramp: views
+	@mkdir -p build/records
+	-signoff sim $(RECORDS) ramp --corner ss_hot --out build/records/ramp > build/records/ramp.log 2>&1
+	@cat build/records/ramp.log
+	@grep -q '^ramp ss_hot: .*max_difference_lsb=' build/records/ramp.log || { echo "the ramp run gave no figures"; exit 1; }
+
+# DATASHEET PLOTS
+# matplotlib is installed from PyPI into a virtual environment under build/.
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib numpy
+
+plots: $(PLOT_PYTHON) layout-png
+	@test -s build/records/spectrum/spec/model_spectrum/ss_hot/codes_1.txt || { echo "run make records first"; exit 1; }
+	$(PLOT_PYTHON) tools/plots.py spectrum build/records/spectrum/spec/model_spectrum/ss_hot/codes_1.txt 409 \
+		"Model at ss_hot, -1 dBFS at 99.9 kHz" doc/model_spectrum.png
+	$(PLOT_PYTHON) tools/plots.py linearity "Model at ss_hot, ramp histogram" doc/model_linearity.png \
+		$$(ls build/records/linearity/spec/model_linearity/ss_hot/codes_*.txt)
+	-signoff sim $(CONFIG) wake --corner ss_cold --out build/plots/wake > build/plots.log 2>&1
+	@test -s build/plots/wake/spec/wake/ss_cold/wake.dat || { cat build/plots.log; echo "the wake run wrote no table"; exit 1; }
+	$(PLOT_PYTHON) tools/plots.py wake build/plots/wake/spec/wake/ss_cold/wake.dat \
+		"Wake-up from power-down at ss_cold, transistors, +0.9 V input" doc/wake.png
 
 clean:
 	rm -rf build

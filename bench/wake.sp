@@ -9,13 +9,13 @@ vpd pd 0 pwl(0 0 1785n 0 1785.2n {vdd} 3535n {vdd} 3535.2n 0)
 
 .tran 0.5n 6.8u
 .save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-+ v(pd) v(vinp) v(vinn) v(xadc.xanalog.topp) v(xadc.xanalog.topn) v(xadc.sample)
++ v(pd) v(vcm) v(vinp) v(vinn) v(xadc.xanalog.topp) v(xadc.xanalog.topn) v(xadc.sample)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata wake.dat v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-+ v(pd) v(vinp) v(vinn) v(xadc.xanalog.topp) v(xadc.xanalog.topn) v(xadc.sample)
++ v(pd) v(vcm) v(vinp) v(vinn) v(xadc.xanalog.topp) v(xadc.xanalog.topn) v(xadc.sample)
 .endc
 .end

@@ -133,7 +133,7 @@ rather than a gain from the layout. Decisions keep their sign at ±0.02 mV at ev
 the schematic and extracted (scratch runs of the comparator bench with its input set to
 ±0.02 mV), so the systematic offset of the drawn cell is below 0.02 mV. The input pair's gate
 capacitance, about 73 fF at most from the oxide, is a large share of the 150 fF top-plate budget.
-No noise estimate has been made yet. It comes with the model, from .noise.
+The comparator's noise is estimated from .noise for the model (see the model's parameters below).
 
 Kickback on the floating top plates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -170,8 +170,15 @@ signoff/miniwakeadc.toml kickback`` on the extracted comparator:
 
 The residue comes from the first decision of a frame and always shrinks the difference. Later
 decisions move the difference and the common mode by about 1 uV. At ±1.2 mV the residue is below
-0.004 mV, which is at the simulator's tolerance. The worst figure, 0.034 LSB at ff_hot, is well
-below the 0.1 LSB above which the model must carry a kickback term.
+0.004 mV, which is at the simulator's tolerance.
+
+This bench holds its bottom plates at ground, so it cannot see the larger effect of the kick in
+the converter. Each CKC rise kicks both top plates in common mode, and through the array
+capacitors the kick reaches the bottom plates. The pMOS drivers hold the plates at VREF less
+firmly than the nMOS drivers hold those at ground, and the two arrays hold complementary codes, so
+the kick becomes a differential step inside the integration window that grows with the trial
+code. It acts as a decision offset of up to about 9 mV (4 LSB) at the ends of the range, and the
+model carries it as a code-dependent offset (see the model's parameters below).
 
 Comparator layout
 ~~~~~~~~~~~~~~~~~
@@ -419,8 +426,8 @@ DC set under mismatch
 ~~~~~~~~~~~~~~~~~~~~~
 
 The row dc_linearity_mismatch converts the DC set at tt with fixed-seed mismatch on every device
-of the converter, seeds 1 to 5. The kit draws each MIM unit on its own (about 0.35% a unit), so
-the arrays, samplers and comparator all carry their own mismatch. Every sample meets the 3 LSB
+of the converter, seeds 1 to 5. The kit draws each MIM unit on its own (2.4% a unit, see the
+model's records below), so the arrays, samplers and comparator all carry their own mismatch. Every sample meets the 3 LSB
 limit.
 
 .. list-table::
@@ -568,3 +575,214 @@ No block stops working and no row of the specification is missed at a crossing, 
 kept as a row in CI. The cdac block bench also ran at ss_hot, which ``make blocks`` leaves out:
 4.77 pF a side and an MSB time constant of 0.90 ns. The sampler's settling error at 375 ns is
 below the simulator's resolution at every crossing.
+
+Real-number model
+-----------------
+
+The model (``model/adc_core.sv`` around ``rtl/sar_logic.sv`` itself, joined in
+``model/miniwakeadc_model.sv``) follows the converter's equations with real numbers in Icarus.
+
+- **Sampler.** When SAMPLE falls, each top plate holds its input less the tracking error,
+  v - τ(v) dv/dt, with τ(v) interpolated between five measured levels. The held difference is
+  scaled by the sampling gain g, and each plate adds kT/C noise of its own, sqrt(kT / C_top).
+- **Arrays.** At each CKC rise the top plates move by α VREF times the bottom-plate steps since
+  sampling, each weighted by its group's share of the whole array. The unit counts are read from
+  the netlist's cdac. For records the units can be drawn one by one with a fixed seed.
+- **Comparator.** It decides on TOPP - TOPN - offset(c) plus Gaussian noise of the .noise
+  estimate, with offset(c) = offset_array + kick (c - 511.5) / 511.5 and c the N array's trial
+  code. Its decision takes t0 + τr ln(V1 / |v|), and a decision that would end after the half cycle
+  leaves the SR latch as it was.
+
+Every bench that runs the model measures its parameters itself, at its own corner, with
+``bench/model/parameters.tcl`` through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` (comparator
+extracted, the rest schematic). No result is shared between benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - How it is measured
+   * - α
+     - Both samplers take a DC difference from 1 kOhm sources, open, and the code steps to 0 and
+       then 1023 with the comparator in reset. α comes from the two held differences.
+   * - g
+     - ±1 V sampled at the sampling code. The held difference over the input difference.
+   * - C_top
+     - Charge into one top plate for a 10 mV step, sampler, comparator and wiring included.
+   * - τ(v)
+     - Five single-ended copies of the input path (1 kOhm, sampler, array) are ramped through
+       VDDA/2 - 0.55 V to VDDA/2 + 0.55 V with SAMPLE high. τ is the lag over the slope. An AC
+       group-delay run at tt agreed within 0.1% (scratch run).
+   * - offset_array, kick
+     - On one copy of the converter's analog path, a successive-approximation search of the input
+       difference at which the decision flips, with the arrays at codes 32, 512 and 992. Each read
+       decision follows another one at the converter's clock, because a decision after a long
+       reset sees about 30% more kick. A line through the three offsets gives both terms.
+   * - t0, τr, V1
+     - The comparator bench's fixture (1 kOhm into 4 pF, CKC through a kit buffer, a flip-flop
+       load) at ±10, ±1 and ±0.1 mV about the offset. V1 is 10 mV, and the fit lies within 5 ps of
+       every point at tt.
+   * - noise (estimate)
+     - ngspice has no periodic noise analysis, so this is an estimate. FN and FP are held by
+       sources at five levels that their common mode passes while it integrates, with CKC high
+       and both inputs at VDDA/2. The input-referred density is the holding sources' noise current
+       over the mean transconductance squared, weighted by sinc²(π f T_int) and integrated from
+       1 kHz. T_int is the time to 90% of the first stage's fall in a transient. Noise during
+       regeneration is left out, so the figure is on the low side.
+
+The parameters printed by ``make records`` (bench model_spectrum) at the four corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - α
+     - 0.97908
+     - 0.98336
+     - 0.98326
+     - 0.97328
+   * - g
+     - 1.0119
+     - 1.0061
+     - 1.0082
+     - 1.0198
+   * - C_top (pF)
+     - 3.810
+     - 4.846
+     - 4.847
+     - 2.948
+   * - τ at VDDA/2 - 0.55, -0.275, 0, +0.275, +0.55 V (ns)
+     - 4.17, 4.30, 4.63, 5.17, 4.83
+     - 5.28, 5.51, 8.59, 7.19, 6.23
+     - 5.47, 5.78, 7.00, 7.23, 6.47
+     - 3.25, 3.34, 3.43, 3.70, 3.71
+   * - offset_array (mV)
+     - 0.153
+     - 0.074
+     - 0.065
+     - 0.153
+   * - kick (mV)
+     - -8.55
+     - -9.71
+     - -3.35
+     - -7.12
+   * - t0 (ns), τr (ps)
+     - 0.940, 115
+     - 1.183, 171
+     - 1.322, 184
+     - 0.846, 105
+   * - Comparator noise, estimate (mV rms)
+     - 0.427
+     - 0.291
+     - 0.448
+     - 0.535
+
+The samplers' charge gives them a gain of 0.6% to 2.0%. With α alone the model's slope is 1.9% off
+the transistors' at tt (dcset prints alpha_slope_error_pct), far outside the 0.2% that model
+agreement needs. With g and the code-dependent offset the model reproduces the transistor codes of
+the DC set within one code, and model_slope_error_pct is printed beside it. The noise estimate is
+above the 0.35 mV budget at tt, ss_hot and ff_hot, and the model's SNDR still meets its row.
+
+The kickback residue that a decision leaves for the next sample is below 0.034 LSB (the kickback
+bench above), so the model carries no memory from one decision to the next.
+
+Model records
+~~~~~~~~~~~~~
+
+``make records`` runs the records that are too long for CI through ``records/records.toml``, and
+``make ramp`` runs the whole converter against the model. Each bench measures its own parameters
+first. The figures below come from one run of each on the sources of this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - SNDR, -1 dBFS at 409/4096 of fs, equal units (dB)
+     - 59.45
+     - 59.27
+     - 59.29
+     - 58.91
+   * - SNDR with drawn units, five draws (dB)
+     - 58.16 to 59.00
+     - 57.75 to 58.74
+     - 57.78 to 58.86
+     - 57.74 to 58.48
+   * - Worst DNL over five draws (LSB)
+     - 0.35 to 0.65
+     -
+     - 0.36 to 0.70
+     -
+   * - Worst INL over five draws (LSB)
+     - 0.49 to 0.65
+     -
+     - 0.45 to 0.69
+     -
+
+- The unit capacitors are drawn from the kit's own mismatch law for cap_mim_m3_1, 2.8% over the
+  square root of the unit's area in um², with the kit's m3_dw of -0.025 um on each side: 2.38% for
+  a 1.2 um unit. A scratch ngspice run of 200 units with mismatch on gave 2.44%. This is well above
+  the 0.35% that the design review assumed for this record.
+- The histogram holds about 32 hits a code (33,000 conversions of a ramp 2% past each end), so
+  about 0.18 LSB of each DNL figure is the histogram's own counting noise. No draw has a missing
+  code.
+- The drawn units cost 0.4 to 1.5 dB of SNDR. The CI row model_sndr runs with the netlist's equal
+  units, as the specification asks for parameters from the blocks as simulated, and the stretch of
+  59 dB is met there but not by every draw.
+
+**Ramp run (R10).** ``make ramp`` converts a ±1 V triangle at ±6.6e5 V/s on the whole converter at
+ss_hot (comparator extracted, 12 conversions after the first) and on the model with the same
+input and its own parameters. Every model code is within 1 LSB of the transistor code (mean
+difference 0.17 LSB). With τ(v) set to zero the model misses by up to 3 LSB, so the tracking term
+carries about 2.8 LSB at this slope and is right within the 1 LSB that the run can resolve.
+
+Logic verification
+------------------
+
+The logic bench (``bench/logic.tcl``, a command bench with no corner) compiles ``rtl/sar_logic.sv``
+and the model with Icarus, under two testbenches. The model runs on round typical figures of its
+own (``tests/cases/logic/parameters.txt``: α 0.96, 0.3 mV of comparator noise, kT/C at 3.9 pF).
+
+- ``bench/logic/tb_logic.sv`` holds every code at EOC against the ten decisions that the model's
+  comparator made in that frame, and DP and DN against the trial code and its complement at every
+  CKC pulse. It converts 257 DC levels across ±1.2 V, a slow ramp, a slow sine and inputs beyond
+  full scale (±1.3 V, ±α VREF and ±VREF must give 0 and 1023). It raises PD at four points of a
+  frame with the clock running, and with the clock stopped before the next edge (R12), changes
+  the input while asleep, and requires the first EOC after waking to come on the 19th edge from a
+  fresh sample. It also pulls RST_N low mid-frame and gives PD pulses of 3 ns. Monitors check that
+  SAMPLE lasts six cycles, that CKC pulses ten times in the low half of the clock, that EOC lasts
+  one cycle and only ends a frame that sampled, that DOUT moves only with EOC, and that no EOC
+  comes within 16 cycles of release (R2).
+- ``bench/logic/tb_reset.sv`` starts two copies with every register unknown and resets one with
+  the clock stopped and one with it running. Every output bit that is x or z after reset has acted
+  counts as an unknown output, up to three frames after release.
+
+The bench runs 1750 conversions in about 3 s. Its planted slip (``pd_synchroniser_clocked``) makes
+the power-down synchroniser an ordinary two-flop synchroniser on CLK, so that PD needs two clock
+edges to stop a frame. After a sleep with the clock stopped the frame resumes with its old bits,
+and the bench fails eight cases.
+
+Logic implementation
+--------------------
+
+``flow/flow.tcl`` takes ``rtl/sar_logic.sv`` through the stock OpenROAD flow on sky130hd (read by
+Yosys's slang front end) with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a
+hold margin of 0.1 ns, timing repair after the clock tree, and a 5% derate in the constraints
+(``flow/sar_logic.sdc``). The constraints give DP, DN and SAMPLE 3 ns from the clock edge, because
+the arrays settle in the half cycle less 3 ns, and CMP 5 ns from the CKC pin (the 4 ns decision
+time and 1 ns of latch load and wiring). PD and RST_N are bounded to 5 ns, with no removal check
+on the asynchronous set of the synchroniser.
+
+The flow bench (``bench/flow.tcl``) runs the flow in its own folder, times the routed netlist with
+its OpenRCX parasitics in OpenSTA at each corner alone, and counts the router's violations. The
+logic power is an estimate: the routed netlist is simulated in Icarus under the logic bench's own
+testbench with the kit's functional cell models, and OpenSTA reads that activity at the typical
+Liberty corner. An RTL dump could not be used, because OpenSTA matched only its ports (37 of 667
+pins). The figures are in the README's results table.

@@ -6,8 +6,7 @@ calculation only. The first cut was then read as built (R13 to R16), and the wor
 layout, model and flow once more before it started (R17 to R21). Each finding below gives the
 failing case, its severity, the fix taken into the design, and the test or run that shows the fix.
 "Now" marks a test or run that exists today, in CI unless it says otherwise, and the figures of the
-runs outside CI are recorded in the design note. "Later" marks one that comes with a part that is
-not built yet, and that part stands on the pending list (signoff/pending).
+runs outside CI are recorded in the design note. Every finding now has its test or run.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +23,15 @@ not built yet, and that part stands on the pending list (signoff/pending).
      - The N array holds the trial code and the P array its complement. A bit is kept when CMP is
        high, and the register is offset binary.
      - Now: dcset at every corner shows a positive slope, with end codes between 21 and 31 at
-       -1.1 V and between 992 and 1002 at +1.1 V. Later: the model's known-answer case.
+       -1.1 V and between 992 and 1002 at +1.1 V. Now: the logic bench holds every model code of a
+       257-level DC sweep within 2 LSB of 512 + 1024 vd / (2 α VREF) at α 0.96.
    * - R2
      - The first EOC after release carries the stale register, which passes as valid at a 0 V input.
      - blocks the wake-up measurement
      - EOC and DOUT only at the end of a frame that sampled. The wake input sits at +0.9 V, far
        from mid-scale.
-     - Now: RTL unit tests (no EOC within 16 cycles of release) and the wake bench at every corner.
+     - Now: the logic bench's monitor of no EOC within 16 cycles of release, and the wake bench at
+       every corner.
    * - R3
      - The MIM edge growth makes a 1.5 um unit 6.8 fF at cap high, and the sampling and DAC
        settling miss at ss_cold.
@@ -64,8 +65,12 @@ not built yet, and that part stands on the pending list (signoff/pending).
    * - R8
      - An attenuation error above 0.35% costs 1 LSB of mean model error over the DC set.
      - risks model agreement
-     - The attenuation is measured with the comparator in reset, after a real sample.
-     - Later: model agreement on the DC set at every corner.
+     - The attenuation is measured with the comparator in reset, after a real sample. α alone
+       missed the transistor slope by 1.9% at tt, because the samplers have a gain of 0.6% to 2.0%
+       and the clock's kick gives a code-dependent offset, so the model carries both, each measured
+       at its corner.
+     - Now: model_agreement at every corner. dcset prints alpha_slope_error_pct (α alone) and
+       model_slope_error_pct (the whole model) against the transistor slope.
    * - R9
      - Full scale is the attenuated reference, and clipping of ±1.1 V starts at an attenuation of
        0.917.
@@ -78,13 +83,14 @@ not built yet, and that part stands on the pending list (signoff/pending).
      - risks model SNDR being true of the converter
      - Spread budget of 5 ns. The model subtracts the tracking error with the sampler's time constant
        at five levels.
-     - Now: sampler block bench (make blocks) prints the time constant at four levels. Later: the model bench at
-       ss_hot and a whole-converter ramp run.
+     - Now: model_sndr at ss_hot in CI, with τ(v) measured at five levels in the bench's own run.
+       Outside CI: make ramp (R20).
    * - R11
      - No bench gives the logic power that the active row asks to report.
      - leaves a reported figure without a source
      - The flow bench reports the routed logic's power with the logic bench's activity.
-     - Later: flow bench.
+     - Now: the flow bench prints logic_power_uw, an estimate from the routed netlist simulated
+       under the logic bench's testbench.
    * - R12
      - The clock may stop while PD is high. If PD rises mid-frame and the clock stops before the
        next edge, the synchroniser never sees PD, the frame resumes after waking with stale bits and
@@ -92,7 +98,8 @@ not built yet, and that part stands on the pending list (signoff/pending).
      - gives a wrong first code after a sleep with the clock stopped
      - PD high sets both synchroniser flops asynchronously, and their output clears the frame state,
        the comparator enable, SAMPLE and EOC asynchronously. Release stays synchronous.
-     - Now: RTL unit test of a sleep with the clock stopped. Later: the same case in the logic bench.
+     - Now: the logic bench's sleep_stopped_clock case at four points of a frame, and the planted
+       slip pd_synchroniser_clocked, which it catches.
 
    * - R13
      - The comparator schematic was written by a script as a grid of devices joined only by labels,
@@ -143,19 +150,25 @@ not built yet, and that part stands on the pending list (signoff/pending).
      - The kickback left on the top plates stays until the next sample, and the attenuation already
        takes 0.56 LSB of the 1 LSB agreement budget.
      - risks model agreement
-     - A kickback term in the model wherever the measured residue is above 0.1 LSB.
-     - Later: model agreement at every corner.
+     - A kickback term in the model wherever the measured residue is above 0.1 LSB. The residue
+       after a decision is below 0.034 LSB, but inside a decision the clock's kick reaches the
+       bottom plates through drivers of unequal strength and gives a code-dependent offset of up to
+       9.7 mV, which the model carries as measured at each corner.
+     - Now: model_agreement at every corner in CI, and the kickback bench for the residue.
    * - R20
      - The DC set has no slope, so a tracking term wrong by 2x passes every CI check.
      - leaves R10 untested
      - A whole-converter ramp run against the model, as a make target with its result recorded.
-     - Later: that make target.
+     - Now, outside CI: make ramp at ss_hot. Every model code within 1 LSB of the transistor code
+       (3 LSB with the tracking term removed), recorded in the design note.
    * - R21
      - With equal unit capacitors in the model, its INL and DNL over all codes read near zero by
        construction.
      - flattering record
-     - Unit capacitors drawn with fixed seeds from the kit's MIM mismatch (about 0.35% a unit).
-     - Later: the INL and DNL record.
+     - Unit capacitors drawn with fixed seeds from the kit's MIM mismatch. The kit's model gives
+       2.38% a 1.2 um unit, not 0.35% (a scratch run of 200 units gave 2.44%).
+     - Now, outside CI: make records, INL and DNL over five draws at tt and ss_hot, recorded in the
+       design note.
 
 The review also checked these and found them sound: the arrays hold the sampled common mode through
 every trial, the top plates stay between the two inputs, CKC gating is glitch-free, the switches

@@ -133,8 +133,9 @@ Build and sign-off
 ------------------
 
 - ``make`` first failed after a good typical conversion, because ``signoff sim`` exits non-zero while
-  any row of the bench is unmeasured, and the model's agreement row has no figure yet. The typical
-  target now succeeds on the printed line of codes and fails without it.
+  any row of the bench is unmeasured, and the model's agreement row had no figure yet. Now that
+  dcset prints it, the typical target fails on a non-zero exit again, and runs with
+  ``--samples 0`` so that it does not also convert the five mismatch samples.
 - The power-down current at tt (0.9 nA) was refused as a figure without its unit's prefix. The
   powerdown bench now lists current_ua as printed in uA.
 - ``signoff sim --corner`` replaces the corners of every row, so a first crossing run of the DC set
@@ -145,3 +146,54 @@ Build and sign-off
 - A known-answer test of the kickback measurement did not fail when the reading after the last
   decision of a frame was taken at the wrong time, because the test signal was flat there. The test
   signal now steps after the last decision.
+
+Model
+-----
+
+- With α alone the model's slope was 1.9% off the transistors' at tt, against the 0.2% that model
+  agreement needs. Two effects that no bench had measured were found. The samplers hold 0.6% to
+  2.0% more difference than their inputs, from the switches' charge, and each clock's kick reaches
+  the bottom plates through drivers of unequal strength, which gives a decision offset of up to
+  9.7 mV that follows the trial code. Both are now measured at each corner and carried by the
+  model, and model_error_lsb at tt went to 0.43 LSB.
+- The first search for the code-dependent offset made one decision after a long reset and found
+  -11.25 mV at tt, which moved the model's end codes past the transistors'. A decision that follows
+  another one at the converter's clock sees about 30% less kick, so each read decision now follows
+  an unread one.
+- The first noise estimate took the free operating point with CKC high. At tt the input pair's
+  transconductance there is a seventh of its value while it integrates, which gave 1.80 mV, and at
+  ss_hot and ff_hot both first-stage nodes settled near ground and gave 159 mV and 34 mV. The
+  estimate now holds FN and FP at the levels that they pass while integrating.
+- The integration time was first taken where the first stage's common mode crosses VDDA/2, but it
+  settles above VDDA/2 at ss_hot and ff_hot and crossed only after regeneration. It is now the
+  time to 90% of the fall to the settled level.
+- Icarus 13 stopped on several forms in the model: ``expect`` is a keyword, a ``case`` on strings
+  compared wrongly at run time, functions cannot take unpacked arrays or inout ports, and an
+  output argument into an array element crashed vvp. The parameter reader now compares strings
+  with ``if`` and assigns array elements directly.
+- The stimulus testbench counted a frame at time 0, because SAMPLE going from x to 0 is a falling
+  edge, so every DC level was converted one frame late. Frames are now counted on SAMPLE's rising
+  edge.
+- The first planted slip in the sampler, its pMOS drawn at W = 6 um (the width of one finger) in
+  place of 24 um, left the model's SNDR at ss_hot at 58.8 dB, inside the row, so it was not
+  planted. The decimal slip in the pMOS length (3.5 um for 0.35 um) gives 54.0 dB and is the
+  planted fault.
+
+Logic
+-----
+
+- Icarus refused a variable named ``before`` and the pattern ``'{default: 0}``, and vvp crashed on
+  a queue declared inside an automatic task. The testbenches avoid all three.
+- A monitor error in the same time step as the last case's check was printed after the report
+  and not counted. The bench now waits two edges before it reports.
+- The flow's ``buffer_ports`` put a delay cell (clkdlybuf4s15_1, 0.84 ns) on every port, which cut
+  the setup slack to 0.59 ns. The flow now asks for sky130_fd_sc_hd__buf_4, and the slack is 1.06
+  ns.
+- ``check_setup`` reported PD and RST_N without an input delay. They now have 0 ns on CLK, and the
+  path to the asynchronous pins is bounded to 5 ns.
+- A second run of the flow in the same folder reused every stage. The flow script now empties its
+  folders first.
+- OpenSTA matched only the ports of an RTL activity dump (37 of 667 pins), so the power estimate
+  simulates the routed netlist instead. With unit delays in the kit's cell models the testbench
+  failed (8 checks and 23 unknown outputs at 1 ns), so the netlist runs with zero delay.
+

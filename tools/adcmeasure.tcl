@@ -240,3 +240,81 @@ proc adcmeasure::frame_residues {table clock sample plus minus vdd before} {
     }
     return $frames
 }
+
+# SNDR OF A COHERENT SINE
+# codes: one conversion each, N in all, with exactly `cycles` periods of the input in the record.
+# The signal is the DFT bin at `cycles`; noise and distortion are every other bin but DC.
+proc adcmeasure::sndr {codes cycles} {
+    set count [llength $codes]
+    if {$count < 16} {
+        error "a spectrum needs 16 or more conversions, found $count"
+    }
+    if {![string is integer -strict $cycles] || $cycles < 1 || 2 * $cycles >= $count} {
+        error "cycles must be a whole number between 1 and [expr {$count / 2 - 1}], not $cycles"
+    }
+    set mean 0.0
+    foreach code $codes {
+        if {![string is double -strict $code]} {
+            error "code '$code' is not a number"
+        }
+        set mean [expr {$mean + $code}]
+    }
+    set mean [expr {$mean / $count}]
+
+    set pi [expr {acos(-1)}]
+    set real 0.0; set imaginary 0.0; set power 0.0
+    set index 0
+    foreach code $codes {
+        set value [expr {$code - $mean}]
+        set angle [expr {2 * $pi * $cycles * $index / double($count)}]
+        set real [expr {$real + $value * cos($angle)}]
+        set imaginary [expr {$imaginary + $value * sin($angle)}]
+        set power [expr {$power + $value * $value}]
+        incr index
+    }
+    set power [expr {$power / $count}]
+    set signal [expr {2.0 * ($real * $real + $imaginary * $imaginary) / ($count * double($count))}]
+    set rest [expr {$power - $signal}]
+    if {$signal <= 0 || $rest <= 0} {
+        error "no sine at bin $cycles, or nothing beside it"
+    }
+    return [dict create sndr_db [expr {10 * log10($signal / $rest)}] \
+        amplitude_lsb [expr {sqrt(2 * $signal)}] \
+        enob [expr {(10 * log10($signal / $rest) - 1.76) / 6.02}]]
+}
+
+# DNL AND INL FROM A RAMP HISTOGRAM
+# codes from a ramp that overdrives both ends, so the end codes are cut off and every code in
+# between should be hit equally often. Returns the worst DNL and INL in LSB, and the two lists.
+proc adcmeasure::histogram_linearity {codes {bits 10}} {
+    set top [expr {(1 << $bits) - 1}]
+    set hits [lrepeat [expr {$top + 1}] 0]
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > $top} {
+            error "code '$code' is not a $bits-bit code"
+        }
+        lset hits $code [expr {[lindex $hits $code] + 1}]
+    }
+    set inner [lrange $hits 1 end-1]
+    set total [tcl::mathop::+ {*}$inner]
+    if {[lindex $hits 0] == 0 || [lindex $hits end] == 0} {
+        error "the ramp must overdrive both ends of the range"
+    }
+    set average [expr {$total / double([llength $inner])}]
+    if {$average < 4} {
+        error "[format %.1f $average] hits a code is too few for a histogram"
+    }
+    set dnl {}; set inl {}
+    set sum 0.0
+    foreach count $inner {
+        set step [expr {$count / $average - 1.0}]
+        lappend dnl $step
+        set sum [expr {$sum + $step}]
+        lappend inl $sum
+    }
+    # INL against the end-point line, which the cumulative sum already passes through at both ends
+    set absolute [lmap value $dnl {expr {abs($value)}}]
+    set inlAbsolute [lmap value $inl {expr {abs($value)}}]
+    return [dict create dnl_lsb [tcl::mathfunc::max {*}$absolute] inl_lsb [tcl::mathfunc::max {*}$inlAbsolute] \
+        dnl $dnl inl $inl missing_codes [llength [lsearch -all -exact $inner 0]]]
+}

@@ -195,4 +195,74 @@ test residues-missing-vector {a vector the run did not write is an error} -body 
     adcmeasure::frame_residues [dict remove [floating_table] v(n)] v(ckc) v(s) v(p) v(n) 1.8 0.5
 } -returnCodes error -match glob -result {*no vector v(n)*}
 
+# SNDR
+# A sine of 400 LSB at bin 23 of 256 with a third harmonic of 4 LSB: 40 dB exactly.
+proc sine_codes {count cycles amplitude harmonic} {
+    set pi [expr {acos(-1)}]
+    set codes {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend codes [expr {512 + $amplitude * sin(2 * $pi * $cycles * $i / $count)
+                             + $harmonic * sin(2 * $pi * 3 * $cycles * $i / $count)}]
+    }
+    return $codes
+}
+
+test sndr-known {a 100:1 harmonic gives 40 dB and the sine's amplitude} -body {
+    set result [adcmeasure::sndr [sine_codes 256 23 400 4] 23]
+    list [format %.3f [dict get $result sndr_db]] [format %.2f [dict get $result amplitude_lsb]]
+} -result {40.000 400.00}
+
+test sndr-harmonic-doubled {twice the harmonic costs 6.02 dB} -body {
+    format %.3f [dict get [adcmeasure::sndr [sine_codes 256 23 400 8] 23] sndr_db]
+} -result 33.979
+
+test sndr-wrong-bin {the wrong bin finds the harmonic as the signal} -body {
+    format %.3f [dict get [adcmeasure::sndr [sine_codes 256 23 400 4] 69] sndr_db]
+} -result -40.000
+
+test sndr-too-short {a record of 8 conversions is an error} -body {
+    adcmeasure::sndr {1 2 3 4 5 6 7 8} 1
+} -returnCodes error -match glob -result {*16 or more*}
+
+test sndr-bad-cycles {a bin at or past half the record is an error} -body {
+    adcmeasure::sndr [sine_codes 256 23 400 4] 128
+} -returnCodes error -match glob -result {*cycles must be*}
+
+test sndr-garbled {a code that is not a number is an error} -body {
+    adcmeasure::sndr [lreplace [sine_codes 256 23 400 4] 5 5 x12] 23
+} -returnCodes error -match glob -result {*not a number*}
+
+# RAMP HISTOGRAM
+# Four hits a code with code 5 given two of code 4's: DNL +0.5 and -0.5, INL -0.5 at code 4.
+proc ramp_codes {top hits} {
+    set codes {}
+    for {set code 0} {$code <= $top} {incr code} {
+        lappend codes {*}[lrepeat $hits $code]
+    }
+    return $codes
+}
+
+test histogram-known {one code wide by half an LSB and its neighbour narrow} -body {
+    set codes [ramp_codes 15 4]
+    set index [lsearch -exact $codes 4]
+    set codes [lreplace $codes $index [expr {$index + 1}] 5 5]
+    set result [adcmeasure::histogram_linearity $codes 4]
+    list [format %.3f [dict get $result dnl_lsb]] [format %.3f [dict get $result inl_lsb]] \
+        [format %.3f [lindex [dict get $result dnl] 3]] [format %.3f [lindex [dict get $result inl] 3]]
+} -result {0.500 0.500 -0.500 -0.500}
+
+test histogram-missing {a code with no hits is a missing code of DNL -1} -body {
+    set codes [lsearch -all -inline -not -exact [ramp_codes 15 8] 7]
+    set result [adcmeasure::histogram_linearity $codes 4]
+    list [dict get $result missing_codes] [format %.3f [lindex [dict get $result dnl] 6]]
+} -result {1 -1.000}
+
+test histogram-ends {a ramp that does not reach code 0 is an error} -body {
+    adcmeasure::histogram_linearity [lrange [ramp_codes 15 4] 4 end] 4
+} -returnCodes error -match glob -result {*overdrive both ends*}
+
+test histogram-garbled {a code past the top is an error} -body {
+    adcmeasure::histogram_linearity [linsert [ramp_codes 15 4] 0 16] 4
+} -returnCodes error -match glob -result {*not a 4-bit code*}
+
 cleanupTests

@@ -1,0 +1,1163 @@
+namespace eval modelparameters {
+    variable period 62.5e-9
+    variable level_offsets {-0.55 -0.275 0.0 0.275 0.55}
+    variable decision_levels {10e-3 1e-3 0.1e-3}
+    variable noise_band {1e3 100e9}
+    variable noise_slices 5
+    variable kick_codes {32 992 512}
+    variable kick_reach 32e-3
+    variable kick_decisions 9
+    variable noise_method "ngspice .noise with FN and FP held at five levels of their fall during integration, weighted by sinc^2(pi f T_int) from 1 kHz up, T_int ending at 90% of that fall"
+}
+
+# ENTRY POINT
+proc modelparameters::measure {folder header netlist vdd vref root} {
+    foreach tool {adcmeasure spicedeck} {
+        uplevel #0 [list source [file join $root tools $tool.tcl]]
+    }
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} {
+            error "$path is missing"
+        }
+    }
+    foreach {name value} [list vdd $vdd vref $vref] {
+        if {![modelparameters::is_number $value] || $value <= 0} {
+            error "$name must be a positive number, not '$value'"
+        }
+    }
+    file mkdir $folder
+
+    # ngspice runs in the folder, so every path is made absolute.
+    set context [dict create folder [file normalize $folder] header [file normalize $header] \
+        netlist [file normalize $netlist] vdd $vdd vref $vref]
+
+    set result [modelparameters::weights $netlist]
+    set result [dict merge $result [modelparameters::arrays $context]]
+    set result [dict merge $result [modelparameters::code_offsets $context [dict get $result alpha] [dict get $result sampling_gain]]]
+    set offset [modelparameters::offset $context]
+    dict set result offset_v $offset
+    set decision [modelparameters::decision $context $offset]
+    set result [dict merge $result [dict remove $decision integration_s noise_levels]]
+    set noise [modelparameters::noise $context [dict get $decision integration_s] [dict get $decision noise_levels]]
+    set result [dict merge $result $noise]
+    return $result
+}
+
+# DECKS
+# Every figure is read from a wrdata table and not from .meas, because a failed .meas keeps its old
+# value.
+proc modelparameters::write_deck {context name title body} {
+    set path [file join [dict get $context folder] $name.sp]
+    set channel [open $path w]
+    puts $channel "* $title"
+    puts $channel ".include \"[dict get $context header]\""
+    puts $channel ".include \"[dict get $context netlist]\""
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+    return $path
+}
+
+proc modelparameters::number {value} {
+    format %.9g $value
+}
+
+# Tcl takes nan and inf for doubles, so they are refused here.
+proc modelparameters::is_number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+# Piecewise-linear source that holds each level from its time on and moves to it in edge seconds.
+proc modelparameters::steps {name node times levels {edge 0.2e-9}} {
+    set points "0 [modelparameters::number [lindex $levels 0]]"
+    foreach time [lrange $times 1 end] previous [lrange $levels 0 end-1] level [lrange $levels 1 end] {
+        append points " [modelparameters::number $time] [modelparameters::number $previous]"
+        append points " [modelparameters::number [expr {$time + $edge}]] [modelparameters::number $level]"
+    }
+    return "$name $node 0 pwl($points)"
+}
+
+# CAPACITOR WEIGHTS FROM THE NETLIST
+# The cdac ports are TOP, the ten drive bits from bit 9 down, then the supplies. Each drive bit is
+# followed through the transistors that it gates to the one bottom-plate net that they drive, and
+# the MIM units on that net are counted. Units on TOP with an undriven bottom plate are dummies.
+proc modelparameters::weights {netlist} {
+    if {![file readable $netlist]} {
+        error "netlist $netlist is missing"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {$line ne {} && ![string match {\**} $line]} {
+            lappend lines $line
+        }
+    }
+
+    set inside 0
+    set body {}
+    set ports {}
+    foreach line $lines {
+        set words [modelparameters::words $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside && $keyword eq ".subckt" && [string tolower [lindex $words 1]] eq "cdac"} {
+            set inside 1
+            set ports [lmap word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} break
+                string tolower $word
+            }]
+        } elseif {$inside && $keyword eq ".ends"} {
+            set inside 2
+            break
+        } elseif {$inside} {
+            lappend body $words
+        }
+    }
+    if {$inside != 2} {
+        error "netlist $netlist holds no whole .subckt cdac"
+    }
+    if {[llength $ports] < 12} {
+        error "cdac has [llength $ports] ports, and TOP, ten drive bits and the supplies are needed"
+    }
+    set top [lindex $ports 0]
+    set bits [lrange $ports 1 10]
+    set supplies [lrange $ports 11 end]
+
+    # DEVICES
+    set capacitors {}
+    set transistors {}
+    foreach words $body {
+        if {![string match -nocase x* [lindex $words 0]]} {
+            continue
+        }
+        set nodes {}
+        set parameters {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set parameters [string tolower $key] $value
+            } else {
+                lappend nodes [string tolower $word]
+            }
+        }
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        set count [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
+        if {![string is integer -strict $count] || $count < 1} {
+            error "instance [lindex $words 0] of cdac has m=$count, not a whole number"
+        }
+        if {[string match *cap_mim* $model]} {
+            if {[llength $nodes] != 2} {
+                error "capacitor [lindex $words 0] of cdac has [llength $nodes] terminals"
+            }
+            foreach key {w l} {
+                if {![dict exists $parameters $key] || ![modelparameters::is_number [dict get $parameters $key]]} {
+                    error "capacitor [lindex $words 0] of cdac has no plain number for $key"
+                }
+            }
+            lappend capacitors [list $nodes $count [dict get $parameters w] [dict get $parameters l]]
+        } elseif {[string match *fet* $model]} {
+            if {[llength $nodes] != 4} {
+                error "transistor [lindex $words 0] of cdac has [llength $nodes] terminals"
+            }
+            lappend transistors $nodes
+        }
+    }
+    if {$capacitors eq {}} {
+        error "cdac holds no MIM capacitor"
+    }
+
+    # BOTTOM PLATE OF EACH BIT
+    set bottoms {}
+    foreach bit $bits {
+        set driven {}
+        foreach nodes $transistors {
+            lassign $nodes drain gate source
+            if {$gate ne $bit} {
+                continue
+            }
+            foreach net [list $drain $source] {
+                if {$net ni $supplies && $net ni $driven} {
+                    lappend driven $net
+                }
+            }
+        }
+        if {[llength $driven] != 1} {
+            error "drive $bit of cdac reaches [llength $driven] bottom-plate nets ([join $driven {, }]), not one"
+        }
+        lappend bottoms [lindex $driven 0]
+    }
+
+    # UNITS
+    set units [lrepeat 10 0]
+    set dummy 0
+    set width [lindex $capacitors 0 2]
+    set length [lindex $capacitors 0 3]
+    foreach capacitor $capacitors {
+        lassign $capacitor nodes count w l
+        if {$top ni $nodes} {
+            continue
+        }
+        if {abs($w - $width) > 1e-9 || abs($l - $length) > 1e-9} {
+            error "cdac units differ in size ($width x $length um against $w x $l um)"
+        }
+        set other [lindex $nodes [expr {1 - [lsearch -exact $nodes $top]}]]
+        set index [lsearch -exact $bottoms $other]
+        if {$index >= 0} {
+            lset units $index [expr {[lindex $units $index] + $count}]
+        } else {
+            incr dummy $count
+        }
+    }
+    foreach bit $bits count $units {
+        if {$count == 0} {
+            error "drive $bit of cdac switches no unit"
+        }
+    }
+    return [dict create weights_p $units weights_n $units dummy_units $dummy \
+        unit_w_um [expr {double($width)}] unit_l_um [expr {double($length)}]]
+}
+
+# Words of a netlist line. Quoted and braced expressions are emptied first, so that their spaces
+# cannot split them.
+proc modelparameters::words {line} {
+    regsub -all {'[^']*'} $line {''} line
+    regsub -all {\{[^\}]*\}} $line {{}} line
+    regsub -all {\s*=\s*} $line = line
+    return [regexp -all -inline {\S+} $line]
+}
+
+# ARRAYS AND SAMPLER
+# One transient holds three parts. The attenuation part samples a differential DC input through both
+# samplers at the sampling code, opens them and steps the code to 0 and then to 1023 with the
+# comparator in reset. The capacitance part steps the top plate of one side at the sampling code,
+# once with the sampler, comparator and wiring on it and once with the array alone. The tracking
+# part ramps five single-ended copies through their levels with SAMPLE high, so that each top plate
+# lags its source by a few mV.
+proc modelparameters::arrays {context} {
+    variable level_offsets
+    set vdd [dict get $context vdd]
+    set vref [dict get $context vref]
+    set common [expr {$vdd / 2}]
+    set difference 0.1
+    set wide 1.0
+    set sample_fall 20e-9
+    set code_times {0 50e-9 150e-9}
+    set codes {512 0 1023}
+    set reads {45e-9 140e-9 240e-9}
+    set settle 10e-9
+    set step_start 10e-9
+    set step 10e-3
+    set slope 0.3e6
+    set crossing 240e-9
+    set stop 250e-9
+    set levels [lmap offset $level_offsets {expr {$common + $offset}}]
+
+    set body {}
+    lappend body "* SUPPLIES" \
+        "vdda vdda 0 [modelparameters::number $vdd]" \
+        "vddd vddd 0 [modelparameters::number $vdd]" \
+        "vref_source vref_pin 0 [modelparameters::number $vref]" \
+        "rref vref_pin vref 1" \
+        "vcm vcm 0 [modelparameters::number $common]" {}
+
+    # ATTENUATION AND SAMPLING GAIN
+    # The wide pairs sample +-1 V and keep the sampling code, so that their held difference gives
+    # the samplers' own gain while the top plates stay inside the rails.
+    set sampling_p "vddd [lrepeat 9 0]"
+    set sampling_n "0 [lrepeat 9 vddd]"
+    lappend body "* ATTENUATION AND SAMPLING GAIN" \
+        [modelparameters::steps vsample_source sample_in [list 0 $sample_fall] [list $vdd 0]] \
+        "xsample_buffer sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4" \
+        "vckc_source ckc_in 0 0" \
+        "xckc_buffer ckc_in 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_4" \
+        "cwiresample sample 0 20f" \
+        "cwireckc ckc 0 20f"
+    foreach side {p n} {
+        foreach bit {9 8 7 6 5 4 3 2 1 0} {
+            set drive [lmap code $codes {
+                set value [expr {($code >> $bit) & 1}]
+                expr {($side eq "n" ? 1 - $value : $value) * $vdd}
+            }]
+            lappend body [modelparameters::steps vd$side${bit}_source d$side${bit}_in $code_times $drive] \
+                "xd$side${bit}_buffer d$side${bit}_in 0 0 vddd vddd d$side$bit sky130_fd_sc_hd__buf_2"
+        }
+    }
+    set stepped_p "dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0"
+    set stepped_n "dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0"
+    foreach {prefix input drive_p drive_n} [list {} $difference $stepped_p $stepped_n \
+            wide_plus_ $wide $sampling_p $sampling_n wide_minus_ -$wide $sampling_p $sampling_n] {
+        lappend body \
+            "v${prefix}inp_source ${prefix}inp_source 0 [modelparameters::number [expr {$common + $input / 2}]]" \
+            "v${prefix}inn_source ${prefix}inn_source 0 [modelparameters::number [expr {$common - $input / 2}]]" \
+            "r${prefix}inp ${prefix}inp_source ${prefix}vinp 1k" \
+            "r${prefix}inn ${prefix}inn_source ${prefix}vinn 1k" \
+            "x${prefix}samplep ${prefix}vinp ${prefix}topp sample vdda 0 sampler" \
+            "x${prefix}samplen ${prefix}vinn ${prefix}topn sample vdda 0 sampler" \
+            "x${prefix}arrayp ${prefix}topp [join $drive_p] vref 0 cdac" \
+            "x${prefix}arrayn ${prefix}topn [join $drive_n] vref 0 cdac" \
+            "x${prefix}comparator ${prefix}topp ${prefix}topn ckc ${prefix}cmp ${prefix}cmpb vdda 0 comparator" \
+            "x${prefix}cmpload 0 ${prefix}cmp 0 0 vddd vddd ${prefix}cmp_sampled sky130_fd_sc_hd__dfxtp_1" \
+            "c${prefix}wiretopp ${prefix}topp 0 40f" \
+            "c${prefix}wiretopn ${prefix}topn 0 40f"
+    }
+    lappend body {}
+
+    # CAPACITANCE
+    set stepped [list $common [expr {$common + $step}]]
+    lappend body "* TOP-PLATE CAPACITANCE" \
+        "vsample_off sample_off 0 0" \
+        [modelparameters::steps vcap_top cap_top [list 0 $step_start] $stepped 1e-9] \
+        "rcap_vin vcm cap_vin 1k" \
+        "xcap_sampler cap_vin cap_top sample_off vdda 0 sampler" \
+        "xcap_array cap_top [join $sampling_n] vref 0 cdac" \
+        "xcap_comparator cap_top vcm ckc cap_q cap_qb vdda 0 comparator" \
+        "ccap_wire cap_top 0 40f" \
+        [modelparameters::steps vunits_top units_top [list 0 $step_start] $stepped 1e-9] \
+        "xunits_array units_top [join $sampling_n] vref 0 cdac" {}
+
+    # TRACKING DELAY
+    lappend body "* TRACKING DELAY" \
+        "vsample_on_source sample_on_in 0 [modelparameters::number $vdd]" \
+        "xsample_on_buffer sample_on_in 0 0 vddd vddd sample_on sky130_fd_sc_hd__buf_4"
+    set index 0
+    foreach level $levels {
+        incr index
+        set start [expr {$level - $slope * $crossing}]
+        set end [expr {$level + $slope * ($stop - $crossing)}]
+        lappend body \
+            "vtrack${index}_source track${index}_source 0 pwl(0 [modelparameters::number $start] [modelparameters::number $stop] [modelparameters::number $end])" \
+            "rtrack$index track${index}_source track${index}_vin 1k" \
+            "xtrack${index}_sampler track${index}_vin track${index}_top sample_on vdda 0 sampler" \
+            "xtrack${index}_array track${index}_top [join $sampling_n] vref 0 cdac" \
+            "xtrack${index}_comparator track${index}_top vcm ckc track${index}_q track${index}_qb vdda 0 comparator" \
+            "ctrack${index}_wire track${index}_top 0 40f"
+    }
+
+    set vectors {v(topp) v(topn) v(wide_plus_topp) v(wide_plus_topn) v(wide_minus_topp) v(wide_minus_topn)
+                 v(sample) i(vcap_top) i(vunits_top)}
+    foreach index {1 2 3 4 5} {
+        lappend vectors v(track${index}_source) v(track${index}_top)
+    }
+    lappend body {} ".control" \
+        "save [join $vectors]" \
+        "tran 0.1n [modelparameters::number $stop]" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata arrays.dat [join $vectors]" \
+        ".endc"
+
+    set title "model parameters: array attenuation, top-plate capacitance, tracking delay"
+    set deck [modelparameters::write_deck $context arrays $title [join $body \n]]
+    spicedeck::run $deck
+    set table [waveform::read_table [file join [dict get $context folder] arrays.dat]]
+    set times [waveform::column $table time]
+
+    # READINGS
+    set sample_falls [waveform::cross $times [waveform::column $table v(sample)] [expr {$vdd / 2}] fall]
+    if {[llength $sample_falls] != 1 || [lindex $sample_falls 0] > [lindex $code_times 1]} {
+        error "SAMPLE did not fall once before the first code step"
+    }
+    set differences [lmap plus [waveform::column $table v(topp)] minus [waveform::column $table v(topn)] {expr {$plus - $minus}}]
+    set held_differences {}
+    foreach at $reads {
+        set value [waveform::value_at $times $differences $at]
+        set before [waveform::value_at $times $differences [expr {$at - $settle}]]
+        if {abs($value - $before) > 0.1e-3} {
+            error "TOPP - TOPN still moved by [format %.3g [expr {$value - $before}]] V in the $settle s before [format %.4g $at] s"
+        }
+        lappend held_differences $value
+    }
+    if {abs([lindex $held_differences 0] - $difference) > 10e-3} {
+        error "the samplers held [format %.4g [lindex $held_differences 0]] V of a $difference V input"
+    }
+    set alpha [modelparameters::attenuation [lindex $codes 1] [lindex $held_differences 1] \
+        [lindex $codes 2] [lindex $held_differences 2] $vref]
+
+    set wide_held {}
+    foreach prefix {wide_plus_ wide_minus_} {
+        set values [lmap plus [waveform::column $table v(${prefix}topp)] minus [waveform::column $table v(${prefix}topn)] {expr {$plus - $minus}}]
+        lappend wide_held [waveform::value_at $times $values [lindex $reads 0]]
+    }
+    set gain [expr {([lindex $wide_held 0] - [lindex $wide_held 1]) / (2 * $wide)}]
+    if {abs($gain - 1) > 0.1} {
+        error "the samplers held [format %.4g [lindex $wide_held 0]] V and [format %.4g [lindex $wide_held 1]] V of +-$wide V"
+    }
+
+    set window [list [expr {$step_start - 5e-9}] [expr {$step_start + 35e-9}]]
+    set c_top [modelparameters::capacitance $times [waveform::column $table i(vcap_top)] {*}$window $step]
+    set c_array [modelparameters::capacitance $times [waveform::column $table i(vunits_top)] {*}$window $step]
+
+    set delays {}
+    foreach index {1 2 3 4 5} level $levels {
+        lappend delays [modelparameters::tracking_delay $times [waveform::column $table v(track${index}_source)] \
+            [waveform::column $table v(track${index}_top)] $level]
+    }
+    return [dict create alpha $alpha sampling_gain $gain c_top_f $c_top c_array_f $c_array tau_levels_v $levels tau_s $delays]
+}
+
+# Attenuation from the differences TOPP - TOPN held at two codes, by
+# TOPP - TOPN = (VINP - VINN) - 2 alpha VREF (c - 512) / 1024.
+proc modelparameters::attenuation {code_a difference_a code_b difference_b vref} {
+    foreach value [list $code_a $difference_a $code_b $difference_b $vref] {
+        if {![modelparameters::is_number $value]} {
+            error "attenuation needs numbers, not '$value'"
+        }
+    }
+    if {$code_a == $code_b} {
+        error "attenuation needs two different codes"
+    }
+    set alpha [expr {-($difference_b - $difference_a) / (2.0 * $vref * ($code_b - $code_a) / 1024.0)}]
+    if {$alpha <= 0.5 || $alpha > 1.0} {
+        error "attenuation [format %.4g $alpha] lies outside 0.5 to 1"
+    }
+    return $alpha
+}
+
+# Capacitance from the charge that a source delivers over a window that holds one voltage step.
+# ngspice counts a source current positive into its + terminal, so the charge given to the node is
+# the negative integral.
+proc modelparameters::capacitance {times currents start stop step} {
+    set charge [expr {-[waveform::average $times $currents $start $stop] * ($stop - $start)}]
+    set capacitance [expr {$charge / $step}]
+    if {$capacitance <= 0} {
+        error "a step of $step V drew [format %.3g $charge] C, so the capacitance is not positive"
+    }
+    return $capacitance
+}
+
+# Lag of the top plate behind a steady ramp, as a time, at the moment the source crosses level.
+proc modelparameters::tracking_delay {times source top level} {
+    set crossings [waveform::cross $times $source $level either]
+    if {[llength $crossings] != 1} {
+        error "the ramp crosses [format %.4g $level] V [llength $crossings] times, not once"
+    }
+    set at [lindex $crossings 0]
+    set lag [expr {$level - [waveform::value_at $times $top $at]}]
+    set earlier [expr {$at - 1e-9}]
+    set slope [expr {($level - [waveform::value_at $times $source $earlier]) / 1e-9}]
+    if {$slope == 0} {
+        error "the source is flat at [format %.4g $level] V"
+    }
+    set delay [expr {$lag / $slope}]
+    if {$delay <= 0} {
+        error "the top plate leads the ramp at [format %.4g $level] V"
+    }
+    return $delay
+}
+
+# COMPARATOR FIXTURE
+# As in the comparator bench: CKC through a kit buffer, each input through 1 kOhm into about 4 pF
+# of MIM, and Q loaded by a kit flip-flop. The inputs change 28 ns before each CKC rise.
+proc modelparameters::comparator_deck {context name title differences stop step saves} {
+    variable period
+    set vdd [dict get $context vdd]
+    set common [expr {$vdd / 2}]
+    set first 40e-9
+    set times [list 0]
+    for {set cycle 1} {$cycle < [llength $differences]} {incr cycle} {
+        lappend times [expr {$first + $cycle * $period - 28e-9}]
+    }
+    set plus [lmap value $differences {expr {$common + $value / 2}}]
+    set minus [lmap value $differences {expr {$common - $value / 2}}]
+
+    set body {}
+    lappend body "* SUPPLIES" \
+        "vdda vdda 0 [modelparameters::number $vdd]" \
+        "vddd vddd 0 [modelparameters::number $vdd]" {} \
+        "* CLOCK AND INPUTS" \
+        "vclk clk 0 pulse(0 [modelparameters::number $vdd] [modelparameters::number [expr {$first - 0.1e-9}]] 0.2n 0.2n 31n [modelparameters::number $period])" \
+        "xbuf clk 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_4" \
+        [modelparameters::steps vp srcp $times $plus 1e-9] \
+        [modelparameters::steps vn srcn $times $minus 1e-9] \
+        "rp srcp inp 1k" \
+        "rn srcn inn 1k"
+    foreach side {p n} {
+        foreach unit {1 2 3 4} {
+            lappend body "xc$side$unit in$side 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22"
+        }
+    }
+    lappend body {} "* DEVICE UNDER TEST" \
+        "xcomparator inp inn ckc q qb vdda 0 comparator" \
+        "xff 0 q 0 0 vddd vddd qff sky130_fd_sc_hd__dfxtp_1" {} \
+        ".control" \
+        "save [join $saves]" \
+        "tran [modelparameters::number $step] [modelparameters::number $stop]" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $name.dat [join $saves]" \
+        ".endc"
+    set deck [modelparameters::write_deck $context $name $title [join $body \n]]
+    spicedeck::run $deck
+    return [waveform::read_table [file join [dict get $context folder] $name.dat]]
+}
+
+# OFFSET
+# A staircase of the input difference, one level a cycle, in four passes of 5, 0.5, 0.1 and
+# 0.01 mV. Each pass starts one of its own steps below the last level that read low in the pass
+# before. The first cycle of a pass repeats its first level and is not read, because the first
+# decision after the operating point starts from other internal node voltages.
+proc modelparameters::offset {context} {
+    variable period
+    set vdd [dict get $context vdd]
+    set start -27.5e-3
+    set pass 0
+    foreach step {5e-3 0.5e-3 0.1e-3 0.01e-3} count {12 12 7 12} next {0.5e-3 0.1e-3 0.01e-3 0} {
+        incr pass
+        set levels [lmap index [lsearch -all [lrepeat $count x] x] {expr {$start + $index * $step}}]
+        set differences [linsert $levels 0 [lindex $levels 0]]
+        set stop [expr {40e-9 + [llength $differences] * $period}]
+        set table [modelparameters::comparator_deck $context offset$pass \
+            "model parameters: comparator offset, pass $pass" $differences $stop 50e-12 {v(ckc) v(q)}]
+        set numbers [lrange [lsearch -all $differences *] 1 end]
+        set decisions [adcmeasure::levels_after $table v(ckc) v(q) $vdd [lmap number $numbers {expr {$number + 1}}]]
+        set flip [modelparameters::staircase_flip $decisions]
+        set low [lindex $levels [expr {$flip - 1}]]
+        set offset [expr {$low + $step / 2}]
+        set start [expr {$low - $next}]
+    }
+    return $offset
+}
+
+# Index of the first level that reads high, with every level below it low and every one above it
+# high. The level below must have been read, so a flip at the first level is an error.
+proc modelparameters::staircase_flip {decisions} {
+    set flip [lsearch -exact $decisions 1]
+    if {$flip < 0} {
+        error "the staircase never read high ($decisions)"
+    }
+    if {$flip == 0} {
+        error "the staircase read high from its first level ($decisions), so it starts above the offset"
+    }
+    foreach value [lrange $decisions 0 [expr {$flip - 1}]] {
+        if {$value != 0} {
+            error "the staircase read $decisions, not lows and then highs"
+        }
+    }
+    foreach value [lrange $decisions $flip end] {
+        if {$value != 1} {
+            error "the staircase read $decisions, not lows and then highs"
+        }
+    }
+    return $flip
+}
+
+# CODE-DEPENDENT OFFSET
+# Each CKC rise kicks the floating top plates in common mode. The kick reaches the bottom plates,
+# whose drivers hold those at VREF more weakly than those at ground, and the two arrays hold
+# complementary codes, so the decision offset moves with the trial code. The comparator and offset
+# benches drive their inputs through 1 kOhm and cannot see it.
+#
+# The deck holds the converter's analog path, built as in the arrays deck, with its supplies through
+# 1 Ohm as in the converter bench. Every code is searched on this one copy in turn, so that under
+# mismatch all of them share one comparator. A frame samples at the sampling code and then makes
+# two decisions at the converter's clock, the first at c + 2 and the second, which is read, at c.
+# Between frames a current source moves the code's 1 nF search node by a halving step against the
+# read decision, so the input difference closes in on the flip as a successive approximation about
+# the ideal threshold. The first frame of each code samples for 100 ns longer, to settle the
+# input's step from the code before, and is not read.
+#
+# A decision made 62.5 ns after another one sees less of the kick than one made after a long
+# reset (8.2 mV instead of 10.7 mV at code 32 at tt), so the read decision must follow one at the
+# converter's clock. Its outcome (low at c + 2) moves the flip by about 0.1 mV, and a third
+# decision before them changes nothing.
+proc modelparameters::code_offsets {context alpha gain} {
+    variable kick_codes
+    variable kick_reach
+    variable kick_decisions
+    set vdd [dict get $context vdd]
+    set vref [dict get $context vref]
+    set folder [dict get $context folder]
+    set common [expr {$vdd / 2}]
+    foreach code $kick_codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 1021} {
+            error "code '$code' must be a whole number from 0 to 1021, so that c + 2 is a code"
+        }
+    }
+
+    # FRAME
+    set frame 200e-9
+    set sample_end 32e-9
+    set code_on 34e-9
+    set ckc_rise 80e-9
+    set ckc_period 62.5e-9
+    set ckc_high 31.25e-9
+    set code_read [expr {$ckc_rise + $ckc_high + 0.2e-9}]
+    set code_off [expr {$ckc_rise + $ckc_period + $ckc_high + 0.2e-9}]
+    set move_start [expr {$code_off + 2e-9}]
+    set move 2e-9
+    set handover [expr {$move_start + 6e-9}]
+    set settle 100e-9
+    set edge 0.2e-9
+    set per_code [expr {$kick_decisions + 1}]
+    set frames [expr {$per_code * [llength $kick_codes]}]
+
+    # Every event of a frame is placed from its origin, which the longer first frames push back.
+    set starts {}
+    set origins {}
+    set start 0.0
+    for {set index 0} {$index < $frames} {incr index} {
+        lappend starts $start
+        if {$index % $per_code == 0} {
+            set start [expr {$start + $settle}]
+        }
+        lappend origins $start
+        set start [expr {$start + $frame}]
+    }
+    set stop $start
+
+    # FRAME SOURCES
+    set sample_times {0}
+    set sample_levels [list $vdd]
+    set ckc_times {0}
+    set ckc_levels {0}
+    foreach origin $origins next [lrange $starts 1 end] {
+        lappend sample_times [expr {$origin + $sample_end}]
+        lappend sample_levels 0
+        if {$next ne {}} {
+            lappend sample_times $next
+            lappend sample_levels $vdd
+        }
+        foreach rise [list $ckc_rise [expr {$ckc_rise + $ckc_period}]] {
+            lappend ckc_times [expr {$origin + $rise}] [expr {$origin + $rise + $ckc_high - $edge}]
+            lappend ckc_levels $vdd 0
+        }
+    }
+    set body {}
+    lappend body "* FRAME SOURCES" \
+        [modelparameters::steps vsample_source sample_in $sample_times $sample_levels $edge] \
+        [modelparameters::steps vckc_source ckc_in $ckc_times $ckc_levels $edge] \
+        "xsample_buffer sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4" \
+        "xckc_buffer ckc_in 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_4" \
+        "cwiresample sample 0 20f" \
+        "cwireckc ckc 0 20f" {}
+
+    # DRIVE BITS
+    # The N array's drive is the complement of the code, as in the SAR logic.
+    foreach side {p n} {
+        foreach bit {9 8 7 6 5 4 3 2 1 0} {
+            set times {0}
+            set levels [list [expr {$side eq "p" ? (512 >> $bit) & 1 : 1 - ((512 >> $bit) & 1)}]]
+            set index 0
+            foreach code $kick_codes {
+                for {set count 0} {$count < $per_code} {incr count} {
+                    foreach at [list $code_on $code_read $code_off] value [list [expr {$code + 2}] $code 512] {
+                        set value [expr {($value >> $bit) & 1}]
+                        lappend times [expr {[lindex $origins $index] + $at}]
+                        lappend levels [expr {$side eq "n" ? 1 - $value : $value}]
+                    }
+                    incr index
+                }
+            }
+            set levels [lmap level $levels {expr {$level * $vdd}}]
+            lappend body [modelparameters::steps vd$side${bit}_source d$side${bit}_in $times $levels $edge] \
+                "xd$side${bit}_buffer d$side${bit}_in 0 0 vddd vddd d$side$bit sky130_fd_sc_hd__buf_2"
+        }
+    }
+
+    # SEARCHES
+    # Each step source gives the size of its code's moves while they last. Moves of half the reach,
+    # a quarter and so on reach every level within kick_reach of the ideal threshold. The ideal
+    # source and the selectors hand the input over to the next code after its last move.
+    set ideal_times {0}
+    set ideal_levels [list [expr {2 * $alpha * $vref * ([lindex $kick_codes 0] - 512) / 1024.0 / $gain}]]
+    set level ""
+    set position 0
+    foreach code $kick_codes {
+        set first [expr {$position * $per_code}]
+        if {$position > 0} {
+            lappend ideal_times [expr {[lindex $origins [expr {$first - 1}]] + $handover}]
+            lappend ideal_levels [expr {2 * $alpha * $vref * ($code - 512) / 1024.0 / $gain}]
+        }
+        set points "0 0"
+        set size $kick_reach
+        for {set index 1} {$index < $kick_decisions} {incr index} {
+            set size [expr {$size / 2}]
+            set start [expr {[lindex $origins [expr {$first + $index}]] + $move_start}]
+            foreach at [list $start [expr {$start + $edge}] [expr {$start + $move - $edge}] [expr {$start + $move}]] \
+                    value [list 0 $size $size 0] {
+                append points " [modelparameters::number $at] [modelparameters::number $value]"
+            }
+        }
+        set times {0}
+        set levels [list [expr {$position == 0}]]
+        if {$position > 0} {
+            lappend times [expr {[lindex $origins [expr {$first - 1}]] + $handover}]
+            lappend levels 1
+        }
+        if {$position < [llength $kick_codes] - 1} {
+            lappend times [expr {[lindex $origins [expr {$first + $per_code - 1}]] + $handover}]
+            lappend levels 0
+        }
+        lappend body "* CODE $code" \
+            "vstep$code step$code 0 pwl($points)" \
+            [modelparameters::steps vselect$code select$code $times $levels 2e-9] \
+            "csearch$code search$code 0 1n" \
+            "rsearch$code search$code 0 1e15" \
+            "bsearch$code 0 search$code i = '-1n * v(step$code) / [modelparameters::number [expr {$move - $edge}]] * tanh((v(q) - [modelparameters::number $common]) / 0.05)'"
+        append level " + v(select$code) * v(search$code)"
+        incr position
+    }
+    lappend body [modelparameters::steps videal ideal $ideal_times $ideal_levels 2e-9] {}
+
+    lappend body "* CONVERTER PATH" \
+        "vdda vdda_pin 0 [modelparameters::number $vdd]" \
+        "rdda vdda_pin vdda 1" \
+        "vddd vddd_pin 0 [modelparameters::number $vdd]" \
+        "rddd vddd_pin vddd 1" \
+        "vref_source vref_pin 0 [modelparameters::number $vref]" \
+        "rref vref_pin vref 1" \
+        "binp inp_source 0 v = '[modelparameters::number $common] + (v(ideal)$level) / 2'" \
+        "binn inn_source 0 v = '[modelparameters::number $common] - (v(ideal)$level) / 2'" \
+        "rinp inp_source vinp 1k" \
+        "rinn inn_source vinn 1k" \
+        "xsamplep vinp topp sample vdda 0 sampler" \
+        "xsamplen vinn topn sample vdda 0 sampler" \
+        "xarrayp topp dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vref 0 cdac" \
+        "xarrayn topn dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vref 0 cdac" \
+        "xcomparator topp topn ckc q qb vdda 0 comparator" \
+        "xcmpload 0 q 0 0 vddd vddd q_sampled sky130_fd_sc_hd__dfxtp_1" \
+        "cwiretopp topp 0 40f" \
+        "cwiretopn topn 0 40f"
+
+    # A longest step of 1 ns finds the flips of 0.05 ns steps within one search step, in a fifth
+    # of the time.
+    set vectors {v(ckc) v(q) v(inp_source) v(inn_source) v(topp) v(topn)}
+    lappend body {} ".control" \
+        "set num_threads=1" \
+        "save [join $vectors]" \
+        "tran 0.2n [modelparameters::number $stop] 0 1n" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata kick.dat [join $vectors]" \
+        ".endc"
+    set title "model parameters: decision offset against the trial code"
+    set deck [modelparameters::write_deck $context kick $title [join $body \n]]
+    spicedeck::run $deck
+    set table [waveform::read_table [file join $folder kick.dat]]
+
+    # READINGS
+    set times [waveform::column $table time]
+    set plus [waveform::column $table v(inp_source)]
+    set minus [waveform::column $table v(inn_source)]
+    set differences [lmap top_p [waveform::column $table v(topp)] top_n [waveform::column $table v(topn)] {
+        expr {$top_p - $top_n}
+    }]
+    set pulses [adcmeasure::pulses $table v(ckc) $vdd]
+    set resolution [expr {$kick_reach / 2 ** ($kick_decisions - 1)}]
+    set pairs {}
+    set position 0
+    foreach code $kick_codes {
+        set numbers [lmap index [lsearch -all [lrepeat $kick_decisions x] x] {
+            expr {2 * ($position * $per_code + $index + 1) + 2}
+        }]
+        set decisions [adcmeasure::levels_after $table v(ckc) v(q) $vdd $numbers]
+        set levels {}
+        foreach number $numbers {
+            set rise [lindex [adcmeasure::pulse $pulses $number] 0]
+            lappend levels [expr {[waveform::value_at $times $plus $rise] - [waveform::value_at $times $minus $rise]}]
+            set moved [expr {[waveform::value_at $times $differences [expr {$rise - 1e-9}]] - [waveform::value_at $times $differences [expr {$rise - 11e-9}]]}]
+            if {abs($moved) > 0.05e-3} {
+                error "TOPP - TOPN at code $code still moved by [format %.3g $moved] V in the 10 ns before CKC pulse $number"
+            }
+        }
+        lassign [modelparameters::search_bracket $levels $decisions] low high
+        if {$high - $low > 1.5 * $resolution} {
+            error "the search at code $code ended between [format %.5g $low] V and [format %.5g $high] V, wider than [format %.3g $resolution] V"
+        }
+        lappend pairs [list $code [modelparameters::code_offset $code [expr {($low + $high) / 2}] $alpha $gain $vref]]
+        incr position
+    }
+    lassign [modelparameters::kick_line $pairs] offset_array kick
+    return [dict create code_offsets $pairs offset_array_v $offset_array kick_v $kick]
+}
+
+# The highest level that read low and the lowest that read high, {low high}. Every low must lie
+# below every high, so that a decision that contradicts the others is an error.
+proc modelparameters::search_bracket {levels decisions} {
+    if {[llength $levels] != [llength $decisions]} {
+        error "[llength $levels] levels and [llength $decisions] decisions"
+    }
+    set lows {}
+    set highs {}
+    foreach level $levels decision $decisions {
+        if {![modelparameters::is_number $level]} {
+            error "search level '$level' is not a number"
+        }
+        if {$decision eq "1"} {
+            lappend highs $level
+        } elseif {$decision eq "0"} {
+            lappend lows $level
+        } else {
+            error "decision '$decision' is neither 0 nor 1"
+        }
+    }
+    if {$lows eq {} || $highs eq {}} {
+        error "the search read [expr {$lows eq {} ? "only highs" : "only lows"}] ($decisions), so the flip lies outside its range"
+    }
+    set low [tcl::mathfunc::max {*}$lows]
+    set high [tcl::mathfunc::min {*}$highs]
+    if {$low >= $high} {
+        error "a level of [format %.5g $low] V read low above one of [format %.5g $high] V that read high"
+    }
+    return [list $low $high]
+}
+
+# Offset of a decision at code c from the input difference at which it flips, by
+# TOPP - TOPN = gain (VINP - VINN) - 2 alpha VREF (c - 512) / 1024.
+proc modelparameters::code_offset {code flip alpha gain vref} {
+    foreach value [list $code $flip $alpha $gain $vref] {
+        if {![modelparameters::is_number $value]} {
+            error "the code-dependent offset needs numbers, not '$value'"
+        }
+    }
+    if {$code < 0 || $code > 1023} {
+        error "code $code lies outside 0 to 1023"
+    }
+    return [expr {$gain * $flip - 2.0 * $alpha * $vref * ($code - 512) / 1024.0}]
+}
+
+# Straight line offset(c) = offset_array + kick (c - 511.5) / 511.5 through {code offset} pairs,
+# returned as {offset_array kick}.
+proc modelparameters::kick_line {pairs} {
+    set codes {}
+    set offsets {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "'$pair' is not a pair of a code and an offset"
+        }
+        lassign $pair code offset
+        if {![modelparameters::is_number $code] || ![modelparameters::is_number $offset]} {
+            error "'$pair' is not a pair of numbers"
+        }
+        if {$code in $codes} {
+            error "code $code is measured twice"
+        }
+        lappend codes $code
+        lappend offsets $offset
+    }
+    if {[llength $codes] < 2} {
+        error "the line needs two or more codes, not [llength $codes]"
+    }
+    set positions [lmap code $codes {expr {($code - 511.5) / 511.5}}]
+    lassign [adcmeasure::fit $positions $offsets] kick offset_array
+    return [list $offset_array $kick]
+}
+
+# DECISION TIME
+# Levels of 10, 1 and 0.1 mV about the offset, alternating in sign so that every decision flips the
+# latch. The first decision only presets it. A decision is timed from CKC at half supply until both
+# latch outputs have crossed half supply, as in the comparator bench.
+proc modelparameters::decision {context offset} {
+    variable period
+    variable decision_levels
+    set vdd [dict get $context vdd]
+    set signed {}
+    foreach level $decision_levels {
+        lappend signed $level [expr {-$level}]
+    }
+    set signed [linsert $signed 0 [expr {-[lindex $decision_levels 0]}]]
+    set differences [lmap level $signed {expr {$offset + $level}}]
+    set stop [expr {40e-9 + [llength $differences] * $period}]
+    set table [modelparameters::comparator_deck $context decision "model parameters: comparator decision time" \
+        $differences $stop 10e-12 {v(ckc) v(q) v(qb) v(xcomparator.fn) v(xcomparator.fp)}]
+
+    set numbers [lrange [lmap index [lsearch -all $signed *] {expr {$index + 1}}] 1 end]
+    set expected [lmap level [lrange $signed 1 end] {expr {$level > 0}}]
+    set read [adcmeasure::levels_after $table v(ckc) v(q) $vdd $numbers]
+    if {$read ne $expected} {
+        error "the latch read $read, not $expected, at [join [lrange $signed 1 end] {, }] V about the offset"
+    }
+    set delays [adcmeasure::decision_times $table v(ckc) {v(q) v(qb)} $vdd $numbers]
+    set v1 [lindex $decision_levels 0]
+    lassign [modelparameters::regeneration_fit [lrange $signed 1 end] $delays $v1] t0 tau
+
+    # INTEGRATION TIME
+    # At the smallest level both first-stage nodes fall together for longest. The noise estimate
+    # holds them at their common mode read at the middle of equal slices of this time.
+    variable noise_slices
+    set times [waveform::column $table time]
+    set commons [lmap fn [waveform::column $table v(xcomparator.fn)] fp [waveform::column $table v(xcomparator.fp)] {
+        expr {($fn + $fp) / 2}
+    }]
+    set spreads [lmap fn [waveform::column $table v(xcomparator.fn)] fp [waveform::column $table v(xcomparator.fp)] {
+        expr {abs($fn - $fp)}
+    }]
+    set pulses [adcmeasure::pulses $table v(ckc) $vdd]
+    set rises {}
+    set integration 0.0
+    foreach number [lrange $numbers end-1 end] {
+        lassign [adcmeasure::pulse $pulses $number] rise fall
+        lappend rises $rise
+        set integration [expr {$integration + [modelparameters::integration_time $times $commons $spreads $rise $fall $vdd] / 2}]
+    }
+    set levels {}
+    for {set slice 0} {$slice < $noise_slices} {incr slice} {
+        set sum 0.0
+        foreach rise $rises {
+            set at [expr {$rise + ($slice + 0.5) * $integration / $noise_slices}]
+            set sum [expr {$sum + [waveform::value_at $times $commons $at] / [llength $rises]}]
+        }
+        lappend levels $sum
+    }
+    return [dict create decision_t0_s $t0 decision_tau_s $tau decision_v1_v $v1 \
+        integration_s $integration noise_levels $levels]
+}
+
+# Integration time of the first stage: from the clock rise until the common mode of FN and FP has
+# made 90% of its fall from the supply to the level at which the control pair holds it. That level
+# is read where the two nodes first lie 50 mV apart. The first stage settles above vdd/2 at some
+# corners (0.84 V at ss_hot), so the common mode cannot serve by crossing vdd/2.
+proc modelparameters::integration_time {times commons spreads rise fall vdd} {
+    set apart [lindex [waveform::cross $times $spreads 0.05 rise $rise] 0]
+    if {$apart eq {} || $apart >= $fall} {
+        error "FN and FP did not part by 50 mV in the clock pulse from [format %.4g $rise] s"
+    }
+    set settled [waveform::value_at $times $commons $apart]
+    set level [expr {$settled + 0.1 * ($vdd - $settled)}]
+    set crossing [lindex [waveform::cross $times $commons $level fall $rise] 0]
+    if {$crossing eq {} || $crossing >= $apart} {
+        error "the first-stage common mode did not fall to [format %.3f $level] V before FN and FP parted"
+    }
+    return [expr {$crossing - $rise}]
+}
+
+# Least-squares fit of t = t0 + tau ln(v1 / |v|).
+proc modelparameters::regeneration_fit {levels delays v1} {
+    if {[llength $levels] != [llength $delays]} {
+        error "[llength $levels] levels and [llength $delays] decision times"
+    }
+    set logs {}
+    foreach level $levels delay $delays {
+        if {![modelparameters::is_number $level] || $level == 0} {
+            error "decision level '$level' is not a nonzero number"
+        }
+        if {![modelparameters::is_number $delay] || $delay <= 0} {
+            error "decision time '$delay' is not a positive number"
+        }
+        lappend logs [expr {log($v1 / abs($level))}]
+    }
+    lassign [adcmeasure::fit $logs $delays] tau t0
+    if {$tau <= 0} {
+        error "decision time does not grow as the input shrinks (tau [format %.3g $tau] s)"
+    }
+    return [list $t0 $tau]
+}
+
+# NOISE
+# ngspice has no periodic noise analysis. A .noise at the free balance point (CKC high, inputs at
+# vdd/2) is not used, because there the control pair and the switches leave the input pair a small
+# part of the transconductance that it has while it integrates (four times the noise at tt), and at
+# ss_hot and ff_hot that operating point falls to both nodes low. Instead FN and FP are held by
+# sources at the levels that their common mode passes through during integration, and the
+# difference of the currents in those sources is the output. Its density averaged over the levels,
+# over the square of the mean transconductance, is the input-referred density of the integrator,
+# which is weighted by its sinc^2 and summed. KLU breaks .noise, so the deck keeps the default
+# solver.
+proc modelparameters::noise {context integration levels} {
+    variable noise_band
+    variable noise_method
+    set vdd [dict get $context vdd]
+    set common [expr {$vdd / 2}]
+    set sweep "dec 50 [modelparameters::number [lindex $noise_band 0]] [modelparameters::number [lindex $noise_band 1]]"
+
+    set body [list [modelparameters::held_comparator [dict get $context netlist]] {} \
+        "* HELD FIRST STAGE" \
+        "vdda vdda 0 [modelparameters::number $vdd]" \
+        "vddd vddd 0 [modelparameters::number $vdd]" \
+        "vckc ckc 0 [modelparameters::number $vdd]" \
+        "vinp inp 0 dc [modelparameters::number $common] ac 1" \
+        "vinn inn 0 [modelparameters::number $common]" \
+        "xcomparator inp inn ckc q qb vdda 0 fn fp comparator_held" \
+        "xff 0 q 0 0 vddd vddd qff sky130_fd_sc_hd__dfxtp_1" \
+        "vfn fn 0 [modelparameters::number [lindex $levels 0]]" \
+        "vfp fp 0 [modelparameters::number [lindex $levels 0]]" \
+        "hfn out middle vfn 1" \
+        "hfp middle 0 vfp -1" {} \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames"]
+    set index 0
+    foreach level $levels {
+        incr index
+        lappend body "alter vfn dc = [modelparameters::number $level]" \
+            "alter vfp dc = [modelparameters::number $level]" \
+            "noise v(out) vinp $sweep" \
+            "setplot noise[expr {2 * $index - 1}]" \
+            "wrdata noise$index.dat onoise_spectrum inoise_spectrum"
+    }
+    lappend body ".endc"
+    set deck [modelparameters::write_deck $context noise "model parameters: comparator noise" [join $body \n]]
+    spicedeck::run $deck
+
+    set spectra {}
+    for {set index 1} {$index <= [llength $levels]} {incr index} {
+        set table [waveform::read_table [file join [dict get $context folder] noise$index.dat]]
+        lappend spectra [list [waveform::column $table frequency] [waveform::column $table onoise_spectrum] \
+            [waveform::column $table inoise_spectrum]]
+    }
+    lassign [modelparameters::combine_spectra $spectra] frequencies densities
+    set sigma [expr {sqrt([modelparameters::integrate_noise $frequencies $densities $integration])}]
+    if {$sigma < 10e-6 || $sigma > 5e-3} {
+        error "comparator noise of [format %.3g $sigma] V rms is not plausible"
+    }
+    return [dict create noise_v $sigma noise_psd_v2_hz [modelparameters::density_at $frequencies $densities 10e6] \
+        noise_integration_s $integration noise_method $noise_method]
+}
+
+# The comparator again, with FN and FP brought out as ports so that a source can hold them.
+proc modelparameters::held_comparator {netlist} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* [string trim $line]] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range [string trim $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set block {}
+    set nets {}
+    foreach line $lines {
+        set words [modelparameters::words $line]
+        if {$block eq {}} {
+            if {[string tolower [lindex $words 0]] eq ".subckt" && [string tolower [lindex $words 1]] eq "comparator"} {
+                set ports [lmap word [lrange $words 2 end] {string tolower $word}]
+                if {"fn" in $ports || "fp" in $ports} {
+                    error "the comparator already has FN or FP as a port"
+                }
+                lappend block ".subckt comparator_held [join [lrange $words 2 end]] fn fp"
+            }
+            continue
+        }
+        if {[string tolower [lindex $words 0]] eq ".ends"} {
+            lappend block ".ends comparator_held"
+            break
+        }
+        lappend block $line
+        foreach word [lrange $words 1 end] {
+            dict set nets [string tolower $word] 1
+        }
+    }
+    if {$block eq {} || [lindex $block end] ne ".ends comparator_held"} {
+        error "netlist $netlist holds no whole .subckt comparator"
+    }
+    foreach net {fn fp} {
+        if {![dict exists $nets $net]} {
+            error "the comparator in $netlist has no net [string toupper $net]"
+        }
+    }
+    return [join $block \n]
+}
+
+# Input-referred density of an integrator whose bias moves through the levels of spectra, one
+# {frequencies output_density input_density} a level, with the output a current. The current
+# densities add in power, and the transconductance of each level is the ratio of its two densities.
+proc modelparameters::combine_spectra {spectra} {
+    if {[llength $spectra] < 1} {
+        error "no spectrum to combine"
+    }
+    set frequencies [lindex $spectra 0 0]
+    set count [llength $spectra]
+    set powers [lrepeat [llength $frequencies] 0.0]
+    set gains [lrepeat [llength $frequencies] 0.0]
+    foreach spectrum $spectra {
+        lassign $spectrum own outputs inputs
+        if {$own ne $frequencies || [llength $outputs] != [llength $own] || [llength $inputs] != [llength $own]} {
+            error "the spectra do not share one set of frequencies"
+        }
+        set index 0
+        foreach output $outputs input $inputs {
+            if {![modelparameters::is_number $output] || ![modelparameters::is_number $input] || $output <= 0 || $input <= 0} {
+                error "noise densities '$output' and '$input' are not positive numbers"
+            }
+            lset powers $index [expr {[lindex $powers $index] + $output * $output / $count}]
+            lset gains $index [expr {[lindex $gains $index] + $output / $input / $count}]
+            incr index
+        }
+    }
+    set densities [lmap power $powers gain $gains {expr {$power / ($gain * $gain)}}]
+    return [list $frequencies $densities]
+}
+
+# Density at one frequency, interpolated on log scales.
+proc modelparameters::density_at {frequencies densities frequency} {
+    modelparameters::check_spectrum $frequencies $densities
+    if {$frequency < [lindex $frequencies 0] || $frequency > [lindex $frequencies end]} {
+        error "[format %.3g $frequency] Hz lies outside the spectrum"
+    }
+    set index 0
+    while {[lindex $frequencies [expr {$index + 1}]] < $frequency} {
+        incr index
+    }
+    return [modelparameters::interpolate $frequencies $densities $index $frequency]
+}
+
+proc modelparameters::interpolate {frequencies densities index frequency} {
+    set f0 [lindex $frequencies $index]
+    set f1 [lindex $frequencies [expr {$index + 1}]]
+    set s0 [lindex $densities $index]
+    set s1 [lindex $densities [expr {$index + 1}]]
+    set share [expr {log($frequency / $f0) / log($f1 / $f0)}]
+    return [expr {exp(log($s0) + $share * (log($s1) - log($s0)))}]
+}
+
+proc modelparameters::check_spectrum {frequencies densities} {
+    if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $densities]} {
+        error "a spectrum needs two or more frequencies with one density each"
+    }
+    set previous 0
+    foreach frequency $frequencies density $densities {
+        if {![modelparameters::is_number $frequency] || ![modelparameters::is_number $density]} {
+            error "spectrum point '$frequency $density' is not a pair of numbers"
+        }
+        if {$frequency <= $previous} {
+            error "spectrum frequencies must rise from above zero"
+        }
+        if {$density <= 0} {
+            error "spectrum density $density at $frequency Hz is not positive"
+        }
+        set previous $frequency
+    }
+}
+
+# sigma^2 = integral of S(f) sinc^2(pi f T) df, whose noise bandwidth is 1/(2 T). The density is
+# interpolated on log scales over the spectrum on a grid fine enough for the lobes of the sinc, and
+# the part above the last frequency is taken at that density under the sinc's mean envelope.
+proc modelparameters::integrate_noise {frequencies densities integration} {
+    modelparameters::check_spectrum $frequencies $densities
+    if {![modelparameters::is_number $integration] || $integration <= 0} {
+        error "integration time '$integration' is not a positive number"
+    }
+    set pi [expr {acos(-1)}]
+    set last [lindex $frequencies end]
+    set frequency [lindex $frequencies 0]
+    set index 0
+    set sum 0.0
+    set previous {}
+    while {$frequency <= $last} {
+        while {[lindex $frequencies [expr {$index + 1}]] < $frequency} {
+            incr index
+        }
+        set x [expr {$pi * $frequency * $integration}]
+        set weight [expr {$x == 0 ? 1.0 : (sin($x) / $x) ** 2}]
+        set value [expr {$weight * [modelparameters::interpolate $frequencies $densities $index $frequency]}]
+        if {$previous ne {}} {
+            lassign $previous lastFrequency lastValue
+            set sum [expr {$sum + 0.5 * ($value + $lastValue) * ($frequency - $lastFrequency)}]
+        }
+        set previous [list $frequency $value]
+        if {$frequency == $last} {
+            break
+        }
+        set frequency [expr {min($last, $frequency + min(0.01 * $frequency, 0.02 / $integration))}]
+    }
+    set tail [expr {[lindex $densities end] / (2 * $pi * $pi * $integration * $integration * $last)}]
+    return [expr {$sum + $tail}]
+}

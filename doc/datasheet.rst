@@ -1,0 +1,363 @@
+miniwakeadc datasheet
+=====================
+
+miniwakeadc is a 10-bit, 1 MS/s differential successive-approximation ADC for SKY130
+microcontrollers (sky130A, 1.8 V devices). It is meant to sleep between bursts of conversions: in
+power-down it draws well under 1 uA from its analog supplies, and the first conversion after
+power-down is released is valid about 1.2 us later. The input is sampled on the top plates of two
+binary MIM capacitor arrays, and a double-tail dynamic comparator makes one decision per clock. The
+SAR logic is synthesised on sky130_fd_sc_hd.
+
+Block diagram
+-------------
+
+::
+
+                   VDDA --+ PD
+                    cmdiv | res_high_po divider, pMOS header ---------------> VCM
+  VINP -[sampler]-+- TOPP ------------------------+
+                  +- P array (512..1 + dummy) <-- DP[9:0]  (complement of the trial code)
+                                                  +--> comparator + SR latch --> CMP
+  VINN -[sampler]-+- TOPN ------------------------+         ^ CKC
+                  +- N array (512..1 + dummy) <-- DN[9:0]  (trial code)
+  CLK, RST_N, PD --> SAR logic (sky130_fd_sc_hd) --> SAMPLE, CKC, DP, DN, DOUT[9:0], EOC
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VINP, VINN
+     - analog in
+     - Differential input. Each pin must stay between VSS and VDDA at all times, power-down
+       included.
+   * - VCM
+     - analog out
+     - VDDA/2 from a resistive divider (about 22 kOhm source), for the common-mode pin of the input
+       driver. At most 2 pF and no DC load. It falls to VSS in power-down.
+   * - VREF
+     - supply
+     - Array reference, 1.2 V, from outside. One LSB is 2 VREF / 1024 = 2.34 mV.
+   * - VDDA, VDDD, VSS
+     - supply
+     - Analog and logic supplies, one shared ground.
+   * - CLK
+     - in
+     - Conversion clock, 16 MHz, 16 cycles a conversion. It may stop while PD is high.
+   * - RST_N
+     - in
+     - Asynchronous reset, active low.
+   * - PD
+     - in
+     - Power-down, active high, asynchronous to CLK.
+   * - DOUT[9:0]
+     - out
+     - Offset-binary code (0 at -full scale, 1023 at +full scale), updated with EOC.
+   * - EOC
+     - out
+     - One-cycle pulse when DOUT holds a new conversion.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA, VDDD (equal)
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - VREF
+     -
+     - 1.2
+     -
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - CLK frequency
+     -
+     - 16
+     - 16
+     - MHz
+   * - Differential input VINP - VINN
+     - -α VREF
+     -
+     - +α VREF
+     - V
+   * - Input common mode
+     - VCM - 50 mV
+     - VCM
+     - VCM + 50 mV
+     -
+   * - Source resistance, each input
+     -
+     - 1
+     -
+     - kOhm
+
+Full scale is about ±α VREF, where α is the arrays' attenuation, C_array / (C_array + C_top).
+The samplers' own gain and the comparator's code-dependent offset widen the code range a little
+more, so the slope of the DC set is the figure to use: it puts full scale between ±1.14 V (ff_hot)
+and ±1.17 V (ss_hot). Inputs beyond full scale give 0 or 1023.
+
+Conversion timing
+-----------------
+
+All registers use the rising edge of CLK (T = 62.5 ns). A frame is 16 cycles, so the converter
+gives one code every 1 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - What happens
+   * - 15
+     - EOC rises for one cycle with the new DOUT, if this frame sampled. The arrays return to the
+       sampling code and SAMPLE rises.
+   * - 0 to 4
+     - Sampling continues, 6 T = 375 ns in all.
+   * - 5
+     - SAMPLE falls and the input is held.
+   * - 5.5 + k
+     - CKC rises and the comparator decides bit 9 - k (k = 0 to 9) in the low half of the cycle.
+   * - 6 + k
+     - The logic keeps bit 9 - k when CMP is high and sets the next trial bit.
+
+The input must therefore be driven through about 1 kOhm and settle within the 375 ns sampling
+window. DOUT is valid from the rising edge that raises EOC until the next EOC.
+
+**Power-down.** PD may rise at any time, with CLK running or stopped. It clears the frame at once,
+stops SAMPLE and CKC, switches the divider off (VCM falls to VSS) and holds the arrays in the
+sampling state. A frame cut by PD gives no EOC, and DOUT keeps its last code.
+
+**Wake-up.** PD is released synchronously. The first frame starts sampling on the third rising
+edge after PD falls, and its EOC comes on the 19th edge, about 1.19 us after release. That first
+code is already valid, and the second comes 1 us later. CLK must run from the release on. RST_N
+acts like PD and also clears DOUT.
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the four corners of the specification: tt (1.80 V, 27 C), ss_cold
+(1.62 V, -40 C, passives high), ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C,
+passives low). Typ is tt. The source column says what was simulated. "Extracted" is the
+comparator's layout with its wiring capacitance, "schematic" is the rest of the analog core with
+estimated wire loads, and "model" is the real-number model with parameters measured at the same
+corner in the same run. Unless a row names another run, its figures come from ``signoff run
+signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 8 31
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source and run
+   * - Resolution
+     -
+     - 10
+     -
+     - bit
+     -
+   * - Conversion rate (16 MHz clock)
+     -
+     - 1
+     -
+     - MS/s
+     -
+   * - DC set, worst distance from the best-fit line (seven inputs, ±1.1 V)
+     - 0.57
+     - 0.71
+     - 0.71
+     - LSB
+     - schematic, comparator extracted. Limit 3.
+   * - DC set under mismatch, worst of 5 fixed-seed samples at tt
+     -
+     - 0.71
+     -
+     - LSB
+     - schematic, comparator extracted. Limit 3.
+   * - Gain error (slope against 512/VREF codes a volt)
+     - 2.80
+     - 4.10
+     - 5.47
+     - %
+     - schematic, comparator extracted. Mostly the attenuation α.
+   * - Offset
+     - -0.07
+     - -0.07
+     - 0.07
+     - LSB
+     - schematic, comparator extracted
+   * - Attenuation α of the arrays
+     - 0.973
+     - 0.979
+     - 0.983
+     - 
+     - schematic, comparator extracted, the model's block run (``make records``)
+   * - SNDR, -1 dBFS near fs/10
+     - 58.91
+     - 59.45
+     - 59.45
+     - dB
+     - model, 4096 conversions, equal unit capacitors (``make records``)
+   * - SNDR at ss_hot, -1 dBFS at 100.6 kHz, 1024 conversions
+     -
+     - 59.42
+     -
+     - dB
+     - model (CI). Limit 56, stretch 59.
+   * - SNDR with drawn unit capacitors, five draws
+     - 57.74
+     -
+     - 59.00
+     - dB
+     - model, 2.38% a unit from the kit's MIM mismatch (``make records``)
+   * - DNL, worst over five draws at tt and ss_hot
+     - 0.35
+     -
+     - 0.70
+     - LSB
+     - model, ramp histogram of 33,000 conversions, drawn units (``make records``). No missing code.
+   * - INL, worst over five draws at tt and ss_hot
+     - 0.45
+     -
+     - 0.69
+     - LSB
+     - model, as above
+   * - Model against transistors on the DC set, mean code difference
+     - 0.29
+     - 0.43
+     - 0.57
+     - LSB
+     - model and schematic with the comparator extracted, same corner. Limit 1.
+   * - Comparator decision time at ±1.2 mV, worst array common mode
+     - 1.18
+     - 1.33
+     - 1.98
+     - ns
+     - extracted. Limit 4, stretch 2.
+   * - Comparator offset, sigma of 30 fixed-seed samples at tt
+     -
+     - 2.39
+     -
+     - mV
+     - extracted. Limit 6. Untrimmed.
+   * - Comparator input-referred noise (estimate from .noise)
+     - 0.29
+     - 0.43
+     - 0.53
+     - mV rms
+     - extracted, the model's block run (``make records``). An estimate: ngspice has no periodic
+       noise analysis.
+   * - Sampling time constant, 1 kOhm source included, ±0.55 V about VDDA/2
+     - 3.25
+     - 4.63
+     - 8.59
+     - ns
+     - schematic, the model's block run (``make records``)
+   * - Top-plate capacitance, each input
+     - 2.95
+     - 3.81
+     - 4.85
+     - pF
+     - schematic, comparator extracted, the model's block run (``make records``)
+   * - Wake-up, PD release to a code within 3 LSB of steady state
+     - 1.18
+     - 1.18
+     - 1.18
+     - us
+     - schematic, comparator extracted. Limit 2.
+   * - Power-down current, VDDA + VREF, ff_hot
+     -
+     -
+     - 0.114
+     - uA
+     - schematic, comparator extracted. Limit 1.
+   * - Active current at 1 MS/s, VDDA + VREF
+     -
+     - 27.6
+     -
+     - uA
+     - schematic, comparator extracted. Limit 120. Analog only, the divider about 20 uA of it.
+   * - Logic power at 16 MHz (estimate)
+     -
+     - 58.3
+     -
+     - uW
+     - routed SAR logic at tt_025C_1v80 with the logic bench's switching activity (flow bench)
+
+The model's figures at ss_hot come with its parameters printed beside them. At ss_hot the
+comparator's noise estimate is 0.45 mV rms and the sampler's time constant spreads by 1.77 ns over
+the input range. The model's SNDR at tt with equal units is 59.45 dB, below the 60.96 dB of an
+ideal 10-bit quantiser at -1 dBFS, and the drawn units cost another 0.4 to 1.5 dB.
+
+Area
+----
+
+Only the comparator is drawn in this release. The rest is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um²)
+     - Basis
+   * - Comparator with SR latch
+     - 462
+     - drawn (10.80 um x 42.82 um)
+   * - Two capacitor arrays, 2048 units
+     - 8,500 to 11,800
+     - estimate: 1.2 um units at a pitch of 2.04 um (the kit's 0.84 um capm spacing) to 2.4 um
+       (1.2 um between separate bottom plates)
+   * - Divider
+     - about 700
+     - estimate: four 11 um x 11 um MIM capacitors and eight res_high_po_0p35 segments of 10.3 um
+   * - Samplers and array drivers
+     - about 300
+     - estimate from the device sizes
+   * - SAR logic
+     - 3,844
+     - routed block from the flow bench (62 um x 62 um, 211 cells)
+   * - Total
+     - about 14,000 to 17,000
+     - before routing between blocks and guard rings
+
+Plots
+-----
+
+The plots are made by ``make plots`` (``tools/plots.py``) from the runs of ``make records`` and
+a wake-up run of the wake bench at ss_cold.
+
+.. figure:: model_spectrum.png
+
+   Model spectrum at ss_hot, -1 dBFS at 99.9 kHz, 4096 conversions, equal unit capacitors.
+
+.. figure:: model_linearity.png
+
+   Model DNL and INL at ss_hot from a ramp histogram, five draws of the unit capacitors.
+
+.. figure:: wake.png
+
+   Wake-up from power-down at ss_cold on transistors (comparator extracted), +0.9 V input. PD is
+   released at the grey line, and every code after it lies inside the ±3 LSB band of the third.
+
+.. figure:: comparator_layout.png
+
+   Comparator layout (``make layout-png``).

@@ -1,0 +1,275 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tools adcmeasure.tcl]
+source [file join $root bench model parameters.tcl]
+set cases [file join $root tests cases parameters]
+
+# CAPACITOR WEIGHTS
+# Bit 9 has 4 units (one instance at m=3), bit 0 has 3 on a driver written source first, and the
+# dummy is 2 units, so neither 512..1 nor a reversed bit order can pass.
+test weights-uneven {units are counted on each driven bottom plate, m included} -body {
+    set weights [modelparameters::weights [file join $cases cdac_uneven.spice]]
+    list [dict get $weights weights_p] [dict get $weights weights_n] [dict get $weights dummy_units] \
+        [dict get $weights unit_w_um] [dict get $weights unit_l_um]
+} -result {{4 2 1 1 1 1 1 1 1 3} {4 2 1 1 1 1 1 1 1 3} 2 2.0 1.5}
+
+test weights-undriven {a drive bit that gates no transistor is an error} -body {
+    modelparameters::weights [file join $cases cdac_undriven.spice]
+} -returnCodes error -match glob -result {*d\[5\] of cdac reaches 0 bottom-plate nets*}
+
+test weights-mixed {units of two sizes are an error} -body {
+    modelparameters::weights [file join $cases cdac_mixed_units.spice]
+} -returnCodes error -match glob -result {*units differ in size*}
+
+test weights-truncated {a cdac without its .ends is an error} -body {
+    modelparameters::weights [file join $cases cdac_truncated.spice]
+} -returnCodes error -match glob -result {*no whole .subckt cdac*}
+
+test weights-missing {a netlist that is not there is an error} -body {
+    modelparameters::weights [file join $cases absent.spice]
+} -returnCodes error -match glob -result {*is missing*}
+
+# ATTENUATION
+# alpha 0.96 at VREF 1.2 V and 0.1 V in: 1.252 V at code 0, -1.04975 V at code 1023.
+test attenuation-known {the two held differences give alpha back} -body {
+    format %.4f [modelparameters::attenuation 0 1.252 1023 -1.04975 1.2]
+} -result 0.9600
+
+test attenuation-sign {differences that move the wrong way are an error} -body {
+    modelparameters::attenuation 0 -1.04975 1023 1.252 1.2
+} -returnCodes error -match glob -result {*outside 0.5 to 1*}
+
+test attenuation-garbled {a reading that is not a number is an error} -body {
+    modelparameters::attenuation 0 nan 1023 -1.04975 1.2
+} -returnCodes error -match glob -result {*needs numbers*}
+
+# CAPACITANCE
+# The source gives 1 mA for 1 ns to a 0.1 V step: 10 pF.
+set pulse_t {0 1e-9 1.001e-9 2e-9 2.001e-9 5e-9}
+test capacitance-known {charge over step, with the source's sign} -body {
+    format %.3g [modelparameters::capacitance $pulse_t {0 0 -1e-3 -1e-3 0 0} 0 5e-9 0.1]
+} -result 1e-11
+
+test capacitance-sign {a source that takes charge from a rising node is an error} -body {
+    modelparameters::capacitance $pulse_t {0 0 1e-3 1e-3 0 0} 0 5e-9 0.1
+} -returnCodes error -match glob -result {*not positive*}
+
+# TRACKING DELAY
+# A 1 V/us ramp and a top plate 5 ns behind it.
+set ramp_t [lmap n {0 10 20 30 40 50 60 70 80 90 100} {expr {$n * 1e-9}}]
+set ramp_source [lmap t $ramp_t {expr {1e6 * $t}}]
+set ramp_top [lmap t $ramp_t {expr {1e6 * ($t - 5e-9)}}]
+test tracking-known {the lag over the slope is the delay} -body {
+    format %.3g [modelparameters::tracking_delay $ramp_t $ramp_source $ramp_top 0.055]
+} -result 5e-09
+
+test tracking-lead {a top plate ahead of the ramp is an error} -body {
+    modelparameters::tracking_delay $ramp_t $ramp_top $ramp_source 0.055
+} -returnCodes error -match glob -result {*leads the ramp*}
+
+test tracking-outside {a level that the ramp never reaches is an error} -body {
+    modelparameters::tracking_delay $ramp_t $ramp_source $ramp_top 0.5
+} -returnCodes error -match glob -result {*0 times, not once*}
+
+# STAIRCASE
+test staircase-flip {the first high level after the lows} -body {
+    modelparameters::staircase_flip {0 0 0 1 1}
+} -result 3
+
+test staircase-high-start {a staircase that starts high is an error} -body {
+    modelparameters::staircase_flip {1 1 1}
+} -returnCodes error -match glob -result {*from its first level*}
+
+test staircase-never {a staircase that never reads high is an error} -body {
+    modelparameters::staircase_flip {0 0 0}
+} -returnCodes error -match glob -result {*never read high*}
+
+test staircase-noisy {a low after a high is an error} -body {
+    modelparameters::staircase_flip {0 1 0 1}
+} -returnCodes error -match glob -result {*not lows and then highs*}
+
+# SEARCH BRACKET
+# A search about a flip at 10.1 mV: the last low below it and the first high above it bound it.
+test search-known {the highest low and the lowest high} -body {
+    lmap level [modelparameters::search_bracket {0.0 16e-3 8e-3 12e-3 10e-3 11e-3 10.5e-3} {0 1 0 1 0 1 1}] {
+        format %.4g $level
+    }
+} -result {0.01 0.0105}
+
+test search-all-low {a search that never reads high is an error} -body {
+    modelparameters::search_bracket {0.0 16e-3 24e-3} {0 0 0}
+} -returnCodes error -match glob -result {*only lows*outside its range}
+
+test search-contradiction {a low above a high is an error} -body {
+    modelparameters::search_bracket {0.0 16e-3 8e-3 12e-3} {0 1 1 0}
+} -returnCodes error -match glob -result {*read low above one of*}
+
+test search-garbled {a level that is not a number is an error} -body {
+    modelparameters::search_bracket {0.0 nan 8e-3} {0 1 0}
+} -returnCodes error -match glob -result {*not a number*}
+
+test search-decision {a decision that is neither 0 nor 1 is an error} -body {
+    modelparameters::search_bracket {0.0 16e-3 8e-3} {0 {} 1}
+} -returnCodes error -match glob -result {*neither 0 nor 1}
+
+test search-short {fewer decisions than levels is an error} -body {
+    modelparameters::search_bracket {0.0 16e-3 8e-3} {0 1}
+} -returnCodes error -match glob -result {*3 levels and 2 decisions*}
+
+# CODE-DEPENDENT OFFSET
+# alpha 0.98, sampling gain 1.01 and VREF 1.2 V. An offset of +12.3 mV at code 32 flips at
+# (2 alpha VREF (32 - 512) / 1024 + 12.3 mV) / 1.01 = -1.079405941 V, and -9.8 mV at code 992 at
+# 1.081881188 V. A lost factor of 2, a swapped sign or a missing gain is off by more than 10 mV.
+test code-offset-low {offset at code 32 from its flip} -body {
+    format %.5f [modelparameters::code_offset 32 -1.079405941 0.98 1.01 1.2]
+} -result 0.01230
+
+test code-offset-high {offset at code 992 from its flip} -body {
+    format %.5f [modelparameters::code_offset 992 1.081881188 0.98 1.01 1.2]
+} -result -0.00980
+
+test code-offset-garbled {a flip that is not a number is an error} -body {
+    modelparameters::code_offset 32 {} 0.98 1.01 1.2
+} -returnCodes error -match glob -result {*needs numbers*}
+
+test code-offset-range {a code outside the array is an error} -body {
+    modelparameters::code_offset 1024 1.1 0.98 1.01 1.2
+} -returnCodes error -match glob -result {*outside 0 to 1023*}
+
+# KICK LINE
+# offset(c) = 0.2 mV - 10.8 mV (c - 511.5) / 511.5 at three codes and at the two end codes alone.
+test kick-line-three {offset at mid-scale and kick back from three codes} -body {
+    lmap value [modelparameters::kick_line {{32 0.01032434018} {992 -0.009945454545} {512 0.0001894428152}}] {
+        format %.5f $value
+    }
+} -result {0.00020 -0.01080}
+
+test kick-line-two {two codes fix the line} -body {
+    lmap value [modelparameters::kick_line {{992 -0.009945454545} {32 0.01032434018}}] {format %.5f $value}
+} -result {0.00020 -0.01080}
+
+test kick-line-one {one code is an error} -body {
+    modelparameters::kick_line {{32 0.01032434018}}
+} -returnCodes error -match glob -result {*two or more codes, not 1}
+
+test kick-line-twice {the same code twice is an error} -body {
+    modelparameters::kick_line {{32 0.0103} {32 0.0101}}
+} -returnCodes error -match glob -result {*code 32 is measured twice}
+
+test kick-line-garbled {a pair without its offset is an error} -body {
+    modelparameters::kick_line {{32 0.0103} {992}}
+} -returnCodes error -match glob -result {*not a pair of a code and an offset}
+
+test kick-line-nan {an offset that is not a number is an error} -body {
+    modelparameters::kick_line {{32 0.0103} {992 nan}}
+} -returnCodes error -match glob -result {*not a pair of numbers}
+
+# REGENERATION LAW
+# t = 1 ns + 0.1 ns ln(10 mV / |v|) at both signs.
+set law_levels {10e-3 -10e-3 1e-3 -1e-3 0.1e-3 -0.1e-3}
+set law_times [lmap v $law_levels {expr {1e-9 + 0.1e-9 * log(10e-3 / abs($v))}}]
+test regeneration-known {t0 and tau back from an exact law} -body {
+    lmap value [modelparameters::regeneration_fit $law_levels $law_times 10e-3] {format %.4g $value}
+} -result {1e-09 1e-10}
+
+test regeneration-v1 {t0 belongs to v1: at 1 mV it is the time at 1 mV} -body {
+    format %.4g [lindex [modelparameters::regeneration_fit $law_levels $law_times 1e-3] 0]
+} -result 1.23e-09
+
+test regeneration-inverted {times that shrink with the input are an error} -body {
+    modelparameters::regeneration_fit $law_levels [lreverse $law_times] 10e-3
+} -returnCodes error -match glob -result {*does not grow*}
+
+test regeneration-zero {a zero level is an error} -body {
+    modelparameters::regeneration_fit {10e-3 0} {1e-9 2e-9} 10e-3
+} -returnCodes error -match glob -result {*not a nonzero number*}
+
+# INTEGRATION TIME
+# The common mode falls from 1.8 V at 1 ns/V to 0.9 V and stays there, and the nodes part from
+# 1.5 ns on, so 90% of the fall (0.99 V) is reached 0.81 ns after the rise.
+set fall_t {0 1e-9 1.9e-9 2.5e-9 3e-9 9e-9}
+set fall_cm {1.8 1.8 0.9 0.9 0.9 0.9}
+set fall_spread {0 0 0 0 0.2 1.8}
+test integration-known {from the rise to 90% of the fall} -body {
+    format %.3g [modelparameters::integration_time $fall_t $fall_cm $fall_spread 1e-9 8e-9 1.8]
+} -result 8.1e-10
+
+test integration-no-parting {nodes that never part are an error} -body {
+    modelparameters::integration_time $fall_t $fall_cm {0 0 0 0 0 0} 1e-9 8e-9 1.8
+} -returnCodes error -match glob -result {*did not part by 50 mV*}
+
+test integration-no-fall {a common mode that stays high is an error} -body {
+    modelparameters::integration_time $fall_t {1.8 1.8 1.8 1.8 1.8 1.8} $fall_spread 1e-9 8e-9 1.8
+} -returnCodes error -match glob -result {*did not fall*}
+
+# NOISE SPECTRA
+# Both levels give 2 pA/rtHz, at 1 mS and 0.5 mS: 4e-24 / (0.75 mS)^2 = 7.111e-18 V^2/Hz.
+test combine-known {mean current power over the square of the mean transconductance} -body {
+    lassign [modelparameters::combine_spectra {{{1e6 1e9} {2e-12 2e-12} {2e-9 2e-9}} {{1e6 1e9} {2e-12 2e-12} {4e-9 4e-9}}}] frequencies densities
+    lmap density $densities {format %.4g $density}
+} -result {7.111e-18 7.111e-18}
+
+test combine-frequencies {spectra on different frequencies are an error} -body {
+    modelparameters::combine_spectra {{{1e6 1e9} {2e-12 2e-12} {2e-9 2e-9}} {{1e6 2e9} {2e-12 2e-12} {4e-9 4e-9}}}
+} -returnCodes error -match glob -result {*one set of frequencies*}
+
+test density-log {a density halfway in log frequency is halfway in log density} -body {
+    format %.4g [modelparameters::density_at {1e6 1e8} {1e-16 1e-14} 1e7]
+} -result 1e-15
+
+# White noise of 1e-16 V^2/Hz through a 1 ns integrator: 1e-16 / (2 ns) = 5e-8 V^2.
+test integrate-white {a flat density gives S / (2 T)} -body {
+    format %.3g [modelparameters::integrate_noise {1e3 1e12} {1e-16 1e-16} 1e-9]
+} -result 5e-08
+
+test integrate-time {twice the integration time halves the variance} -body {
+    format %.3g [modelparameters::integrate_noise {1e3 1e12} {1e-16 1e-16} 2e-9]
+} -result 2.5e-08
+
+# The same density cut off at 1/T: the sinc^2 passes (1/pi) times the integral of sinc^2 from 0 to
+# pi, 0.4514 / T, where a plain sinc would pass 0.5895 / T.
+test integrate-band {only the lobe below 1/T counts when the density stops there} -body {
+    format %.3g [modelparameters::integrate_noise {1e3 1e9 1.001e9 1e12} {1e-16 1e-16 1e-30 1e-30} 1e-9]
+} -result 4.51e-08
+
+test integrate-tail {a spectrum that ends at 1/T is completed by the sinc's mean envelope} -body {
+    format %.2g [modelparameters::integrate_noise {1e3 1e9} {1e-16 1e-16} 1e-9]
+} -result 5e-08
+
+test integrate-nan {a density that is not a number is an error} -body {
+    modelparameters::integrate_noise {1e3 1e6 1e12} {1e-16 nan 1e-16} 1e-9
+} -returnCodes error -match glob -result {*not a pair of numbers*}
+
+test integrate-order {frequencies that do not rise are an error} -body {
+    modelparameters::integrate_noise {1e3 1e12 1e6} {1e-16 1e-16 1e-16} 1e-9
+} -returnCodes error -match glob -result {*must rise*}
+
+# HELD COMPARATOR
+test held-ports {FN and FP become the last two ports of a copy} -body {
+    set text [modelparameters::held_comparator [file join $cases comparator_nets.spice]]
+    list [lindex [split $text \n] 0] [lindex [split $text \n] end]
+} -result {{.subckt comparator_held INP INN CKC Q QB VDDA VSS fn fp} {.ends comparator_held}}
+
+test held-missing-net {a comparator without a net FP is an error} -body {
+    modelparameters::held_comparator [file join $cases comparator_renamed.spice]
+} -returnCodes error -match glob -result {*has no net FP*}
+
+test held-no-comparator {a netlist without the comparator is an error} -body {
+    modelparameters::held_comparator [file join $cases cdac_uneven.spice]
+} -returnCodes error -match glob -result {*no whole .subckt comparator*}
+
+# ENTRY POINT
+# Both inputs are checked before any deck is written.
+test measure-missing {a netlist that is not there is an error} -body {
+    modelparameters::measure [temporaryDirectory] [file join $cases comparator_nets.spice] \
+        [file join $cases absent.spice] 1.8 1.2 $root
+} -returnCodes error -match glob -result {*absent.spice is missing*}
+
+test measure-garbled {a supply that is not a number is an error} -body {
+    modelparameters::measure [temporaryDirectory] [file join $cases comparator_nets.spice] \
+        [file join $cases cdac_uneven.spice] 1.8V 1.2 $root
+} -returnCodes error -match glob -result {*vdd must be a positive number*}
+
+cleanupTests

@@ -46,18 +46,28 @@ passives low).
 | Wake-up, PD release to a code within 3 LSB (us) | schematic, comparator extracted | 2 | 1.18 | 1.18 | 1.18 | 1.18 | met |
 | Power-down current, VDDA + VREF (uA) | schematic, comparator extracted | 1 | | | | 0.114 | met |
 | Active current at 1 MS/s, VDDA + VREF (uA) | schematic, comparator extracted | 120 | 27.6 | | | | met |
-| Model SNDR, -1 dBFS near fs/10 (dB) | model | 56 | | | | | not built |
-| Model against transistors on the DC set (LSB) | model | 1 | | | | | not built |
+| Model SNDR, -1 dBFS near fs/10, 1024 conversions (dB) | model | 56 | | | 59.42 | | met |
+| Model SNDR, stretch (dB) | model | 59 | | | 59.42 | | met |
+| Model against transistors on the DC set, mean code difference (LSB) | model | 1 | 0.43 | 0.57 | 0.29 | 0.43 | met |
+| Logic bench, failed checks | RTL on the model | 0 | 0 | | | | met |
+| Logic reset test, unknown outputs | RTL on the model | 0 | 0 | | | | met |
+| SAR logic, worst setup slack, ss_100C_1v60, 5% derate (ns) | routed, OpenRCX | 0 | 1.062 | | | | met |
+| SAR logic, worst hold slack, ff_n40C_1v95, 5% derate (ns) | routed, OpenRCX | 0 | 0.164 | | | | met |
+| SAR logic, routing violations | routed | 0 | 0 | | | | met |
+| Logic power at 16 MHz, tt_025C_1v80, estimate (uW) | routed netlist, logic bench's activity | reported | 58.3 | | | | |
 
 The schematic rows of the comparator come from `signoff sim signoff/miniwakeadc.toml comparator
 --schematic` and `offset --schematic --samples 30` on the same sizes, and the two offset figures
 are two netlists' draws of one spread (see the design note). `signoff run signoff/comparator.toml`
 holds the drawn comparator alone to the 4 ns decision time at the four corners, and its figures
 equal the extracted row above within 0.01 ns. The drawn comparator is 10.80 um x 42.82 um (462 um2).
-The rest of the macro is not drawn, and its area is not estimated yet.
-The logic power that the active row asks to report separately comes with the OpenROAD flow, which
-is not built yet. Every row that is not met or not built stands in `signoff/pending` with its
-reason.
+The rest of the macro is not drawn, and the datasheet gives an estimate of its area. The SAR logic
+goes through the stock OpenROAD flow into a 62 um x 62 um block of 211 cells. Its power is an
+estimate from the routed netlist simulated under the logic bench's testbench, and it is more than
+the analog core draws. The model rows run the real-number model with parameters that each bench
+measures itself at its corner (see the design note). The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
+gives the figures for an integrator, with the model's spectrum, INL and DNL and a wake-up on
+transistors.
 
 ## Sign-off
 
@@ -70,12 +80,13 @@ off. CI runs two configurations:
 - `signoff/comparator.toml` holds the drawn comparator to Magic's and KLayout's DRC, LVS against
   its schematic, and its decision time on the extracted netlist. A missing via in the layout script
   is planted there and caught by LVS. It ends SIGNOFF PASS.
-- `signoff/miniwakeadc.toml` holds the whole converter to the specification's rows. It ends
-  SIGNOFF OPEN, because the model, the logic bench and the OpenROAD flow are not built yet, and
-  because the planted fault of an input pair at minimum length is no longer caught: at this pair's
-  width the slip leaves the offset sigma at 5.78 mV, inside the limit. It stays planted and listed.
-  The other planted fault, the switches under the input pair left at the symbol's default size,
-  is caught by the offset row (9.57 mV).
+- `signoff/miniwakeadc.toml` holds the whole converter to the specification's rows. Every row is
+  met. It ends SIGNOFF OPEN, because the planted fault of an input pair at minimum length is not
+  caught: at this pair's width the slip leaves the offset sigma at 5.78 mV, inside the limit. It
+  stays planted and listed in `signoff/pending`. The other planted faults are caught: the switches
+  under the input pair left at the symbol's default size by the offset row (9.57 mV), the
+  sampler's pMOS drawn 3.5 um long by the model's SNDR at ss_hot (53.78 dB), and a power-down
+  synchroniser clocked like an ordinary one by the logic bench.
 
 ## Use
 
@@ -85,7 +96,10 @@ make test   # the measurement and logic tests, then signoff run on both configur
 ```
 
 `make layout` draws the comparator into build/layout/comparator.gds and `make layout-png` renders
-doc/comparator_layout.png. `make blocks` runs the block benches of the sampler, the arrays and the
+doc/comparator_layout.png. `make records` runs the model's long spectra at every corner and its
+INL and DNL over drawn unit capacitors, `make ramp` runs the whole converter against the model on
+ramps at ss_hot, and `make plots` turns them, with a wake-up run, into the datasheet's plots
+(it installs matplotlib from PyPI into build/venv). `make flow` runs the OpenROAD flow alone. `make blocks` runs the block benches of the sampler, the arrays and the
 divider, and `make crossings` runs the comparator, the block benches and the DC set at the
 crossing corners of `crossings/crossings.toml`. Their figures are in the design note, and neither
 runs in CI. CI runs `.ci/run`, which checks the tools and calls `make test`.
@@ -107,21 +121,25 @@ runs in CI. CI runs `.ci/run`, which checks the tools and calls `make test`.
 ## Run time
 
 Time of one bench run, one ngspice thread, read from the run folders of a whole CI run on 8 cores
-(each run's own wall time while all cores were busy, so close to its CPU time):
+(each run's own wall time while all cores were busy, so close to its CPU time). Every run of
+dcset and model includes about 100 s of block runs that measure the model's parameters.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
-| dcset | 4 corners, and 5 mismatch samples at tt | 63 to 73 s |
-| wake | 4 corners | 47 to 50 s |
-| comparator | 4 corners in each configuration | 9 to 11 s |
-| offset | 30 samples at tt, and 30 more for each of the two planted faults | 12 s |
-| powerdown | ff_hot | 16 s |
-| active | tt | 26 s |
+| dcset | 4 corners, and 5 mismatch samples at tt | 207 to 272 s |
+| model | ss_hot, and once more for its planted fault | 161 s |
+| wake | 4 corners | 67 to 72 s |
+| flow | once, no corner (the OpenROAD flow, timing and the power estimate) | 142 s |
+| comparator | 4 corners in each configuration | 13 to 14 s |
+| offset | 30 samples at tt, and 30 more for each of the two comparator faults | 13 to 17 s |
+| powerdown | ff_hot | 27 s |
+| active | tt | 39 s |
+| logic | once, no corner, and once more for its planted fault | 3 s |
 
 A whole run of `.ci/run` on a clean clone, with the comparator's own configuration, its DRC, LVS
-and extraction, and both configurations' planted faults, took 5.5 minutes on 8 cores (36 CPU
-minutes). `make crossings` takes 5.5 minutes with two jobs, and the kickback bench about 30 s a
-corner.
+and extraction, and both configurations' planted faults, took 12 minutes on 8 cores. `make
+crossings` takes 5.5 minutes with two jobs, and the kickback bench about 30 s a corner. `make
+records` takes about 6 minutes with four jobs and `make ramp` about 4 minutes.
 
 ## Layout of the repository
 
@@ -131,11 +149,14 @@ corner.
 | spice/ | the analog core that joins the leaves, with estimated wire loads |
 | rtl/ | SAR logic |
 | layout/ | the Magic script that draws the comparator |
-| bench/ | ngspice decks, the DC-set command bench, their Tcl post-processing and the shared bench netlists |
-| tools/ | Tcl measurements, the array's schematic generator and the layout plot |
-| tests/ | tests of the measurements and the logic, their cases, and the planted faults |
+| bench/ | ngspice decks, the command benches (DC set, model, logic, flow, ramp), the model's parameter runs and the shared bench netlists |
+| model/ | the real-number model of the analog core, around rtl/sar_logic.sv |
+| flow/ | the OpenROAD flow script, its settings and constraints |
+| records/ | the configuration of the records too long for CI, used by `make records` and `make ramp` |
+| tools/ | Tcl measurements, the array's schematic generator and the plot generators |
+| tests/ | tests of the measurements and the logic read, their cases, and the planted faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, used only by `make crossings` |
-| doc/ | design note, design review, design failures, layout plot |
+| doc/ | datasheet, design note, design review, design failures, plots |
 
 Every tool that the specification names is on the machine image, so none was replaced.

@@ -1,18 +1,4 @@
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tools adcmeasure.tcl]
-source [file join $root tools spicedeck.tcl]
-source [file join $root bench common converter.tcl]
-source [file join $root bench model parameters.tcl]
-source [file join $root bench model model.tcl]
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_TEMP} {
-    if {![info exists env($name)]} {
-        error "$name is not set: dcset runs under signoff"
-    }
-}
-set folder $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-set vref $env(SIGNOFF_VREF)
+source [file join [file dirname [info script]] common command.tcl]
 
 # INPUTS
 # Each new input is applied at edge 13 + 16 f, halfway through the conversion of the frame before,

@@ -137,7 +137,7 @@ set vcd [file join $folder tb_logic_routed.vcd]
 set log [file join $folder tb_logic_routed.log]
 
 if {[catch {
-    exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s tb_logic -o $program \
+    exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I [file join $root bench logic] -s tb_logic -o $program \
         [file join $cell_models primitives.v] [file join $cell_models sky130_fd_sc_hd.v] \
         [file join $results 6_final.v] {*}$testbench_sources >& [file join $folder iverilog.log]
 } message]} {

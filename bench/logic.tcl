@@ -22,7 +22,7 @@ set unknown_outputs 0
 foreach bench {tb_logic tb_reset} {
     set program [file join $folder $bench.vvp]
     set log [file join $folder $bench.log]
-    if {[catch {exec iverilog -g2012 -Wall -s $bench -o $program {*}$sources [file join $root bench logic $bench.sv] 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -Wall -I [file join $root bench logic] -s $bench -o $program {*}$sources [file join $root bench logic $bench.sv] 2>@1} message]} {
         puts $message
         stop "$bench does not compile"
     }

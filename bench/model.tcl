@@ -1,34 +1,11 @@
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tools adcmeasure.tcl]
-source [file join $root tools spicedeck.tcl]
-source [file join $root bench model parameters.tcl]
-source [file join $root bench model model.tcl]
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_TEMP} {
-    if {![info exists env($name)]} {
-        error "$name is not set: the model bench runs under signoff"
-    }
-}
-set folder $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-set vref $env(SIGNOFF_VREF)
+source [file join [file dirname [info script]] common command.tcl]
 
 # STIMULUS
 # A coherent sine of `cycles` periods in `conversions` conversions at 1 MS/s, its amplitude in dB
 # of the converter's own full scale (alpha VREF), or a ramp that overdrives both ends for a
 # histogram. unit_sigma draws every unit capacitor, `draws` times from mismatch_seed on.
-set options [dict create stimulus sine amplitude_dbfs -1 cycles 103 conversions 1024 \
-    unit_sigma 0 mismatch_seed 1 draws 1 noise_seed 1]
-if {[llength $argv] % 2} {
-    error "options come in pairs: $argv"
-}
-foreach {name value} $argv {
-    set key [string trimleft $name -]
-    if {![dict exists $options $key]} {
-        error "unknown option $name"
-    }
-    dict set options $key $value
-}
+set options [command_options [dict create stimulus sine amplitude_dbfs -1 cycles 103 conversions 1024 \
+    unit_sigma 0 mismatch_seed 1 draws 1 noise_seed 1] $argv]
 dict with options {}
 set sample_rate 1e6
 

@@ -1,30 +1,9 @@
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tools adcmeasure.tcl]
-source [file join $root tools spicedeck.tcl]
-source [file join $root bench common converter.tcl]
-source [file join $root bench model parameters.tcl]
-source [file join $root bench model model.tcl]
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_TEMP} {
-    if {![info exists env($name)]} {
-        error "$name is not set: the ramp bench runs under signoff"
-    }
-}
-set folder $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-set vref $env(SIGNOFF_VREF)
+source [file join [file dirname [info script]] common command.tcl]
 
 # TRIANGLE INPUT
 # Every sample falls on a slope of +-6.6e5 V/s, the steepest of a -1 dBFS sine near fs/10, and the
 # triangle's period is not a whole number of frames, so the samples spread over the range.
-set options [dict create frames 13 slope 6.6e5 peak 1.0]
-foreach {name value} $argv {
-    set key [string trimleft $name -]
-    if {![dict exists $options $key]} {
-        error "unknown option $name"
-    }
-    dict set options $key $value
-}
+set options [command_options [dict create frames 13 slope 6.6e5 peak 1.0] $argv]
 dict with options {}
 set quarter [expr {$peak / $slope}]
 set stop [expr {[converter::edge_time [expr {19 + 16 * $frames}]]}]

@@ -110,25 +110,7 @@ module tb_logic;
     int    failed = 0;
     int    unknown_outputs = 0;
 
-    task automatic error(input string message);
-        case_errors++;
-        $display("  error at %0.1f ns: %s", $realtime, message);
-    endtask
-
-    task automatic begin_case(input string name);
-        case_name   = name;
-        case_errors = 0;
-    endtask
-
-    task automatic end_case();
-        if (case_errors == 0) begin
-            passed++;
-            $display("PASS %s", case_name);
-        end else begin
-            failed++;
-            $display("FAIL %s (%0d errors)", case_name, case_errors);
-        end
-    endtask
+    `include "cases.svh"
 
     // Monitors count into their own totals and are reported as cases at the end.
     localparam int OUTPUTS_KNOWN = 0, SAMPLE_SIX_CYCLES = 1, CKC_TEN_PULSES = 2, CKC_LOW_HALF = 3,

@@ -52,25 +52,7 @@ module tb_reset;
     int    unknown_outputs = 0;
     string device_names[DEVICES] = '{"stopped clock", "running clock"};
 
-    task automatic error(input string message);
-        case_errors++;
-        $display("  error at %0.1f ns: %s", $realtime, message);
-    endtask
-
-    task automatic begin_case(input string name);
-        case_name   = name;
-        case_errors = 0;
-    endtask
-
-    task automatic end_case();
-        if (case_errors == 0) begin
-            passed++;
-            $display("PASS %s", case_name);
-        end else begin
-            failed++;
-            $display("FAIL %s (%0d errors)", case_name, case_errors);
-        end
-    endtask
+    `include "cases.svh"
 
     // UNKNOWN OUTPUTS
     // Each device is checked every 5 ns, and 10 ps after any output or its clock moves, from

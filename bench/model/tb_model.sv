@@ -10,7 +10,7 @@ module tb_model;
     // STIMULUS
     string kind = "sine";
     int    shape;                   // SINE, RAMP or LEVELS, from kind
-    string levels_path, codes_path;
+    string codes_path;
     real   vcm = 0.9;
     real   amplitude = 1.0;         // peak of VINP - VINN, V
     real   frequency = 100e3;       // Hz
@@ -101,6 +101,22 @@ module tb_model;
     always @(posedge dut.sample)
         frame++;
 
+    // The file named by +NAME=FILE, or a fatal stop.
+    function automatic integer open_input(input string name);
+        string  path;
+        integer file;
+        if (!$value$plusargs({name, "=%s"}, path)) begin
+            $display("tb_model: kind %s needs +%s=FILE", kind, name);
+            $fatal(1);
+        end
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $display("tb_model: cannot open %s", path);
+            $fatal(1);
+        end
+        return file;
+    endfunction
+
     // RUN
     integer codes_file;
     int     results = 0;
@@ -122,15 +138,7 @@ module tb_model;
         if (kind == "levels") begin
             integer file;
             real level;
-            if (!$value$plusargs("levels=%s", levels_path)) begin
-                $display("tb_model: kind levels needs +levels=FILE");
-                $fatal(1);
-            end
-            file = $fopen(levels_path, "r");
-            if (file == 0) begin
-                $display("tb_model: cannot open %s", levels_path);
-                $fatal(1);
-            end
+            file = open_input("levels");
             while ($fscanf(file, "%g", level) == 1)
                 levels.push_back(level);
             $fclose(file);
@@ -138,22 +146,14 @@ module tb_model;
         end else if (kind == "pwl") begin
             integer file;
             real point_time, point_value;
-            if (!$value$plusargs("points=%s", levels_path)) begin
-                $display("tb_model: kind pwl needs +points=FILE");
-                $fatal(1);
-            end
-            file = $fopen(levels_path, "r");
-            if (file == 0) begin
-                $display("tb_model: cannot open %s", levels_path);
-                $fatal(1);
-            end
+            file = open_input("points");
             while ($fscanf(file, "%g %g", point_time, point_value) == 2) begin
                 corner_times.push_back(point_time);
                 corner_values.push_back(point_value);
             end
             $fclose(file);
             if (corner_times.size() < 2) begin
-                $display("tb_model: %s holds fewer than two points", levels_path);
+                $display("tb_model: the points file holds fewer than two points");
                 $fatal(1);
             end
         end else if (kind != "sine" && kind != "ramp") begin

@@ -9,8 +9,10 @@ whole conversion. With the attenuation α = C_array / (C_array + C_top), the top
     TOPP - TOPN = (VINP - VINN) - 2 α VREF (c - 512) / 1024
 
 and a trial bit is kept when CMP is high. The register is then the offset-binary code. Full scale
-is ±α VREF. The DC set's slope gives α between 0.948 (ff_hot) and 0.973 (ss_hot), which clears the
-0.917 at which ±1.1 V would clip.
+is about ±α VREF. The DC set's slope puts it between ±0.948 VREF (ff_hot) and ±0.973 VREF
+(ss_hot), which clears the 0.917 at which ±1.1 V would clip. The arrays' own α is 0.973 to 0.983,
+and the samplers' gain and the comparator's code-dependent offset make up the rest (see the
+model's parameters).
 
 Every analog block is dynamic or passive. The macro has no feedback amplifier and no self-biased
 block, so no stability or start-up row applies. The divider is the only block that must settle after

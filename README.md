@@ -137,7 +137,7 @@ dcset and model includes about 100 s of block runs that measure the model's para
 | logic | once, no corner, and once more for its planted fault | 3 s |
 
 A whole run of `.ci/run` on a clean clone, with the comparator's own configuration, its DRC, LVS
-and extraction, and both configurations' planted faults, took 12 minutes on 8 cores. `make
+and extraction, and both configurations' planted faults, took 10 minutes on 8 cores. `make
 crossings` takes 5.5 minutes with two jobs, and the kickback bench about 30 s a corner. `make
 records` takes about 6 minutes with four jobs and `make ramp` about 4 minutes.
 

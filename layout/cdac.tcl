@@ -19,8 +19,9 @@ set separate 2.68
 set boundary 3.0
 set reach 0.44
 
-# Centre columns carry six metal2 lines under their metal3, so their plates are wider.
-set centre_half 1.2
+# Centre columns carry six metal2 lines under their plates. A plate reaches its own line through
+# a metal3 tab at its via2, and stays as narrow as any other, because a wider plate catches more
+# of the capm's fringe and adds to its bit's weight.
 set lines {-1.0 -0.6 -0.2 0.2 0.6 1.0}
 
 # DRIVERS
@@ -149,14 +150,26 @@ snap internal
 load cdac
 
 # ARRAY
-# Each group is one metal3 plate under its units. A group that starts at the bottom row takes its
-# via2 in the gap above that row; any other takes it in its own metal3 below its lowest unit.
+# A group's plate breaks at every wide row gap, so that every unit sees the same plate edges
+# whatever its bit, and each piece reaches the group's line through its own via2. A piece that
+# starts at the bottom row takes its via2 in the gap above that row, any other in its own metal3
+# below its lowest unit.
 set half_unit [expr {$unit / 2.0}]
-set drops {}
+set pieces {}
 foreach group $groups {
     lassign $group column first last net offset
+    for {set row $first} {$row <= $last} {incr row} {
+        if {$row in $wide || $row == $last} {
+            lappend pieces [list $column $first $row $net $offset]
+            set first [expr {$row + 1}]
+        }
+    }
+}
+set drops {}
+foreach piece $pieces {
+    lassign $piece column first last net offset
     set x $column_x($column)
-    set half [expr {$column in {15 16} ? $centre_half : $half_unit + $enclosure}]
+    set half [expr {$half_unit + $enclosure}]
     set low [expr {$row_y($first) - $half_unit - $enclosure}]
     if {$first == 0} {
         set via_y [expr {($row_y(0) + $row_y(1)) / 2.0}]
@@ -166,6 +179,9 @@ foreach group $groups {
     }
     rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] [expr {$row_y($last) + $half_unit + $enclosure}]
     for {set row $first} {$row <= $last} {incr row} {tile $x $row_y($row) $net}
+    if {$offset != 0} {
+        hwire metal3 $via_y $x [expr {$x + $offset + ($offset < 0 ? -0.165 : 0.165)}] 0.33
+    }
     cut via2 [expr {$x + $offset}] $via_y
     lappend drops [list $net [expr {$x + $offset}] $via_y]
 }

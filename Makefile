@@ -50,9 +50,10 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# The comparator's own configuration first, because it is short and the converter reads its layout.
+# The cells' own configurations first, because they are short and the converter reads their layouts.
 signoff: views
 	signoff run signoff/comparator.toml -j $(JOBS)
+	signoff run signoff/cdac.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # BLOCK BENCHES
@@ -85,20 +86,25 @@ crossings: views
 		build/crossings/dcset.log
 	@grep -q '^row dc_linearity, met' build/crossings/dcset.log || { echo "dc_linearity is not met at every crossing"; exit 1; }
 
-# COMPARATOR LAYOUT
+# DRAWN CELLS
 # Magic ends with status 0 even when its script stops on an error, so the GDS is removed first and
 # must be there afterwards.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+DRAWN := comparator cdac
 
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/comparator.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > build/layout/comparator.log 2>&1
-	@test -s build/layout/comparator.gds || { cat build/layout/comparator.log; echo "Magic wrote no build/layout/comparator.gds"; exit 1; }
+	@for cell in $(DRAWN); do \
+		rm -f build/layout/$$cell.gds; \
+		echo "magic layout/$$cell.tcl"; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; echo "Magic wrote no build/layout/$$cell.gds"; exit 1; }; \
+	done
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/comparator.gds doc/comparator_layout.png 480
+	$(PYTHON_EXE) tools/layout_png.py build/layout/cdac.gds doc/cdac_layout.png 480
 
 # OPENROAD FLOW
 # The flow bench runs the flow again in its own run folder; this target is for looking at it.

@@ -81,6 +81,8 @@ proc modelparameters::steps {name node times levels {edge 0.2e-9}} {
 # The cdac ports are TOP, the ten drive bits from bit 9 down, then the supplies. Each drive bit is
 # followed through the transistors that it gates to the one bottom-plate net that they drive, and
 # the MIM units on that net are counted. Units on TOP with an undriven bottom plate are dummies.
+# The netlist is the extracted one once the array is drawn: its wiring capacitors (C elements) and
+# the ring's units, with both plates on VSS, are not units and are left out.
 proc modelparameters::weights {netlist} {
     if {![file readable $netlist]} {
         error "netlist $netlist is missing"

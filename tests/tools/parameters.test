@@ -15,6 +15,13 @@ test weights-uneven {units are counted on each driven bottom plate, m included} 
         [dict get $weights unit_w_um] [dict get $weights unit_l_um]
 } -result {{4 2 1 1 1 1 1 1 1 3} {4 2 1 1 1 1 1 1 1 3} 2 2.0 1.5}
 
+# The extracted form: three units on bit 9, two on bit 8 and on bit 0, drivers in fingers, two ring
+# units on VSS and wiring capacitors from TOP, none of which may count.
+test weights-extracted {units are counted in the extracted netlist, ring and wiring left out} -body {
+    set weights [modelparameters::weights [file join $cases cdac_extracted.spice]]
+    list [dict get $weights weights_p] [dict get $weights dummy_units] [dict get $weights unit_w_um]
+} -result {{3 2 1 1 1 1 1 1 1 2} 1 1.2}
+
 test weights-undriven {a drive bit that gates no transistor is an error} -body {
     modelparameters::weights [file join $cases cdac_undriven.spice]
 } -returnCodes error -match glob -result {*d\[5\] of cdac reaches 0 bottom-plate nets*}

@@ -297,8 +297,9 @@ written out by ``tools/gen_cdac.tcl``.
   no VDDA port, and a high drive line at the 1.8 V logic level holds that pMOS firmly off.
 - A bottom plate sits at VREF when its drive line is low. The N array holds the trial code and the
   P array its complement, so DN is the inverted code and DP the code itself.
-- The arrays are not drawn in this release. The converter netlist adds 40 fF of estimated wiring
-  on each top plate.
+- The arrays are drawn (see below), and every bench of the converter simulates them from their
+  extracted layout. The converter netlist adds 20 fF on each top plate for the wiring between
+  blocks, which stays an estimate until the macro is drawn.
 
 The cdac block bench (``make blocks``, schematic) gives:
 
@@ -324,6 +325,120 @@ The cdac block bench (``make blocks``, schematic) gives:
 
 The residue is the drift of the bench's 10 GOhm bias resistor, not settling. The budgets are
 3.5 ns for the MSB time constant and 0.59 mV of residue at ss_cold.
+
+Array layout
+~~~~~~~~~~~~
+
+``layout/cdac.tcl`` draws one side in Magic. P and N are the same cell, mirrored about the
+comparator's axis in the macro. The kit's MIM generator raises any side under 2.0 um to 2.0 um, so
+the script paints its own unit: a 1.2 um x 1.2 um capm square with one 0.4 um contact to a 0.5 um
+metal4 strap, on a metal3 plate that encloses it by 0.14 um. LVS holds every unit at
+W = L = 1.2 um.
+
+.. image:: cdac_layout.png
+   :width: 480px
+
+The pitch follows from the rules that a pair of tiles must pass:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Neighbour
+     - Pitch (um)
+     - Set by
+   * - Same plate (along a column)
+     - 2.04
+     - capm spacing of 0.84 um
+   * - Separate plates (across columns, and the ring)
+     - 2.68
+     - 1.2 um between plates, and Magic's 1.34 um from capm to other metal3
+   * - Separate plates in one column
+     - 3.0
+     - as above, with 0.44 um more metal3 below the upper plate for its via2
+
+The 1024 places form a 32 x 32 grid inside a ring of 132 dummy units with both plates on VSS.
+
+- Bits 9 to 6 take whole columns in pairs that mirror about the centre, interleaved from the edge
+  in (9 8 9 7 9 8 9 6 9 8 9 7 9 8 9, then the mirror image).
+- The two centre columns hold bit 5 and bits 4 to 0 with the dummy unit. Each group has a mirror
+  group through the centre in the other column, and bit 0 and the dummy unit sit beside the
+  centre. Every bit from 9 to 1 therefore has its centroid at the centre, and the script stops
+  if a count or a centroid is wrong.
+- A plate breaks at every wide row gap, in the whole columns too, so that every unit sees the same
+  plate edges whatever its bit. Each piece drops through its own via2 to its bit's metal2 line,
+  and the lines run down to one metal3 bus a bit under the ring.
+- The top plate is the metal4 straps over the columns, joined by a bar above and below the array.
+  The metal3 plates lie under every top plate and shield it from the substrate.
+- The drivers sit in one row under the buses, each finger a kit device with the schematic's
+  length and W divided by its finger count, pMOS over a VREF rail on an n-tap and nMOS over a VSS
+  rail. Every port is labelled on metal in the top cell (TOP on metal4, D[9:0] on metal3 at the
+  bottom edge, VREF and VSS on their metal1 rails).
+
+The cell is 91.88 um x 102.03 um (9,375 um2), of which the array with its ring is 91.88 um x
+78.72 um. The two sides take 18,750 um2.
+
+The bit-weight bench (``bench/cdac_weights.sp``, ``signoff sim signoff/cdac.toml cdac_weights
+--corner tt,ss_cold,ss_hot,ff_hot``, extraction, capacitance only) starts with every plate at VREF
+and a floating top plate, takes one bit at a time to VSS and reads the top plate's step. The LSB
+is the sum of the ten steps over 1023.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - tt (LSB)
+     - ss_cold, ss_hot (LSB)
+     - ff_hot (LSB)
+   * - 9
+     - -0.112
+     - -0.089
+     - -0.143
+   * - 8
+     - +0.033
+     - +0.026
+     - +0.042
+   * - 7
+     - +0.016
+     - +0.013
+     - +0.021
+   * - 6
+     - +0.008
+     - +0.006
+     - +0.010
+   * - 5
+     - -0.005
+     - -0.004
+     - -0.006
+   * - 4
+     - +0.040
+     - +0.032
+     - +0.052
+   * - 3
+     - -0.008
+     - -0.006
+     - -0.010
+   * - 2
+     - +0.008
+     - +0.006
+     - +0.010
+   * - 1
+     - +0.014
+     - +0.011
+     - +0.018
+   * - 0
+     - +0.005
+     - +0.004
+     - +0.007
+
+The worst is bit 9, 0.143 LSB at ff_hot, against a budget of 0.25 LSB and the row's 0.5 LSB. Bit 9
+holds both outer columns, whose top plates see the VSS ring on one side where every other column
+sees another bit's plate.
+
+The extracted wiring from TOP to every net but the bottom plates is 53.6 fF, all of it to VSS,
+against the array's budget of 85 fF. The same bench prints it from the extracted netlist. P and N
+are one cell, so they carry the same figure. ``signoff run signoff/cdac.toml`` holds the cell alone
+to Magic's and KLayout's DRC, LVS against the schematic, and the bit-weight row at the four
+corners.
 
 Common-mode divider
 -------------------

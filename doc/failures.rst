@@ -197,3 +197,23 @@ Logic
   simulates the routed netlist instead. With unit delays in the kit's cell models the testbench
   failed (8 checks and 23 unknown outputs at 1 ns), so the netlist runs with zero delay.
 
+
+Capacitor array layout
+----------------------
+
+- The first drawn array gave the centre columns 2.4 um wide metal3 plates, so that six metal2
+  lines could take their via2 under them. The wider plates caught more of the capm fringe, and the
+  extraction gave 0.33 fF from TOP to each bit-5 unit's plate against 0.26 fF in the whole
+  columns, worth about 0.6 LSB on bit 5. The plates are now as narrow as any other, and a metal3
+  tab reaches each via2.
+- With the whole columns' plates unbroken and the centre columns' broken at every change of group,
+  the bit-weight bench gave -0.19 LSB on bit 9 and +0.16 LSB on bit 5 at tt, because the metal3
+  left in the wide row gaps adds coupling under the straps. Every plate now breaks at every wide
+  row gap, and the worst bit is 0.11 LSB at tt.
+- The first planted slip moved two bit-8 units onto bit 9's line. LVS refused it, because it
+  compares the merged MIM area of each bit exactly (740.16 against 737.28 um2), although the
+  change is under 1%. A slip that moves units cannot reach the bit-weight row, so the planted
+  fault widens the metal4 straps over the bit-8 columns, which changes no device or net.
+- In a scratch check the script stopped on its own assertion, Magic still ended with status 0, and
+  LVS then passed on the GDS of the run before. ``make layout`` removes each GDS before Magic runs
+  and fails if it is not written again.

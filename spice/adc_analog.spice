@@ -19,11 +19,11 @@ xcomparator TOPP TOPN CKC CMP CMPB VDDA VSS comparator
 xdivider PD VCM VDDA VSS cmdiv
 
 * ESTIMATED WIRE LOADS
-* Only the comparator is drawn, and its own wiring comes with its extracted netlist. The routing
-* between blocks is an estimate: 40 fF on each top plate (about 200 um of metal 3 over the array),
-* 20 fF on each clock line.
-cwiretopp TOPP VSS 40f
-cwiretopn TOPN VSS 40f
+* The comparator and the arrays are drawn, and their own wiring, the top plates' over the arrays
+* included, comes with their extracted netlists. The wiring between blocks stays an estimate until
+* the macro is drawn: 20 fF on each top plate, 20 fF on each clock line and 30 fF on VCM.
+cwiretopp TOPP VSS 20f
+cwiretopn TOPN VSS 20f
 cwiresample SAMPLE VSS 20f
 cwireckc CKC VSS 20f
 cwirevcm VCM VSS 30f

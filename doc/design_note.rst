@@ -301,30 +301,42 @@ written out by ``tools/gen_cdac.tcl``.
   extracted layout. The converter netlist adds 20 fF on each top plate for the wiring between
   blocks, which stays an estimate until the macro is drawn.
 
-The cdac block bench (``make blocks``, schematic) gives:
+The cdac block bench (``make blocks``) gives, on the schematic and on the extracted cell
+(capacitance only, ``signoff sim signoff/miniwakeadc.toml cdac_block --corner tt,ss_cold,ff_hot``):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - One side (pF)
-     - MSB tail time constant (ns)
-     - Residue at T/2 - 3 ns (mV)
+     - One side, schematic (pF)
+     - One side, extracted (pF)
+     - MSB tail time constant, schematic (ns)
+     - MSB tail time constant, extracted (ns)
+     - Residue at T/2 - 3 ns, extracted (mV)
    * - tt
      - 3.73
+     - 4.02
      - 0.67
+     - 0.84
      - 0.005
    * - ss_cold
      - 4.77
+     - 5.06
      - 2.84
+     - 3.53
      - 0.004
    * - ff_hot
      - 2.87
+     - 3.16
      - 0.44
+     - 0.53
      - 0.006
 
-The residue is the drift of the bench's 10 GOhm bias resistor, not settling. The budgets are
-3.5 ns for the MSB time constant and 0.59 mV of residue at ss_cold.
+The extracted side is 0.29 pF larger, mostly the wiring between the top plate and the bottom
+plates, which switches with its bit. The residue is the drift of the bench's 10 GOhm bias
+resistor, not settling. The budgets are 3.5 ns for the MSB time constant and 0.59 mV of residue at
+ss_cold, so the extracted time constant at ss_cold is 0.03 ns over its budget while the residue
+is not.
 
 Array layout
 ~~~~~~~~~~~~

@@ -19,8 +19,9 @@ block, so no stability or start-up row applies. The divider is the only block th
 power-down, and the wake-up row covers its start.
 
 Unless a figure names another run, it comes from ``signoff run signoff/miniwakeadc.toml``, the run
-that ``make test`` makes. That run simulates the comparator from its extracted layout (capacitance
-only) and every other block from its schematic, so a figure of the whole converter mixes the two.
+that ``make test`` makes. That run simulates the comparator and the arrays from their extracted
+layouts (capacitance only) and every other block from its schematic, so a figure of the whole
+converter mixes the two.
 
 Comparator
 ----------
@@ -452,6 +453,37 @@ are one cell, so they carry the same figure. ``signoff run signoff/cdac.toml`` h
 to Magic's and KLayout's DRC, LVS against the schematic, and the bit-weight row at the four
 corners.
 
+In the converter, the extracted arrays replace the schematic ones and the top plates' estimate
+falls from 40 fF to the 20 fF of wiring between blocks. The DC set (``signoff sim
+signoff/miniwakeadc.toml dcset --corner tt --samples 0``, and ``--corner ff_hot``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrays, corner
+     - α
+     - Gain error (%)
+     - Worst fit error (LSB)
+     - End codes
+   * - schematic, tt
+     - 0.9791
+     - +4.10
+     - 0.71
+     - 23, 1000
+   * - extracted, tt
+     - 0.9675
+     - +4.65
+     - 0.43
+     - 20, 1002
+   * - extracted, ff_hot
+     - 0.9592
+     - +6.11
+     - 0.57
+     - 14, 1009
+
+The extracted wiring to VSS lowers α by 1.2% at tt. At ff_hot the end codes stay 13 codes inside 1
+and 1022, and the project's rows dc_end_code_low and dc_end_code_high hold them there.
+
 Common-mode divider
 -------------------
 
@@ -529,8 +561,8 @@ Whole converter
 ---------------
 
 The converter netlist (spice/adc_analog.spice) joins two samplers, two arrays, the comparator and
-the divider, and adds estimated wiring: 40 fF on each top plate, 20 fF on SAMPLE and CKC, 30 fF on
-VCM. The benches feed it as the architecture asks. The supplies and VREF come through 1 Ohm, the
+the divider, and adds estimated wiring between the blocks: 20 fF on each top plate, 20 fF on
+SAMPLE and CKC, 30 fF on VCM. The benches feed it as the architecture asks. The supplies and VREF come through 1 Ohm, the
 clock has 200 ps edges, and the input driver is single-supply. Its common mode follows VCM, it
 loads VCM with 2 pF, its outputs are clamped between VSS and VDDA, and it feeds each input through
 1 kOhm.

@@ -481,8 +481,12 @@ signoff/miniwakeadc.toml dcset --corner tt --samples 0``, and ``--corner ff_hot`
      - 0.57
      - 14, 1009
 
-The extracted wiring to VSS lowers α by 1.2% at tt. At ff_hot the end codes stay 13 codes inside 1
-and 1022, and the project's rows dc_end_code_low and dc_end_code_high hold them there.
+At ff_hot the end codes stay 13 codes inside 1 and 1022, and the project's rows dc_end_code_low
+and dc_end_code_high hold them there. The α column is the model's parameter run in the same bench,
+whose decks still add the old 40 fF to each top plate, so it reads about 0.5% below the converter's.
+With 20 fF in those decks as well (a scratch run at tt), α is 0.9723 and the model's codes agree
+with the transistors' within 0.43 LSB, as on the schematic arrays. With 40 fF there, model_agreement
+reads 1.43 LSB at tt and 1.57 LSB at ff_hot, over its 1 LSB limit.
 
 Common-mode divider
 -------------------

@@ -351,6 +351,9 @@ W = L = 1.2 um.
 .. image:: cdac_layout.png
    :width: 480px
 
+The plot (``make layout-png``) has the ring and the 32 columns at the top, the bit buses under
+them and the driver row at the bottom edge.
+
 The pitch follows from the rules that a pair of tiles must pass:
 
 .. list-table::

@@ -458,7 +458,8 @@ corners.
 
 In the converter, the extracted arrays replace the schematic ones and the top plates' estimate
 falls from 40 fF to the 20 fF of wiring between blocks. The DC set (``signoff sim
-signoff/miniwakeadc.toml dcset --corner tt --samples 0``, and ``--corner ff_hot``) gives:
+signoff/miniwakeadc.toml dcset --corner tt --samples 0``, and the same at ff_hot, ss_cold and
+ss_hot) gives:
 
 .. list-table::
    :header-rows: 1
@@ -478,6 +479,16 @@ signoff/miniwakeadc.toml dcset --corner tt --samples 0``, and ``--corner ff_hot`
      - +4.65
      - 0.43
      - 20, 1002
+   * - extracted, ss_cold
+     - 0.9739
+     - +3.48
+     - 0.61
+     - 25, 997
+   * - extracted, ss_hot
+     - 0.9738
+     - +3.35
+     - 0.39
+     - 26, 996
    * - extracted, ff_hot
      - 0.9592
      - +6.11
@@ -489,7 +500,7 @@ and dc_end_code_high hold them there. The α column is the model's parameter run
 whose decks still add the old 40 fF to each top plate, so it reads about 0.5% below the converter's.
 With 20 fF in those decks as well (a scratch run at tt), α is 0.9723 and the model's codes agree
 with the transistors' within 0.43 LSB, as on the schematic arrays. With 40 fF there, model_agreement
-reads 1.43 LSB at tt and 1.57 LSB at ff_hot, over its 1 LSB limit.
+reads 1.29 to 1.71 LSB at the four corners, over its 1 LSB limit.
 
 Common-mode divider
 -------------------

@@ -218,7 +218,7 @@ Capacitor array layout
   LVS then passed on the GDS of the run before. ``make layout`` removes each GDS before Magic runs
   and fails if it is not written again.
 - With the extracted arrays in the converter and its top-plate estimate down to 20 fF,
-  model_agreement read 1.43 LSB at tt and 1.57 LSB at ff_hot, over its 1 LSB limit. The model's
+  model_agreement read 1.29 LSB (ss_hot) to 1.71 LSB (ss_cold), over its 1 LSB limit. The model's
   parameter decks still add 40 fF to each top plate, so the model's α is about 0.5% low and its end
   codes lie 2 to 3 codes further out. With 20 fF in those decks too, a scratch run at tt gives
   0.43 LSB. The decks' estimate must follow the converter's.

@@ -204,7 +204,7 @@ Capacitor array layout
 - The first drawn array gave the centre columns 2.4 um wide metal3 plates, so that six metal2
   lines could take their via2 under them. The wider plates caught more of the capm fringe, and the
   extraction gave 0.33 fF from TOP to each bit-5 unit's plate against 0.26 fF in the whole
-  columns, worth about 0.6 LSB on bit 5. The plates are now as narrow as any other, and a metal3
+  columns, which by that count makes bit 5 about 0.6 LSB heavy. The plates are now as narrow as any other, and a metal3
   tab reaches each via2.
 - With the whole columns' plates unbroken and the centre columns' broken at every change of group,
   the bit-weight bench gave -0.19 LSB on bit 9 and +0.16 LSB on bit 5 at tt, because the metal3

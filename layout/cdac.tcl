@@ -11,9 +11,9 @@ set strap 0.5           ;# metal4 width
 
 # PITCH
 # Units on one metal3 strip need only the capm spacing. Separate plates need 1.2 um between their
-# metal3, and Magic wants 1.34 um from a capm to any other metal3. A group in the centre columns
-# that starts above another carries 0.44 um more metal3 below its lowest unit for its via2, which
-# may not come nearer than 0.1 um to a capm.
+# metal3, and Magic wants 1.34 um from a capm to any other metal3. A plate that starts above
+# another in its column carries 0.44 um more metal3 below its lowest unit for its via2, which may
+# not come nearer than 0.1 um to a capm.
 set shared 2.04
 set separate 2.68
 set boundary 3.0

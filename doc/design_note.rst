@@ -19,8 +19,9 @@ block, so no stability or start-up row applies. The divider is the only block th
 power-down, and the wake-up row covers its start.
 
 Unless a figure names another run, it comes from ``signoff run signoff/miniwakeadc.toml``, the run
-that ``make test`` makes. That run simulates the comparator from its extracted layout (capacitance
-only) and every other block from its schematic, so a figure of the whole converter mixes the two.
+that ``make test`` makes. That run simulates the comparator and the arrays from their extracted
+layouts (capacitance only) and every other block from its schematic, so a figure of the whole
+converter mixes the two.
 
 Comparator
 ----------
@@ -297,33 +298,209 @@ written out by ``tools/gen_cdac.tcl``.
   no VDDA port, and a high drive line at the 1.8 V logic level holds that pMOS firmly off.
 - A bottom plate sits at VREF when its drive line is low. The N array holds the trial code and the
   P array its complement, so DN is the inverted code and DP the code itself.
-- The arrays are not drawn in this release. The converter netlist adds 40 fF of estimated wiring
-  on each top plate.
+- The arrays are drawn (see below), and every bench of the converter simulates them from their
+  extracted layout. The converter netlist adds 20 fF on each top plate for the wiring between
+  blocks, which stays an estimate until the macro is drawn.
 
-The cdac block bench (``make blocks``, schematic) gives:
+The cdac block bench (``make blocks``) gives, on the schematic and on the extracted cell
+(capacitance only, ``signoff sim signoff/miniwakeadc.toml cdac_block --corner tt,ss_cold,ff_hot``):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - One side (pF)
-     - MSB tail time constant (ns)
-     - Residue at T/2 - 3 ns (mV)
+     - One side, schematic (pF)
+     - One side, extracted (pF)
+     - MSB tail time constant, schematic (ns)
+     - MSB tail time constant, extracted (ns)
+     - Residue at T/2 - 3 ns, extracted (mV)
    * - tt
      - 3.73
+     - 4.02
      - 0.67
+     - 0.84
      - 0.005
    * - ss_cold
      - 4.77
+     - 5.06
      - 2.84
+     - 3.53
      - 0.004
    * - ff_hot
      - 2.87
+     - 3.16
      - 0.44
+     - 0.53
      - 0.006
 
-The residue is the drift of the bench's 10 GOhm bias resistor, not settling. The budgets are
-3.5 ns for the MSB time constant and 0.59 mV of residue at ss_cold.
+The extracted side is 0.29 pF larger, mostly the wiring between the top plate and the bottom
+plates, which switches with its bit. The residue is the drift of the bench's 10 GOhm bias
+resistor, not settling. The budgets are 3.5 ns for the MSB time constant and 0.59 mV of residue at
+ss_cold, so the extracted time constant at ss_cold is 0.03 ns over its budget while the residue
+is not.
+
+Array layout
+~~~~~~~~~~~~
+
+``layout/cdac.tcl`` draws one side in Magic. P and N are the same cell, mirrored about the
+comparator's axis in the macro. The kit's MIM generator raises any side under 2.0 um to 2.0 um, so
+the script paints its own unit: a 1.2 um x 1.2 um capm square with one 0.4 um contact to a 0.5 um
+metal4 strap, on a metal3 plate that encloses it by 0.14 um. LVS holds every unit at
+W = L = 1.2 um.
+
+.. image:: cdac_layout.png
+   :width: 480px
+
+The plot (``make layout-png``) has the ring and the 32 columns at the top, the bit buses under
+them and the driver row at the bottom edge.
+
+The pitch follows from the rules that a pair of tiles must pass:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Neighbour
+     - Pitch (um)
+     - Set by
+   * - Same plate (along a column)
+     - 2.04
+     - capm spacing of 0.84 um
+   * - Separate plates (across columns, and the ring)
+     - 2.68
+     - 1.2 um between plates, and Magic's 1.34 um from capm to other metal3
+   * - Separate plates in one column
+     - 3.0
+     - as above, with 0.44 um more metal3 below the upper plate for its via2
+
+The 1024 places form a 32 x 32 grid inside a ring of 132 dummy units with both plates on VSS.
+
+- Bits 9 to 6 take whole columns in pairs that mirror about the centre, interleaved from the edge
+  in (9 8 9 7 9 8 9 6 9 8 9 7 9 8 9, then the mirror image).
+- The two centre columns hold bit 5 and bits 4 to 0 with the dummy unit. Each group has a mirror
+  group through the centre in the other column, and bit 0 and the dummy unit sit beside the
+  centre. Every bit from 9 to 1 therefore has its centroid at the centre, and the script stops
+  if a count or a centroid is wrong.
+- A plate breaks at every wide row gap, in the whole columns too, so that every unit sees the same
+  plate edges whatever its bit. Each piece drops through its own via2 to its bit's metal2 line,
+  and the lines run down to one metal3 bus a bit under the ring.
+- The top plate is the metal4 straps over the columns, joined by a bar above and below the array.
+  The metal3 plates lie under every top plate and shield it from the substrate.
+- The drivers sit in one row under the buses, each finger a kit device with the schematic's
+  length and W divided by its finger count, pMOS over a VREF rail on an n-tap and nMOS over a VSS
+  rail. Every port is labelled on metal in the top cell (TOP on metal4, D[9:0] on metal3 at the
+  bottom edge, VREF and VSS on their metal1 rails).
+
+The cell is 91.88 um x 102.03 um (9,375 um2), of which the array with its ring is 91.88 um x
+78.72 um. The two sides take 18,750 um2.
+
+The bit-weight bench (``bench/cdac_weights.sp``, ``signoff sim signoff/cdac.toml cdac_weights
+--corner tt,ss_cold,ss_hot,ff_hot``, extraction, capacitance only) starts with every plate at VREF
+and a floating top plate, takes one bit at a time to VSS and reads the top plate's step. The LSB
+is the sum of the ten steps over 1023.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - tt (LSB)
+     - ss_cold, ss_hot (LSB)
+     - ff_hot (LSB)
+   * - 9
+     - -0.112
+     - -0.089
+     - -0.143
+   * - 8
+     - +0.033
+     - +0.026
+     - +0.042
+   * - 7
+     - +0.016
+     - +0.013
+     - +0.021
+   * - 6
+     - +0.008
+     - +0.006
+     - +0.010
+   * - 5
+     - -0.005
+     - -0.004
+     - -0.006
+   * - 4
+     - +0.040
+     - +0.032
+     - +0.052
+   * - 3
+     - -0.008
+     - -0.006
+     - -0.010
+   * - 2
+     - +0.008
+     - +0.006
+     - +0.010
+   * - 1
+     - +0.014
+     - +0.011
+     - +0.018
+   * - 0
+     - +0.005
+     - +0.004
+     - +0.007
+
+The worst is bit 9, 0.143 LSB at ff_hot, against a budget of 0.25 LSB and the row's 0.5 LSB. Bit 9
+holds both outer columns, whose top plates see the VSS ring on one side where every other column
+sees another bit's plate.
+
+The extracted wiring from TOP to every net but the bottom plates is 53.6 fF, all of it to VSS,
+against the array's budget of 85 fF. The same bench prints it from the extracted netlist. P and N
+are one cell, so they carry the same figure. ``signoff run signoff/cdac.toml`` holds the cell alone
+to Magic's and KLayout's DRC, LVS against the schematic, and the bit-weight row at the four
+corners.
+
+In the converter, the extracted arrays replace the schematic ones and the top plates' estimate
+falls from 40 fF to the 20 fF of wiring between blocks. The DC set (``signoff sim
+signoff/miniwakeadc.toml dcset --corner tt --samples 0``, and the same at ff_hot, ss_cold and
+ss_hot) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrays, corner
+     - α
+     - Gain error (%)
+     - Worst fit error (LSB)
+     - End codes
+   * - schematic, tt
+     - 0.9791
+     - +4.10
+     - 0.71
+     - 23, 1000
+   * - extracted, tt
+     - 0.9675
+     - +4.65
+     - 0.43
+     - 20, 1002
+   * - extracted, ss_cold
+     - 0.9739
+     - +3.48
+     - 0.61
+     - 25, 997
+   * - extracted, ss_hot
+     - 0.9738
+     - +3.35
+     - 0.39
+     - 26, 996
+   * - extracted, ff_hot
+     - 0.9592
+     - +6.11
+     - 0.57
+     - 14, 1009
+
+At ff_hot the end codes stay 13 codes inside 1 and 1022, and the project's rows dc_end_code_low
+and dc_end_code_high hold them there. The α column is the model's parameter run in the same bench,
+whose decks still add the old 40 fF to each top plate, so it reads about 0.5% below the converter's.
+With 20 fF in those decks as well (a scratch run at tt), α is 0.9723 and the model's codes agree
+with the transistors' within 0.43 LSB, as on the schematic arrays. With 40 fF there, model_agreement
+reads 1.29 to 1.71 LSB at the four corners, over its 1 LSB limit.
 
 Common-mode divider
 -------------------
@@ -402,8 +579,8 @@ Whole converter
 ---------------
 
 The converter netlist (spice/adc_analog.spice) joins two samplers, two arrays, the comparator and
-the divider, and adds estimated wiring: 40 fF on each top plate, 20 fF on SAMPLE and CKC, 30 fF on
-VCM. The benches feed it as the architecture asks. The supplies and VREF come through 1 Ohm, the
+the divider, and adds estimated wiring between the blocks: 20 fF on each top plate, 20 fF on
+SAMPLE and CKC, 30 fF on VCM. The benches feed it as the architecture asks. The supplies and VREF come through 1 Ohm, the
 clock has 200 ps edges, and the input driver is single-supply. Its common mode follows VCM, it
 loads VCM with 2 pF, its outputs are clamped between VSS and VDDA, and it feeds each input through
 1 kOhm.

@@ -148,6 +148,53 @@ edge after PD falls, and its EOC comes on the 19th edge, about 1.19 us after rel
 code is already valid, and the second comes 1 us later. CLK must run from the release on. RST_N
 acts like PD and also clears DOUT.
 
+**Logic timing.** The figures below are OpenSTA's on the routed SAR logic with its extracted
+wiring, at the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, with a 5% derate
+and 0.05 pF on every output pin. They come from the flow bench in the clean-clone CI run. Clock to
+output runs from the CLK pin's rising edge to the output buffer's pin, clock tree included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Slow corner
+     - Fast corner
+     - Unit
+   * - CLK rising to DOUT[9:0]
+     - 1.83 to 2.13
+     - 0.65 to 0.74
+     - ns
+   * - CLK rising to EOC
+     - 1.77 to 2.06
+     - 0.63 to 0.71
+     - ns
+   * - Setup slack, worst path
+     - 1.06
+     - 2.27
+     - ns
+   * - Hold slack, worst path
+     - 0.40
+     - 0.16
+     - ns
+   * - CKC gate: enable margin against the gate's clock input
+     - 0.98
+     - 0.33
+     - ns
+   * - Shortest PD or RST_N pulse
+     - 3
+     - 3
+     - ns
+
+The shortest pulse is the shortest that the logic bench applies to the RTL, not a figure of the
+gates. A PD or RST_N pulse of that length clears the frame and restarts it from sampling.
+
+PD is released through two flip-flops. A release that falls within the first flop's recovery
+window, a few tenths of a nanosecond before a CLK edge, can be taken one edge later, and the first
+EOC then comes on the 20th edge instead of the 19th (1.25 us). A host should wait for EOC rather
+than count edges. PD or RST_N rising during the cycle in which EOC is high clears EOC at once, so
+that EOC pulse is shorter than T. DOUT already holds the new code then. PD leaves it there, and
+RST_N clears it.
+
 Electrical characteristics
 --------------------------
 

@@ -138,8 +138,8 @@ $(PLOT_PYTHON):
 	build/venv/bin/pip install --quiet matplotlib numpy
 
 plots: $(PLOT_PYTHON) layout-png
-	@test -s build/records/spectrum/spec/model_spectrum/ss_hot/codes_1.txt || { echo "run make records first"; exit 1; }
-	$(PLOT_PYTHON) tools/plots.py spectrum build/records/spectrum/spec/model_spectrum/ss_hot/codes_1.txt 409 \
+	@test -s build/records/spectrum/spec/model_spectrum/ss_hot/codes_draw1_seed1.txt || { echo "run make records first"; exit 1; }
+	$(PLOT_PYTHON) tools/plots.py spectrum build/records/spectrum/spec/model_spectrum/ss_hot/codes_draw1_seed1.txt 409 \
 		"Model at ss_hot, -1 dBFS at 99.9 kHz" doc/model_spectrum.png
 	$(PLOT_PYTHON) tools/plots.py linearity "Model at ss_hot, ramp histogram" doc/model_linearity.png \
 		$$(ls build/records/linearity/spec/model_linearity/ss_hot/codes_*.txt)

@@ -31,12 +31,13 @@ dict for {name value} [adcmeasure::linearity $inputs $codes $vref] {
 
 # THE MODEL ON THE SAME INPUTS
 # Its parameters come from block runs at this corner, made here; nothing is shared with other benches.
+# The transistors here are noiseless, so the model runs with its comparator noise and kT/C off.
 set parameters [modelparameters::measure $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd $vref $root]
 set model_folder [file join $folder model]
 file mkdir $model_folder
 set program [adcmodel::build $model_folder $root]
 set parameter_file [file join $model_folder parameters.txt]
-adcmodel::write_parameters $parameters $parameter_file $env(SIGNOFF_TEMP) $vref
+adcmodel::write_parameters $parameters $parameter_file $env(SIGNOFF_TEMP) $vref [dict create noise_off 1]
 set levels_file [file join $model_folder levels.txt]
 set channel [open $levels_file w]
 puts $channel [join $inputs \n]

@@ -23,7 +23,8 @@ set conversions [converter::run $folder $root ramp "miniwakeadc on a triangle at
 set codes [lmap conversion [lrange $conversions 1 end] {lindex $conversion 1}]
 
 # THE MODEL ON THE SAME INPUT
-# Once with its tracking term and once with tau(v) set to zero, to show what the term carries.
+# Once with its tracking term and once with tau(v) set to zero, to show what the term carries, both
+# with noise off as the transistors are.
 set parameters [modelparameters::measure $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd $vref $root]
 set model_folder [file join $folder model]
 file mkdir $model_folder
@@ -35,12 +36,12 @@ close $channel
 set stimulus [dict create kind pwl points $points_file vcm [expr {$vdd / 2}]]
 
 set parameter_file [file join $model_folder parameters.txt]
-adcmodel::write_parameters $parameters $parameter_file $env(SIGNOFF_TEMP) $vref
+adcmodel::write_parameters $parameters $parameter_file $env(SIGNOFF_TEMP) $vref [dict create noise_off 1]
 set model_codes [lrange [dict get [adcmodel::convert $program $parameter_file $stimulus $frames] codes] 1 end]
 
 set untracked_file [file join $model_folder parameters_untracked.txt]
 dict set parameters tau_s {0 0 0 0 0}
-adcmodel::write_parameters $parameters $untracked_file $env(SIGNOFF_TEMP) $vref
+adcmodel::write_parameters $parameters $untracked_file $env(SIGNOFF_TEMP) $vref [dict create noise_off 1]
 set untracked_codes [lrange [dict get [adcmodel::convert $program $untracked_file $stimulus $frames] codes] 1 end]
 
 # FIGURES

@@ -15,6 +15,7 @@ module adc_core (
 
     localparam real BOLTZMANN = 1.380649e-23;
     localparam int  LEVELS = 5;
+    localparam int  GAINS = 6;
 
     // PARAMETERS
     // Defaults are round figures of the typical corner. Every bench that judges a figure
@@ -23,14 +24,14 @@ module adc_core (
     real alpha        = 0.96;                 // C_array / (C_array + C_parasitic)
     real c_top        = 3.9e-12;              // whole top-plate capacitance, F
     real temp_c       = 27.0;
-    real sampling_gain = 1.0;                 // held difference over input difference
+    real gain_level[GAINS] = '{0.1, 0.3, 0.5, 0.7, 0.9, 1.1};   // |input difference|, V
+    real gain[GAINS]       = '{1.0, 1.0, 1.0, 1.0, 1.0, 1.0};   // held over input difference
     real offset       = 0.0;                  // comparator offset on the arrays at mid-scale, V
     real kick         = 0.0;                  // offset at code 1023 less offset at mid-scale, V
     real noise        = 0.0;                  // comparator input noise, V rms (estimate)
     real t0           = 1.0e-9;               // decision time at |v| = v1, s
     real tau_r        = 0.1e-9;               // regeneration time constant, s
     real v1           = 1.0e-3;
-    real half_cycle   = 31.25e-9;             // time the latch has before the logic reads it, s
     real tau_level[LEVELS] = '{0.35, 0.625, 0.9, 1.175, 1.45};
     real tau[LEVELS]       = '{8e-9, 8e-9, 8e-9, 8e-9, 8e-9};
     real unit_p[10];                          // units of each bit, P array
@@ -41,6 +42,7 @@ module adc_core (
     integer unit_count_p[10];
     integer unit_count_n[10];
     integer noise_seed    = 1;
+    integer noise_off     = 0;                // 1 drops comparator noise and kT/C
     integer mismatch_seed = 1;
 
     // STATE
@@ -50,7 +52,6 @@ module adc_core (
     real  top_p, top_n, difference;
     real  decision_time;
     int   decisions = 0;                      // decisions since time 0, for benches
-    int   late_decisions = 0;                 // decisions that ran past the half cycle
 
     initial begin
         string path;
@@ -60,20 +61,23 @@ module adc_core (
         end
         if ($value$plusargs("model_parameters=%s", path))
             read_parameters(path);
+        if (noise_off != 0)
+            noise = 0.0;
         draw_arrays();
         cmp = 1'b0;
     end
 
     // SAMPLER
     // Each top plate lags its input by tau(v) dv/dt when the switch opens. The switches' charge
-    // scales the held difference by sampling_gain, and each plate keeps kT/C noise.
+    // makes the held difference d g(d), and each plate keeps kT/C noise.
     always @(negedge sample) begin
-        real tracked_p, tracked_n, ktc;
+        real tracked_p, tracked_n, change, ktc;
         tracked_p  = vinp - tracking_delay(vinp) * slope_p;
         tracked_n  = vinn - tracking_delay(vinn) * slope_n;
-        ktc        = $sqrt(BOLTZMANN * (temp_c + 273.15) / c_top);
-        held_p     = tracked_p + (sampling_gain - 1.0) / 2.0 * (tracked_p - tracked_n) + ktc * thermal_noise();
-        held_n     = tracked_n - (sampling_gain - 1.0) / 2.0 * (tracked_p - tracked_n) + ktc * thermal_noise();
+        change     = (sampling_gain(tracked_p - tracked_n) - 1.0) / 2.0 * (tracked_p - tracked_n);
+        ktc        = noise_off != 0 ? 0.0 : $sqrt(BOLTZMANN * (temp_c + 273.15) / c_top);
+        held_p     = tracked_p + change + ktc * thermal_noise();
+        held_n     = tracked_n - change + ktc * thermal_noise();
         sampled_dp = dp;
         sampled_dn = dn;
     end
@@ -89,14 +93,13 @@ module adc_core (
         difference = top_p - top_n - offset - kick * (real'(~dn) - 511.5) / 511.5 + noise * thermal_noise();
         decisions++;
 
-        // A decision that would end after the logic reads the latch leaves its old state.
-        decision_time = (difference == 0.0) ? 1.0 : t0 + tau_r * $ln(v1 / (difference > 0.0 ? difference : -difference));
-        if (decision_time < 0.0)
-            decision_time = 0.0;
-        if (decision_time >= half_cycle)
-            late_decisions++;
-        else
+        // With both inputs exactly equal the latch settles to its previous state, so CMP holds.
+        if (difference != 0.0) begin
+            decision_time = t0 + tau_r * $ln(v1 / (difference > 0.0 ? difference : -difference));
+            if (decision_time < 0.0)
+                decision_time = 0.0;
             cmp <= #(decision_time * 1e9) (difference > 0.0);
+        end
     end
 
     function automatic real array_step(input logic [9:0] drive, input logic [9:0] sampled, input logic p_side);
@@ -104,6 +107,22 @@ module adc_core (
         for (int i = 0; i < 10; i++)
             step += (p_side ? weight_p[i] : weight_n[i]) * (real'(!drive[i]) - real'(!sampled[i]));
         return step;
+    endfunction
+
+    // SAMPLING GAIN
+    // g(|d|), linear between the measured levels and flat beyond the outer two.
+    function automatic real sampling_gain(input real change);
+        real size;
+        int i;
+        size = change < 0.0 ? -change : change;
+        if (size <= gain_level[0])
+            return gain[0];
+        if (size >= gain_level[GAINS - 1])
+            return gain[GAINS - 1];
+        i = 0;
+        while (size > gain_level[i + 1])
+            i++;
+        return gain[i] + (gain[i + 1] - gain[i]) * (size - gain_level[i]) / (gain_level[i + 1] - gain_level[i]);
     endfunction
 
     // TRACKING DELAY
@@ -181,7 +200,15 @@ module adc_core (
             count = $sscanf(line, "%s %g %g %g %g %g %g %g %g %g %g", name, value[0], value[1], value[2],
                             value[3], value[4], value[5], value[6], value[7], value[8], value[9]);
             count--;
-            if (name == "tau_level" || name == "tau") begin
+            if (name == "gain_level" || name == "gain") begin
+                check_count(name, count, GAINS);
+                for (int i = 0; i < GAINS; i++)
+                    if (name == "gain")
+                        gain[i] = value[i];
+                    else
+                        gain_level[i] = value[i];
+            end
+            else if (name == "tau_level" || name == "tau") begin
                 check_count(name, count, LEVELS);
                 for (int i = 0; i < LEVELS; i++)
                     if (name == "tau")
@@ -202,14 +229,13 @@ module adc_core (
             else if (name == "alpha")         begin check_count(name, count, 1); alpha = value[0]; end
             else if (name == "c_top")         begin check_count(name, count, 1); c_top = value[0]; end
             else if (name == "temp_c")        begin check_count(name, count, 1); temp_c = value[0]; end
-            else if (name == "sampling_gain") begin check_count(name, count, 1); sampling_gain = value[0]; end
             else if (name == "offset")        begin check_count(name, count, 1); offset = value[0]; end
             else if (name == "kick")          begin check_count(name, count, 1); kick = value[0]; end
             else if (name == "noise")         begin check_count(name, count, 1); noise = value[0]; end
             else if (name == "t0")            begin check_count(name, count, 1); t0 = value[0]; end
             else if (name == "tau_r")         begin check_count(name, count, 1); tau_r = value[0]; end
             else if (name == "v1")            begin check_count(name, count, 1); v1 = value[0]; end
-            else if (name == "half_cycle")    begin check_count(name, count, 1); half_cycle = value[0]; end
+            else if (name == "noise_off")     begin check_count(name, count, 1); noise_off = int'(value[0]); end
             else if (name == "dummy_p")       begin check_count(name, count, 1); dummy_p = value[0]; end
             else if (name == "dummy_n")       begin check_count(name, count, 1); dummy_n = value[0]; end
             else if (name == "unit_sigma")    begin check_count(name, count, 1); unit_sigma = value[0]; end

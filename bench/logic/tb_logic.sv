@@ -636,7 +636,6 @@ module tb_logic;
         report_monitor(TRANSFER, eoc_count);
 
         $display("conversions = %0d", eoc_count);
-        $display("late_decisions = %0d", dut.core.late_decisions);
         $display("worst_transfer_lsb = %0d", worst_transfer);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failed);

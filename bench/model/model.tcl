@@ -4,15 +4,15 @@ namespace eval adcmodel {}
 # parameters: the dict of modelparameters::measure. The model reads one name a line and stops on a
 # name it does not know.
 proc adcmodel::write_parameters {parameters path temp vref {extra {}}} {
-    foreach key {alpha sampling_gain c_top_f offset_array_v kick_v noise_v decision_t0_s decision_tau_s decision_v1_v
+    foreach key {alpha gain_levels_v gains c_top_f offset_array_v kick_v noise_v decision_t0_s decision_tau_s decision_v1_v
                  tau_levels_v tau_s weights_p weights_n dummy_units} {
         if {![dict exists $parameters $key]} {
             error "model parameter $key was not measured"
         }
     }
-    foreach key {tau_levels_v tau_s} {
-        if {[llength [dict get $parameters $key]] != 5} {
-            error "model parameter $key needs 5 values, has [llength [dict get $parameters $key]]"
+    foreach {key count} {tau_levels_v 5 tau_s 5 gain_levels_v 6 gains 6} {
+        if {[llength [dict get $parameters $key]] != $count} {
+            error "model parameter $key needs $count values, has [llength [dict get $parameters $key]]"
         }
     }
     foreach key {weights_p weights_n} {
@@ -25,7 +25,8 @@ proc adcmodel::write_parameters {parameters path temp vref {extra {}}} {
         "temp_c $temp" \
         "alpha [dict get $parameters alpha]" \
         "c_top [dict get $parameters c_top_f]" \
-        "sampling_gain [dict get $parameters sampling_gain]" \
+        "gain_level [dict get $parameters gain_levels_v]" \
+        "gain [dict get $parameters gains]" \
         "offset [dict get $parameters offset_array_v]" \
         "kick [dict get $parameters kick_v]" \
         "noise [dict get $parameters noise_v]" \
@@ -76,14 +77,11 @@ proc adcmodel::convert {program parameterFile stimulus expected} {
     if {![regexp {conversions = (\d+)} $output -> count] || $count != $expected} {
         error "the model gave no closing count of $expected conversions: $output"
     }
-    if {![regexp {late_decisions = (\d+)} $output -> late]} {
-        error "the model gave no count of late decisions: $output"
-    }
     set channel [open $codesFile r]
     set codes [split [string trim [read $channel]] \n]
     close $channel
     if {[llength $codes] != $expected} {
         error "expected $expected codes from the model, found [llength $codes]"
     }
-    return [dict create codes $codes late_decisions $late]
+    return [dict create codes $codes]
 }

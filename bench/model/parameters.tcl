@@ -1,6 +1,7 @@
 namespace eval modelparameters {
     variable period 62.5e-9
     variable level_offsets {-0.55 -0.275 0.0 0.275 0.55}
+    variable gain_levels {0.1 0.3 0.5 0.7 0.9 1.1}
     variable decision_levels {10e-3 1e-3 0.1e-3}
     variable noise_band {1e3 100e9}
     variable noise_slices 5
@@ -33,13 +34,23 @@ proc modelparameters::measure {folder header netlist vdd vref root} {
 
     set result [modelparameters::weights $netlist]
     set result [dict merge $result [modelparameters::arrays $context]]
-    set result [dict merge $result [modelparameters::code_offsets $context [dict get $result alpha] [dict get $result sampling_gain]]]
+    set result [dict merge $result [modelparameters::code_offsets $context [dict get $result alpha] \
+        [dict get $result gain_levels_v] [dict get $result gains]]]
     set offset [modelparameters::offset $context]
     dict set result offset_v $offset
     set decision [modelparameters::decision $context $offset]
-    set result [dict merge $result [dict remove $decision integration_s noise_levels]]
-    set noise [modelparameters::noise $context [dict get $decision integration_s] [dict get $decision noise_levels]]
-    set result [dict merge $result $noise]
+    set result [dict merge $result [dict remove $decision integration_s noise_levels regeneration_s regeneration_levels]]
+
+    # The model takes the larger of the two noise estimates, because neither window is known to
+    # be the right one.
+    set short [modelparameters::noise $context noise [dict get $decision integration_s] [dict get $decision noise_levels]]
+    set long [modelparameters::noise $context noise_regeneration [dict get $decision regeneration_s] \
+        [dict get $decision regeneration_levels]]
+    set result [dict merge $result $short]
+    dict set result noise_estimate_v [dict get $short noise_v]
+    dict set result noise_regeneration_v [dict get $long noise_v]
+    dict set result noise_regeneration_s [dict get $long noise_integration_s]
+    dict set result noise_v [expr {max([dict get $short noise_v], [dict get $long noise_v])}]
     return $result
 }
 
@@ -240,11 +251,11 @@ proc modelparameters::words {line} {
 # lags its source by a few mV.
 proc modelparameters::arrays {context} {
     variable level_offsets
+    variable gain_levels
     set vdd [dict get $context vdd]
     set vref [dict get $context vref]
     set common [expr {$vdd / 2}]
     set difference 0.1
-    set wide 1.0
     set sample_fall 20e-9
     set code_times {0 50e-9 150e-9}
     set codes {512 0 1023}
@@ -266,8 +277,8 @@ proc modelparameters::arrays {context} {
         "vcm vcm 0 [modelparameters::number $common]" {}
 
     # ATTENUATION AND SAMPLING GAIN
-    # The wide pairs sample +-1 V and keep the sampling code, so that their held difference gives
-    # the samplers' own gain while the top plates stay inside the rails.
+    # The gain pairs sample +-d at each level and keep the sampling code, so that their held
+    # differences give the samplers' own gain while the top plates stay inside the rails.
     set sampling_p "vddd [lrepeat 9 0]"
     set sampling_n "0 [lrepeat 9 vddd]"
     lappend body "* ATTENUATION AND SAMPLING GAIN" \
@@ -289,8 +300,13 @@ proc modelparameters::arrays {context} {
     }
     set stepped_p "dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0"
     set stepped_n "dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0"
-    foreach {prefix input drive_p drive_n} [list {} $difference $stepped_p $stepped_n \
-            wide_plus_ $wide $sampling_p $sampling_n wide_minus_ -$wide $sampling_p $sampling_n] {
+    set copies [list {} $difference $stepped_p $stepped_n]
+    set index 0
+    foreach level $gain_levels {
+        incr index
+        lappend copies gain_plus${index}_ $level $sampling_p $sampling_n gain_minus${index}_ -$level $sampling_p $sampling_n
+    }
+    foreach {prefix input drive_p drive_n} $copies {
         lappend body \
             "v${prefix}inp_source ${prefix}inp_source 0 [modelparameters::number [expr {$common + $input / 2}]]" \
             "v${prefix}inn_source ${prefix}inn_source 0 [modelparameters::number [expr {$common - $input / 2}]]" \
@@ -338,8 +354,12 @@ proc modelparameters::arrays {context} {
             "ctrack${index}_wire track${index}_top 0 40f"
     }
 
-    set vectors {v(topp) v(topn) v(wide_plus_topp) v(wide_plus_topn) v(wide_minus_topp) v(wide_minus_topn)
-                 v(sample) i(vcap_top) i(vunits_top)}
+    set vectors {v(topp) v(topn) v(sample) i(vcap_top) i(vunits_top)}
+    for {set index 1} {$index <= [llength $gain_levels]} {incr index} {
+        foreach sign {plus minus} {
+            lappend vectors v(gain_${sign}${index}_topp) v(gain_${sign}${index}_topn)
+        }
+    }
     foreach index {1 2 3 4 5} {
         lappend vectors v(track${index}_source) v(track${index}_top)
     }
@@ -378,15 +398,16 @@ proc modelparameters::arrays {context} {
     set alpha [modelparameters::attenuation [lindex $codes 1] [lindex $held_differences 1] \
         [lindex $codes 2] [lindex $held_differences 2] $vref]
 
-    set wide_held {}
-    foreach prefix {wide_plus_ wide_minus_} {
-        set values [lmap plus [waveform::column $table v(${prefix}topp)] minus [waveform::column $table v(${prefix}topn)] {expr {$plus - $minus}}]
-        lappend wide_held [waveform::value_at $times $values [lindex $reads 0]]
+    set held_plus {}
+    set held_minus {}
+    for {set index 1} {$index <= [llength $gain_levels]} {incr index} {
+        foreach sign {plus minus} {
+            set values [lmap top_p [waveform::column $table v(gain_${sign}${index}_topp)] \
+                top_n [waveform::column $table v(gain_${sign}${index}_topn)] {expr {$top_p - $top_n}}]
+            lappend held_$sign [waveform::value_at $times $values [lindex $reads 0]]
+        }
     }
-    set gain [expr {([lindex $wide_held 0] - [lindex $wide_held 1]) / (2 * $wide)}]
-    if {abs($gain - 1) > 0.1} {
-        error "the samplers held [format %.4g [lindex $wide_held 0]] V and [format %.4g [lindex $wide_held 1]] V of +-$wide V"
-    }
+    set gains [modelparameters::gain_table $gain_levels $held_plus $held_minus]
 
     set window [list [expr {$step_start - 5e-9}] [expr {$step_start + 35e-9}]]
     set c_top [modelparameters::capacitance $times [waveform::column $table i(vcap_top)] {*}$window $step]
@@ -397,7 +418,55 @@ proc modelparameters::arrays {context} {
         lappend delays [modelparameters::tracking_delay $times [waveform::column $table v(track${index}_source)] \
             [waveform::column $table v(track${index}_top)] $level]
     }
-    return [dict create alpha $alpha sampling_gain $gain c_top_f $c_top c_array_f $c_array tau_levels_v $levels tau_s $delays]
+    return [dict create alpha $alpha gain_levels_v $gain_levels gains $gains c_top_f $c_top c_array_f $c_array \
+        tau_levels_v $levels tau_s $delays]
+}
+
+# Odd gain g(d) = (held(+d) - held(-d)) / 2d at each level d, from the differences that the sampler
+# pairs held at +d and -d.
+proc modelparameters::gain_table {levels plus minus} {
+    if {[llength $levels] < 2 || [llength $plus] != [llength $levels] || [llength $minus] != [llength $levels]} {
+        error "the gain table needs two or more levels with a held difference at each sign of each"
+    }
+    set previous 0
+    set gains {}
+    foreach level $levels high $plus low $minus {
+        foreach value [list $level $high $low] {
+            if {![modelparameters::is_number $value]} {
+                error "the gain table needs numbers, not '$value'"
+            }
+        }
+        if {$level <= $previous} {
+            error "gain levels must rise from above zero ([join $levels {, }])"
+        }
+        set previous $level
+        set gain [expr {($high - $low) / (2.0 * $level)}]
+        if {abs($gain - 1) > 0.1} {
+            error "the samplers held [format %.4g $high] V and [format %.4g $low] V of +-$level V"
+        }
+        lappend gains $gain
+    }
+    return $gains
+}
+
+# g(|d|) linear between the table's levels and flat beyond its ends, as in the model.
+proc modelparameters::gain_at {levels gains difference} {
+    if {[llength $levels] < 1 || [llength $levels] != [llength $gains]} {
+        error "a gain table needs one gain a level"
+    }
+    if {![modelparameters::is_number $difference]} {
+        error "gain at '$difference' needs a number"
+    }
+    set size [expr {abs($difference)}]
+    if {$size <= [lindex $levels 0]} {
+        return [lindex $gains 0]
+    }
+    foreach low [lrange $levels 0 end-1] high [lrange $levels 1 end] below [lrange $gains 0 end-1] above [lrange $gains 1 end] {
+        if {$size <= $high} {
+            return [expr {$below + ($above - $below) * ($size - $low) / ($high - $low)}]
+        }
+    }
+    return [lindex $gains end]
 }
 
 # Attenuation from the differences TOPP - TOPN held at two codes, by
@@ -565,7 +634,7 @@ proc modelparameters::staircase_flip {decisions} {
 # reset (8.2 mV instead of 10.7 mV at code 32 at tt), so the read decision must follow one at the
 # converter's clock. Its outcome (low at c + 2) moves the flip by about 0.1 mV, and a third
 # decision before them changes nothing.
-proc modelparameters::code_offsets {context alpha gain} {
+proc modelparameters::code_offsets {context alpha gain_levels gains} {
     variable kick_codes
     variable kick_reach
     variable kick_decisions
@@ -664,14 +733,14 @@ proc modelparameters::code_offsets {context alpha gain} {
     # a quarter and so on reach every level within kick_reach of the ideal threshold. The ideal
     # source and the selectors hand the input over to the next code after its last move.
     set ideal_times {0}
-    set ideal_levels [list [expr {2 * $alpha * $vref * ([lindex $kick_codes 0] - 512) / 1024.0 / $gain}]]
+    set ideal_levels [list [modelparameters::ideal_flip [lindex $kick_codes 0] $alpha $vref $gain_levels $gains]]
     set level ""
     set position 0
     foreach code $kick_codes {
         set first [expr {$position * $per_code}]
         if {$position > 0} {
             lappend ideal_times [expr {[lindex $origins [expr {$first - 1}]] + $handover}]
-            lappend ideal_levels [expr {2 * $alpha * $vref * ($code - 512) / 1024.0 / $gain}]
+            lappend ideal_levels [modelparameters::ideal_flip $code $alpha $vref $gain_levels $gains]
         }
         set points "0 0"
         set size $kick_reach
@@ -769,7 +838,9 @@ proc modelparameters::code_offsets {context alpha gain} {
         if {$high - $low > 1.5 * $resolution} {
             error "the search at code $code ended between [format %.5g $low] V and [format %.5g $high] V, wider than [format %.3g $resolution] V"
         }
-        lappend pairs [list $code [modelparameters::code_offset $code [expr {($low + $high) / 2}] $alpha $gain $vref]]
+        set flip [expr {($low + $high) / 2}]
+        set gain [modelparameters::gain_at $gain_levels $gains $flip]
+        lappend pairs [list $code [modelparameters::code_offset $code $flip $alpha $gain $vref]]
         incr position
     }
     lassign [modelparameters::kick_line $pairs] offset_array kick
@@ -807,8 +878,15 @@ proc modelparameters::search_bracket {levels decisions} {
     return [list $low $high]
 }
 
+# Input difference d at which code c would flip with no offset, from d g(d) = 2 alpha VREF
+# (c - 512) / 1024 with g taken at the right-hand side. It only centres the search.
+proc modelparameters::ideal_flip {code alpha vref gain_levels gains} {
+    set held [expr {2 * $alpha * $vref * ($code - 512) / 1024.0}]
+    return [expr {$held / [modelparameters::gain_at $gain_levels $gains $held]}]
+}
+
 # Offset of a decision at code c from the input difference at which it flips, by
-# TOPP - TOPN = gain (VINP - VINN) - 2 alpha VREF (c - 512) / 1024.
+# TOPP - TOPN = g (VINP - VINN) - 2 alpha VREF (c - 512) / 1024, with g the gain at the flip.
 proc modelparameters::code_offset {code flip alpha gain vref} {
     foreach value [list $code $flip $alpha $gain $vref] {
         if {![modelparameters::is_number $value]} {
@@ -876,10 +954,11 @@ proc modelparameters::decision {context offset} {
     set v1 [lindex $decision_levels 0]
     lassign [modelparameters::regeneration_fit [lrange $signed 1 end] $delays $v1] t0 tau
 
-    # INTEGRATION TIME
-    # At the smallest level both first-stage nodes fall together for longest. The noise estimate
-    # holds them at their common mode read at the middle of equal slices of this time.
-    variable noise_slices
+    # INTEGRATION WINDOWS
+    # At the smallest level both first-stage nodes fall together for longest. The first window
+    # ends at 90% of their fall. The second runs on until they lie 50 mV apart, so it holds the
+    # start of regeneration, while FN - FP still grows from the input. Each noise estimate holds
+    # the nodes at their common mode read at the middle of equal slices of its window.
     set times [waveform::column $table time]
     set commons [lmap fn [waveform::column $table v(xcomparator.fn)] fp [waveform::column $table v(xcomparator.fp)] {
         expr {($fn + $fp) / 2}
@@ -890,22 +969,40 @@ proc modelparameters::decision {context offset} {
     set pulses [adcmeasure::pulses $table v(ckc) $vdd]
     set rises {}
     set integration 0.0
+    set regeneration 0.0
     foreach number [lrange $numbers end-1 end] {
         lassign [adcmeasure::pulse $pulses $number] rise fall
         lappend rises $rise
         set integration [expr {$integration + [modelparameters::integration_time $times $commons $spreads $rise $fall $vdd] / 2}]
+        set regeneration [expr {$regeneration + [modelparameters::parting_time $times $spreads $rise $fall] / 2}]
     }
+    return [dict create decision_t0_s $t0 decision_tau_s $tau decision_v1_v $v1 \
+        integration_s $integration noise_levels [modelparameters::window_levels $times $commons $rises $integration] \
+        regeneration_s $regeneration regeneration_levels [modelparameters::window_levels $times $commons $rises $regeneration]]
+}
+
+# Common mode at the middle of each slice of a window, averaged over the windows from each rise.
+proc modelparameters::window_levels {times commons rises window} {
+    variable noise_slices
     set levels {}
     for {set slice 0} {$slice < $noise_slices} {incr slice} {
         set sum 0.0
         foreach rise $rises {
-            set at [expr {$rise + ($slice + 0.5) * $integration / $noise_slices}]
+            set at [expr {$rise + ($slice + 0.5) * $window / $noise_slices}]
             set sum [expr {$sum + [waveform::value_at $times $commons $at] / [llength $rises]}]
         }
         lappend levels $sum
     }
-    return [dict create decision_t0_s $t0 decision_tau_s $tau decision_v1_v $v1 \
-        integration_s $integration noise_levels $levels]
+    return $levels
+}
+
+# Time from the clock rise until FN and FP first lie 50 mV apart.
+proc modelparameters::parting_time {times spreads rise fall} {
+    set apart [lindex [waveform::cross $times $spreads 0.05 rise $rise] 0]
+    if {$apart eq {} || $apart >= $fall} {
+        error "FN and FP did not part by 50 mV in the clock pulse from [format %.4g $rise] s"
+    }
+    return [expr {$apart - $rise}]
 }
 
 # Integration time of the first stage: from the clock rise until the common mode of FN and FP has
@@ -958,7 +1055,7 @@ proc modelparameters::regeneration_fit {levels delays v1} {
 # over the square of the mean transconductance, is the input-referred density of the integrator,
 # which is weighted by its sinc^2 and summed. KLU breaks .noise, so the deck keeps the default
 # solver.
-proc modelparameters::noise {context integration levels} {
+proc modelparameters::noise {context name integration levels} {
     variable noise_band
     variable noise_method
     set vdd [dict get $context vdd]
@@ -988,15 +1085,15 @@ proc modelparameters::noise {context integration levels} {
             "alter vfp dc = [modelparameters::number $level]" \
             "noise v(out) vinp $sweep" \
             "setplot noise[expr {2 * $index - 1}]" \
-            "wrdata noise$index.dat onoise_spectrum inoise_spectrum"
+            "wrdata $name$index.dat onoise_spectrum inoise_spectrum"
     }
     lappend body ".endc"
-    set deck [modelparameters::write_deck $context noise "model parameters: comparator noise" [join $body \n]]
+    set deck [modelparameters::write_deck $context $name "model parameters: comparator noise estimate" [join $body \n]]
     spicedeck::run $deck
 
     set spectra {}
     for {set index 1} {$index <= [llength $levels]} {incr index} {
-        set table [waveform::read_table [file join [dict get $context folder] noise$index.dat]]
+        set table [waveform::read_table [file join [dict get $context folder] $name$index.dat]]
         lappend spectra [list [waveform::column $table frequency] [waveform::column $table onoise_spectrum] \
             [waveform::column $table inoise_spectrum]]
     }

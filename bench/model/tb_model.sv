@@ -172,7 +172,6 @@ module tb_model;
         wait (results == conversions);
         $fclose(codes_file);
         $display("conversions = %0d", results);
-        $display("late_decisions = %0d", dut.core.late_decisions);
         $finish;
     end
 

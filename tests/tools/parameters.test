@@ -118,6 +118,55 @@ test search-short {fewer decisions than levels is an error} -body {
     modelparameters::search_bracket {0.0 16e-3 8e-3} {0 1}
 } -returnCodes error -match glob -result {*3 levels and 2 decisions*}
 
+# SAMPLING GAIN TABLE
+# A gain of 1.0147 at 0.1 V and 1.0118 at 1.1 V. At 0.3 V the pair holds 0.306 V and -0.300 V, so
+# the odd part gives 1.01 where the plus side alone would give 1.02.
+test gain-table-known {the odd part of the held differences over the input} -body {
+    lmap gain [modelparameters::gain_table {0.1 0.3 1.1} {0.10147 0.306 1.11298} {-0.10147 -0.300 -1.11298}] {
+        format %.4f $gain
+    }
+} -result {1.0147 1.0100 1.0118}
+
+test gain-table-swapped {held differences of the wrong sign are an error} -body {
+    modelparameters::gain_table {0.1 1.1} {-0.10147 -1.11298} {0.10147 1.11298}
+} -returnCodes error -match glob -result {*held -0.1015 V and 0.1015 V of +-0.1 V}
+
+test gain-table-order {levels that do not rise are an error} -body {
+    modelparameters::gain_table {1.1 0.1} {1.11298 0.10147} {-1.11298 -0.10147}
+} -returnCodes error -match glob -result {*must rise*}
+
+test gain-table-garbled {a held difference that is not a number is an error} -body {
+    modelparameters::gain_table {0.1 1.1} {0.10147 nan} {-0.10147 -1.11298}
+} -returnCodes error -match glob -result {*needs numbers*}
+
+test gain-table-missing {a level without its minus reading is an error} -body {
+    modelparameters::gain_table {0.1 1.1} {0.10147 1.11298} {-0.10147}
+} -returnCodes error -match glob -result {*held difference at each sign*}
+
+# 1.02 at 0.1 V, 1.015 at 0.5 V, 1.012 at 1.1 V: 1.0175 at +-0.3 V and 1.0135 at 0.8 V, flat
+# outside the table.
+test gain-at-between {linear in |d| between levels, the same at both signs} -body {
+    lmap difference {0.3 -0.3 0.8 -0.8} {format %.4f [modelparameters::gain_at {0.1 0.5 1.1} {1.02 1.015 1.012} $difference]}
+} -result {1.0175 1.0175 1.0135 1.0135}
+
+test gain-at-outside {flat below the first level and above the last} -body {
+    lmap difference {0 0.05 -1.2 2.0} {format %.4f [modelparameters::gain_at {0.1 0.5 1.1} {1.02 1.015 1.012} $difference]}
+} -result {1.0200 1.0200 1.0120 1.0120}
+
+test gain-at-garbled {a difference that is not a number is an error} -body {
+    modelparameters::gain_at {0.1 1.1} {1.02 1.012} inf
+} -returnCodes error -match glob -result {*needs a number*}
+
+test gain-at-short {a table with a gain missing is an error} -body {
+    modelparameters::gain_at {0.1 1.1} {1.02} 0.5
+} -returnCodes error -match glob -result {*one gain a level*}
+
+# At code 32 with alpha 0.98 and VREF 1.2 V the held difference is -1.1025 V, and the gain there
+# is 1.012, so the flip lies at -1.089427 V.
+test ideal-flip {the input that holds the code's threshold} -body {
+    format %.6f [modelparameters::ideal_flip 32 0.98 1.2 {0.1 0.5 1.1} {1.02 1.015 1.012}]
+} -result -1.089427
+
 # CODE-DEPENDENT OFFSET
 # alpha 0.98, sampling gain 1.01 and VREF 1.2 V. An offset of +12.3 mV at code 32 flips at
 # (2 alpha VREF (32 - 512) / 1024 + 12.3 mV) / 1.01 = -1.079405941 V, and -9.8 mV at code 992 at
@@ -203,6 +252,25 @@ test integration-no-parting {nodes that never part are an error} -body {
 test integration-no-fall {a common mode that stays high is an error} -body {
     modelparameters::integration_time $fall_t {1.8 1.8 1.8 1.8 1.8 1.8} $fall_spread 1e-9 8e-9 1.8
 } -returnCodes error -match glob -result {*did not fall*}
+
+# The nodes of the fixture above lie 50 mV apart at 2.625 ns, 1.625 ns after the rise.
+test parting-known {from the rise to 50 mV apart} -body {
+    format %.4g [modelparameters::parting_time $fall_t $fall_spread 1e-9 8e-9]
+} -result 1.625e-09
+
+test parting-late {nodes that part only after the clock falls are an error} -body {
+    modelparameters::parting_time $fall_t $fall_spread 1e-9 2.5e-9
+} -returnCodes error -match glob -result {*did not part by 50 mV*}
+
+# Windows of 0.5 ns from rises at 1.0 ns and 1.1 ns on the fall above, in two slices: the middles
+# lie 0.125 ns and 0.375 ns after each rise, at 1.675 V and 1.425 V from the first rise and 1.575 V
+# and 1.325 V from the second.
+test window-levels {common mode at each slice middle, averaged over the rises} -body {
+    set modelparameters::noise_slices 2
+    set levels [modelparameters::window_levels $fall_t $fall_cm {1e-9 1.1e-9} 0.5e-9]
+    set modelparameters::noise_slices 5
+    lmap level $levels {format %.3f $level}
+} -result {1.625 1.375}
 
 # NOISE SPECTRA
 # Both levels give 2 pA/rtHz, at 1 mS and 0.5 mS: 4e-24 / (0.75 mS)^2 = 7.111e-18 V^2/Hz.

@@ -106,8 +106,9 @@ flow:
 	tclsh flow/flow.tcl build/flow
 
 # RECORDS TOO LONG FOR CI
-# The model's spectra at every corner, its INL and DNL over drawn unit capacitors, and the whole
-# converter against the model on ramps at ss_hot. Each log keeps its figures, failures too.
+# The model's spectra at every corner, its INL and DNL over drawn unit capacitors, the comparator
+# with no input at ss_hot, and the whole converter against the model on ramps at ss_hot. Each log
+# keeps its figures, failures too.
 RECORDS := records/records.toml
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_hot
 RECORD_JOBS ?= 4
@@ -118,10 +119,15 @@ records: views
 		--out build/records/spectrum > build/records/spectrum.log 2>&1
 	-signoff sim $(RECORDS) model_linearity --corner tt,ss_hot -j 2 --out build/records/linearity \
 		> build/records/linearity.log 2>&1
-	@grep -h '^model_' build/records/spectrum.log build/records/linearity.log
+	-signoff sim $(RECORDS) balanced --corner ss_hot --out build/records/balanced > build/records/balanced.log 2>&1
+	-signoff sim $(RECORDS) balanced --corner ss_hot --schematic --out build/records/balanced_schematic \
+		> build/records/balanced_schematic.log 2>&1
+	@grep -h '^model_\|^balanced' build/records/spectrum.log build/records/linearity.log \
+		build/records/balanced.log build/records/balanced_schematic.log
 	@for corner in $$(echo $(RECORD_CORNERS) | tr , ' '); do \
 		grep -q "^model_spectrum $$corner: .*sndr_db=" build/records/spectrum.log || { echo "no spectrum at $$corner"; exit 1; }; \
 	done
+	@grep -q "^balanced ss_hot: .*decision_ns=" build/records/balanced_schematic.log || { echo "no balanced run"; exit 1; }
 
 ramp: views
 	@mkdir -p build/records

@@ -60,6 +60,9 @@ set slope [lindex [adcmeasure::fit $inputs $codes] 0]
 set model_slope [lindex [adcmeasure::fit $inputs [dict get $run codes]] 0]
 set alpha [dict get $parameters alpha]
 puts "alpha = [format %.5f $alpha]"
+foreach level [dict get $parameters gain_levels_v] gain [dict get $parameters gains] {
+    puts "gain_[format %.0f [expr {1e3 * $level}]]mv = [format %.5f $gain]"
+}
 puts "alpha_slope_error_pct = [format %.3f [expr {100.0 * ($alpha * $slope * $vref / 512.0 - 1.0)}]]"
 puts "model_slope_error_pct = [format %.3f [expr {100.0 * ($model_slope / $slope - 1.0)}]]"
 

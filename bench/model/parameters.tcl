@@ -8,7 +8,7 @@ namespace eval modelparameters {
     variable kick_codes {32 992 512}
     variable kick_reach 32e-3
     variable kick_decisions 9
-    variable noise_method "ngspice .noise with FN and FP held at five levels of their fall during integration, weighted by sinc^2(pi f T_int) from 1 kHz up, T_int ending at 90% of that fall"
+    variable noise_method "ngspice .noise with FN and FP held at five levels of their fall within a window T, weighted by sinc^2(pi f T) from 1 kHz up, T ending at 90% of that fall or where FN and FP lie 50 mV apart"
 }
 
 # ENTRY POINT
@@ -245,7 +245,8 @@ proc modelparameters::words {line} {
 # ARRAYS AND SAMPLER
 # One transient holds three parts. The attenuation part samples a differential DC input through both
 # samplers at the sampling code, opens them and steps the code to 0 and then to 1023 with the
-# comparator in reset. The capacitance part steps the top plate of one side at the sampling code,
+# comparator in reset, while pairs of copies beside it sample +-d at each gain level and keep the
+# sampling code. The capacitance part steps the top plate of one side at the sampling code,
 # once with the sampler, comparator and wiring on it and once with the array alone. The tracking
 # part ramps five single-ended copies through their levels with SAMPLE high, so that each top plate
 # lags its source by a few mV.

@@ -585,15 +585,19 @@ The model (``model/adc_core.sv`` around ``rtl/sar_logic.sv`` itself, joined in
 ``model/miniwakeadc_model.sv``) follows the converter's equations with real numbers in Icarus.
 
 - **Sampler.** When SAMPLE falls, each top plate holds its input less the tracking error,
-  v - τ(v) dv/dt, with τ(v) interpolated between five measured levels. The held difference is
-  scaled by the sampling gain g, and each plate adds kT/C noise of its own, sqrt(kT / C_top).
+  v - τ(v) dv/dt, with τ(v) interpolated between five measured levels. The switches' charge makes
+  the held difference Δ g(Δ), where Δ is the tracked input difference and g is an even function
+  of Δ, linear in \|Δ\| between six measured levels from 0.1 V to 1.1 V and flat outside them. Each
+  plate adds kT/C noise of its own, sqrt(kT / C_top).
 - **Arrays.** At each CKC rise the top plates move by α VREF times the bottom-plate steps since
   sampling, each weighted by its group's share of the whole array. The unit counts are read from
   the netlist's cdac. For records the units can be drawn one by one with a fixed seed.
-- **Comparator.** It decides on TOPP - TOPN - offset(c) plus Gaussian noise of the .noise
+- **Comparator.** It decides on TOPP - TOPN - offset(c) plus Gaussian noise of the larger .noise
   estimate, with offset(c) = offset_array + kick (c - 511.5) / 511.5 and c the N array's trial
-  code. Its decision takes t0 + τr ln(V1 / |v|), and a decision that would end after the half cycle
-  leaves the SR latch as it was.
+  code. CMP changes t0 + τr ln(V1 / \|v\|) after the CKC rise. With a difference of exactly zero
+  CMP keeps its previous state, as the transistors do (see the late decisions below).
+- **Noise off.** The parameter noise_off drops the comparator noise and kT/C, for comparisons with
+  noiseless transistor runs.
 
 Every bench that runs the model measures its parameters itself, at its own corner, with
 ``bench/model/parameters.tcl`` through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` (comparator
@@ -607,8 +611,10 @@ extracted, the rest schematic). No result is shared between benches.
    * - α
      - Both samplers take a DC difference from 1 kOhm sources, open, and the code steps to 0 and
        then 1023 with the comparator in reset. α comes from the two held differences.
-   * - g
-     - ±1 V sampled at the sampling code. The held difference over the input difference.
+   * - g(Δ)
+     - Twelve copies of the input path (1 kOhm, both samplers, both arrays, the comparator and the
+       wiring) sample ±0.1, ±0.3, ±0.5, ±0.7, ±0.9 and ±1.1 V from DC at the sampling code.
+       g(Δ) = (held(+Δ) - held(-Δ)) / 2Δ, so the table is the odd part of the held difference.
    * - C_top
      - Charge into one top plate for a 10 mV step, sampler, comparator and wiring included.
    * - τ(v)
@@ -624,15 +630,18 @@ extracted, the rest schematic). No result is shared between benches.
      - The comparator bench's fixture (1 kOhm into 4 pF, CKC through a kit buffer, a flip-flop
        load) at ±10, ±1 and ±0.1 mV about the offset. V1 is 10 mV, and the fit lies within 5 ps of
        every point at tt.
-   * - noise (estimate)
-     - ngspice has no periodic noise analysis, so this is an estimate. FN and FP are held by
-       sources at five levels that their common mode passes while it integrates, with CKC high
-       and both inputs at VDDA/2. The input-referred density is the holding sources' noise current
-       over the mean transconductance squared, weighted by sinc²(π f T_int) and integrated from
-       1 kHz. T_int is the time to 90% of the first stage's fall in a transient. Noise during
-       regeneration is left out, so the figure is on the low side.
+   * - noise (two estimates)
+     - ngspice has no periodic noise analysis, so both figures are estimates. FN and FP are held
+       by sources at five levels that their common mode passes within a window, with CKC high and
+       both inputs at VDDA/2. The input-referred density is the holding sources' noise current
+       over the mean transconductance squared, weighted by sinc²(π f T) and integrated from
+       1 kHz. The first window T runs from the CKC rise to 90% of the first stage's fall
+       (noise_estimate_mv). The second runs on until FN and FP lie 50 mV apart at a 0.1 mV input,
+       so it holds the start of regeneration (noise_estimate_regeneration_mv). The model takes
+       the larger of the two.
 
-The parameters printed by ``make records`` (bench model_spectrum) at the four corners:
+The parameters printed by ``signoff sim signoff/miniwakeadc.toml model --corner CORNER`` at the
+four corners (comparator extracted, the rest schematic):
 
 .. list-table::
    :header-rows: 1
@@ -647,14 +656,19 @@ The parameters printed by ``make records`` (bench model_spectrum) at the four co
      - 0.98336
      - 0.98326
      - 0.97328
-   * - g
-     - 1.0119
-     - 1.0061
-     - 1.0082
-     - 1.0198
+   * - g at 0.1, 0.3, 0.5 V
+     - 1.01474, 1.01434, 1.01358
+     - 1.00294, 1.00408, 1.00500
+     - 1.00955, 1.00924, 1.00880
+     - 1.02158, 1.02150, 1.02124
+   * - g at 0.7, 0.9, 1.1 V
+     - 1.01280, 1.01219, 1.01178
+     - 1.00558, 1.00596, 1.00622
+     - 1.00848, 1.00827, 1.00812
+     - 1.02077, 1.02008, 1.01934
    * - C_top (pF)
      - 3.810
-     - 4.846
+     - 4.847
      - 4.847
      - 2.948
    * - τ at VDDA/2 - 0.55, -0.275, 0, +0.275, +0.55 V (ns)
@@ -663,41 +677,138 @@ The parameters printed by ``make records`` (bench model_spectrum) at the four co
      - 5.47, 5.78, 7.00, 7.23, 6.47
      - 3.25, 3.34, 3.43, 3.70, 3.71
    * - offset_array (mV)
-     - 0.153
+     - 0.195
      - 0.074
-     - 0.065
-     - 0.153
+     - 0.107
+     - 0.110
    * - kick (mV)
-     - -8.55
-     - -9.71
-     - -3.35
-     - -7.12
+     - -8.71
+     - -9.59
+     - -3.41
+     - -7.48
    * - t0 (ns), τr (ps)
      - 0.940, 115
      - 1.183, 171
      - 1.322, 184
      - 0.846, 105
-   * - Comparator noise, estimate (mV rms)
-     - 0.427
-     - 0.291
-     - 0.448
-     - 0.535
+   * - Noise estimate, first window (mV rms, window in ns)
+     - 0.427, 0.27
+     - 0.291, 0.40
+     - 0.448, 0.43
+     - 0.535, 0.22
+   * - Noise estimate, into regeneration (mV rms, window in ns)
+     - 0.552, 0.84
+     - 0.506, 1.37
+     - 0.551, 1.34
+     - 0.500, 0.75
 
-The samplers' charge gives them a gain of 0.6% to 2.0%. With α alone the model's slope is 1.9% off
-the transistors' at tt (dcset prints alpha_slope_error_pct), far outside the 0.2% that model
-agreement needs. With g and the code-dependent offset the model reproduces the transistor codes of
-the DC set within one code, and model_slope_error_pct is printed beside it. The noise estimate is
-above the 0.35 mV budget at tt, ss_hot and ff_hot, and the model's SNDR still meets its row.
+The samplers' gain falls with the input difference at tt, ss_hot and ff_hot and rises with it at
+ss_cold, by 0.2% to 0.3% over the table. A single gain taken at ±1 V therefore missed an S-shaped
+static error of up to about ±0.3 LSB. With α alone the model's slope is 1.9% off the
+transistors' at tt (dcset prints alpha_slope_error_pct), far outside the 0.2% that model agreement
+needs. With g(Δ) and the code-dependent offset, model_slope_error_pct is 0.04% at tt and 0.18% at
+ss_cold. The offset search reads g at its own flip, so offset_array and kick moved slightly from
+the single-gain figures.
+
+The longer noise window gives the higher estimate at tt, ss_cold and ss_hot and the lower one at
+ff_hot. Both figures hold FN and FP at levels along their fall and divide by the mean
+transconductance, which falls as the window runs into regeneration, so neither is known to lie
+above or below the true input noise. A transient noise run with seeded sources would settle it.
+Until then the model takes the larger figure, which is above the 0.35 mV budget at every corner.
 
 The kickback residue that a decision leaves for the next sample is below 0.034 LSB (the kickback
 bench above), so the model carries no memory from one decision to the next.
+
+Agreement and noise seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DC set's transistor run has no noise, so the dcset bench runs the model on the same seven
+inputs with noise_off set, and model_error_lsb is the mean absolute code difference. The model
+bench converts its sine once for each noise seed from 1 to 8 and once with noise off. Its sndr_db,
+which the rows model_sndr and model_sndr_stretch judge, is the mean over the eight seeds, and
+sndr_min_db, sndr_max_db and sndr_noise_off_db are printed beside it. Both benches ran as
+``signoff sim signoff/miniwakeadc.toml dcset --corner CORNER --samples 0`` and ``... model
+--corner CORNER``, with the comparator extracted and the samplers, arrays and divider from their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - model_error_lsb, noise off
+     - 0.143
+     - 0.714
+     - 0.143
+     - 0
+   * - SNDR, mean of seeds 1 to 8 (dB)
+     - 58.10
+     - 57.54
+     - 58.51
+     - 58.00
+   * - SNDR, lowest and highest seed (dB)
+     - 57.85, 58.32
+     - 57.40, 57.72
+     - 58.26, 58.79
+     - 57.78, 58.27
+   * - SNDR, noise off (dB)
+     - 59.89
+     - 59.12
+     - 60.55
+     - 59.70
+
+- Each code difference is one code. At ss_cold the model's end codes lie one code outside the
+  transistors' (27 and 996 against 28 and 995), so its slope is 0.18% steep there, and the
+  mid-scale code falls on the other side of 511.5. Its offset at mid-scale is measured to
+  0.125 mV, so that code is decided within the search's own resolution.
+- At ss_hot the mean SNDR meets the 56 dB row by 2.5 dB and misses the 59 dB stretch by 0.5 dB.
+  With noise off the model reaches 60.55 dB, so comparator noise and kT/C together cost about
+  2 dB there.
+
+Late decisions
+~~~~~~~~~~~~~~
+
+A decision can outlast the CKC pulse only if \|v\| < V1 exp(-(T_high - t0) / τr), about 1e-73 V
+at ss_hot, far below any input that the comparator can be given. The balanced record
+(``signoff sim records/records.toml balanced --corner ss_hot``, once extracted and once with
+``--schematic``) feeds both inputs of two comparator copies from one source through equal paths,
+one copy with its output latch set low at the start and one with it set high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_hot
+     - schematic
+     - extracted
+   * - CKC high, from the kit buffer (ns)
+     - 31.23
+     - 31.18
+   * - Slowest decision (ns)
+     - 2.53
+     - 2.94
+   * - Input difference at the first decision
+     - 4e-12 V
+     - 1.6e-9 V
+   * - Output after three decisions
+     - each copy keeps its start state
+     - both copies high
+
+The symmetric schematic resolves its first decision from rounding alone in 2.5 ns, towards the
+state that its output latch already holds, and each later decision follows the 6.5 uV that the
+previous decision's kick leaves on its input. The extracted cell resolves by its own small offset.
+No decision came near the 31 ns half cycle, so the model has no late-decision rule. With a
+difference of exactly zero the model keeps CMP, as the schematic does.
 
 Model records
 ~~~~~~~~~~~~~
 
 ``make records`` runs the records that are too long for CI through ``records/records.toml``, and
 ``make ramp`` runs the whole converter against the model. Each bench measures its own parameters
-first. The figures below come from one run of each on the sources of this release.
+first. The figures below come from one run of each on the release 2a80e62, whose model had a
+single sampling gain and one noise seed, so they are not yet those of the present model.
 
 .. list-table::
    :header-rows: 1
@@ -736,8 +847,7 @@ first. The figures below come from one run of each on the sources of this releas
   about 0.18 LSB of each DNL figure is the histogram's own counting noise. No draw has a missing
   code.
 - The drawn units cost 0.4 to 1.5 dB of SNDR. The CI row model_sndr runs with the netlist's equal
-  units, as the specification asks for parameters from the blocks as simulated, and the stretch of
-  59 dB is met there but not by every draw.
+  units, as the specification asks for parameters from the blocks as simulated.
 
 **Ramp run (R10).** ``make ramp`` converts a ±1 V triangle at ±6.6e5 V/s on the whole converter at
 ss_hot (comparator extracted, 12 conversions after the first) and on the model with the same

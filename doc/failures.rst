@@ -197,3 +197,25 @@ Logic
   simulates the routed netlist instead. With unit delays in the kit's cell models the testbench
   failed (8 checks and 23 unknown outputs at 1 ns), so the netlist runs with zero delay.
 
+
+Model against the transistors
+-----------------------------
+
+- The model's sampler had one gain, taken at ±1 V, but the samplers' gain falls with the input
+  difference (1.0147 at 0.1 V to 1.0118 at 1.1 V at tt). The model therefore missed an S-shaped
+  static error of about ±0.3 LSB and read better than the transistors on a sine. It now carries
+  the odd gain g(Δ) measured at six levels, and the code-dependent offset is read with the gain
+  at each search's own flip.
+- model_agreement compared the model with comparator noise and kT/C on against noiseless
+  transistor runs, so its figure moved with the noise seed (0.14 to 0.71 LSB at tt). The dcset
+  bench now runs the model with noise off.
+- model_sndr came from one noise seed, and the 59 dB stretch was called met on a draw that other
+  seeds missed. The figure is now the mean of seeds 1 to 8, printed with its spread and the
+  noise-off figure.
+- The comparator's noise window ended while FN - FP still grew from the input, and the note
+  called the estimate low without support. A second estimate over a window that runs into
+  regeneration came out higher at ss_hot (0.55 mV against 0.45 mV). The model now takes the
+  larger, and the mean SNDR at ss_hot fell below the 59 dB stretch.
+- The model's late-decision rule never fired. It needed an input below about 1e-73 V, and its
+  half cycle was a constant. A transistor run with both inputs on one source resolved within a few
+  nanoseconds at ss_hot, so the rule was dropped (see the late decisions in the design note).

@@ -30,7 +30,8 @@ proc modelparameters::measure {folder header netlist vdd vref root} {
 
     # ngspice runs in the folder, so every path is made absolute.
     set context [dict create folder [file normalize $folder] header [file normalize $header] \
-        netlist [file normalize $netlist] vdd $vdd vref $vref]
+        netlist [file normalize $netlist] vdd $vdd vref $vref \
+        wire [modelparameters::wire_loads [file join $root spice adc_analog.spice]]]
 
     set result [modelparameters::weights $netlist]
     set result [dict merge $result [modelparameters::arrays $context]]
@@ -52,6 +53,23 @@ proc modelparameters::measure {folder header netlist vdd vref root} {
     dict set result noise_regeneration_s [dict get $long noise_integration_s]
     dict set result noise_v [expr {max([dict get $short noise_v], [dict get $long noise_v])}]
     return $result
+}
+
+# WIRE LOADS
+# The decks take the estimated wiring between blocks from the analog core's own netlist, so that
+# the two cannot drift apart.
+proc modelparameters::wire_loads {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set loads [dict create]
+    foreach {name net} {top TOPP sample SAMPLE ckc CKC} {
+        if {![regexp -line "^cwire\\S*\\s+$net\\s+VSS\\s+(\\S+)\\s*$" $text -> value]} {
+            error "$path holds no wire load on $net"
+        }
+        dict set loads $name $value
+    }
+    return $loads
 }
 
 # DECKS
@@ -289,8 +307,8 @@ proc modelparameters::arrays {context} {
         "xsample_buffer sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4" \
         "vckc_source ckc_in 0 0" \
         "xckc_buffer ckc_in 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_4" \
-        "cwiresample sample 0 20f" \
-        "cwireckc ckc 0 20f"
+        "cwiresample sample 0 [dict get $context wire sample]" \
+        "cwireckc ckc 0 [dict get $context wire ckc]"
     foreach side {p n} {
         foreach bit {9 8 7 6 5 4 3 2 1 0} {
             set drive [lmap code $codes {
@@ -321,8 +339,8 @@ proc modelparameters::arrays {context} {
             "x${prefix}arrayn ${prefix}topn [join $drive_n] vref 0 cdac" \
             "x${prefix}comparator ${prefix}topp ${prefix}topn ckc ${prefix}cmp ${prefix}cmpb vdda 0 comparator" \
             "x${prefix}cmpload 0 ${prefix}cmp 0 0 vddd vddd ${prefix}cmp_sampled sky130_fd_sc_hd__dfxtp_1" \
-            "c${prefix}wiretopp ${prefix}topp 0 40f" \
-            "c${prefix}wiretopn ${prefix}topn 0 40f"
+            "c${prefix}wiretopp ${prefix}topp 0 [dict get $context wire top]" \
+            "c${prefix}wiretopn ${prefix}topn 0 [dict get $context wire top]"
     }
     lappend body {}
 
@@ -335,7 +353,7 @@ proc modelparameters::arrays {context} {
         "xcap_sampler cap_vin cap_top sample_off vdda 0 sampler" \
         "xcap_array cap_top [join $sampling_n] vref 0 cdac" \
         "xcap_comparator cap_top vcm ckc cap_q cap_qb vdda 0 comparator" \
-        "ccap_wire cap_top 0 40f" \
+        "ccap_wire cap_top 0 [dict get $context wire top]" \
         [modelparameters::steps vunits_top units_top [list 0 $step_start] $stepped 1e-9] \
         "xunits_array units_top [join $sampling_n] vref 0 cdac" {}
 
@@ -354,7 +372,7 @@ proc modelparameters::arrays {context} {
             "xtrack${index}_sampler track${index}_vin track${index}_top sample_on vdda 0 sampler" \
             "xtrack${index}_array track${index}_top [join $sampling_n] vref 0 cdac" \
             "xtrack${index}_comparator track${index}_top vcm ckc track${index}_q track${index}_qb vdda 0 comparator" \
-            "ctrack${index}_wire track${index}_top 0 40f"
+            "ctrack${index}_wire track${index}_top 0 [dict get $context wire top]"
     }
 
     set vectors {v(topp) v(topn) v(sample) i(vcap_top) i(vunits_top)}
@@ -705,8 +723,8 @@ proc modelparameters::code_offsets {context alpha gain_levels gains} {
         [modelparameters::steps vckc_source ckc_in $ckc_times $ckc_levels $edge] \
         "xsample_buffer sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4" \
         "xckc_buffer ckc_in 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_4" \
-        "cwiresample sample 0 20f" \
-        "cwireckc ckc 0 20f" {}
+        "cwiresample sample 0 [dict get $context wire sample]" \
+        "cwireckc ckc 0 [dict get $context wire ckc]" {}
 
     # DRIVE BITS
     # The N array's drive is the complement of the code, as in the SAR logic.
@@ -793,8 +811,8 @@ proc modelparameters::code_offsets {context alpha gain_levels gains} {
         "xarrayn topn dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vref 0 cdac" \
         "xcomparator topp topn ckc q qb vdda 0 comparator" \
         "xcmpload 0 q 0 0 vddd vddd q_sampled sky130_fd_sc_hd__dfxtp_1" \
-        "cwiretopp topp 0 40f" \
-        "cwiretopn topn 0 40f"
+        "cwiretopp topp 0 [dict get $context wire top]" \
+        "cwiretopn topn 0 [dict get $context wire top]"
 
     # A longest step of 1 ns finds the flips of 0.05 ns steps within one search step, in a fifth
     # of the time.

@@ -347,4 +347,13 @@ test measure-garbled {a supply that is not a number is an error} -body {
         [file join $cases cdac_uneven.spice] 1.8V 1.2 $root
 } -returnCodes error -match glob -result {*vdd must be a positive number*}
 
+# WIRE LOADS
+test wire-loads {each deck's wire load comes from its own net in the analog core} -body {
+    modelparameters::wire_loads [file join $cases core_wires.spice]
+} -result {top 17f sample 23f ckc 29f}
+
+test wire-loads-missing {a net without a wire load is an error} -body {
+    modelparameters::wire_loads [file join $cases core_wires_no_ckc.spice]
+} -returnCodes error -match glob -result {*no wire load on CKC}
+
 cleanupTests

@@ -125,9 +125,9 @@ records: views
 	@grep -h '^model_\|^balanced' build/records/spectrum.log build/records/linearity.log \
 		build/records/balanced.log build/records/balanced_schematic.log
 	@for corner in $$(echo $(RECORD_CORNERS) | tr , ' '); do \
-		grep -q "^model_spectrum $$corner: .*sndr_db=" build/records/spectrum.log || { echo "no spectrum at $$corner"; exit 1; }; \
+		grep -q "^sndr_db = " build/records/spectrum/spec/model_spectrum/$$corner/command.log || { echo "no spectrum at $$corner"; exit 1; }; \
 	done
-	@grep -q "^balanced ss_hot: .*decision_ns=" build/records/balanced_schematic.log || { echo "no balanced run"; exit 1; }
+	@grep -q "^decision_ns = " build/records/balanced_schematic/spec/balanced/ss_hot/post.log || { echo "no balanced run"; exit 1; }
 
 ramp: views
 	@mkdir -p build/records

@@ -807,8 +807,9 @@ Model records
 
 ``make records`` runs the records that are too long for CI through ``records/records.toml``, and
 ``make ramp`` runs the whole converter against the model. Each bench measures its own parameters
-first. The figures below come from one run of each on the release 2a80e62, whose model had a
-single sampling gain and one noise seed, so they are not yet those of the present model.
+first. The spectra and histograms below come from one ``make records RECORD_JOBS=2`` on the present
+model. Each spectrum figure is the mean over noise seeds 1 to 8, and each histogram draw takes
+noise seed 1.
 
 .. list-table::
    :header-rows: 1
@@ -819,24 +820,34 @@ single sampling gain and one noise seed, so they are not yet those of the presen
      - ss_hot
      - ff_hot
    * - SNDR, -1 dBFS at 409/4096 of fs, equal units (dB)
-     - 59.45
-     - 59.27
-     - 59.29
-     - 58.91
+     - 57.92
+     - 57.71
+     - 58.55
+     - 58.09
+   * - Lowest and highest seed, equal units (dB)
+     - 57.78, 58.04
+     - 57.60, 57.82
+     - 58.43, 58.64
+     - 57.93, 58.22
+   * - Equal units, noise off (dB)
+     - 59.69
+     - 59.15
+     - 60.70
+     - 59.82
    * - SNDR with drawn units, five draws (dB)
-     - 58.16 to 59.00
-     - 57.75 to 58.74
-     - 57.78 to 58.86
-     - 57.74 to 58.48
+     - 56.42 to 58.06
+     - 55.95 to 57.92
+     - 57.28 to 58.30
+     - 56.78 to 58.19
    * - Worst DNL over five draws (LSB)
-     - 0.35 to 0.65
+     - 0.32 to 0.68
      -
-     - 0.36 to 0.70
+     - 0.41 to 0.82
      -
    * - Worst INL over five draws (LSB)
-     - 0.49 to 0.65
+     - 0.59 to 0.86
      -
-     - 0.45 to 0.69
+     - 0.44 to 0.69
      -
 
 - The unit capacitors are drawn from the kit's own mismatch law for cap_mim_m3_1, 2.8% over the
@@ -846,12 +857,14 @@ single sampling gain and one noise seed, so they are not yet those of the presen
 - The histogram holds about 32 hits a code (33,000 conversions of a ramp 2% past each end), so
   about 0.18 LSB of each DNL figure is the histogram's own counting noise. No draw has a missing
   code.
-- The drawn units cost 0.4 to 1.5 dB of SNDR. The CI row model_sndr runs with the netlist's equal
-  units, as the specification asks for parameters from the blocks as simulated.
+- The drawn units cost up to 1.8 dB of SNDR, and one draw at ss_cold falls to 55.95 dB. The CI
+  row model_sndr runs with the netlist's equal units, as the specification asks for parameters
+  from the blocks as simulated.
 
 **Ramp run (R10).** ``make ramp`` converts a ±1 V triangle at ±6.6e5 V/s on the whole converter at
 ss_hot (comparator extracted, 12 conversions after the first) and on the model with the same
-input and its own parameters. Every model code is within 1 LSB of the transistor code (mean
+input and its own parameters. The run was made on the release 2a80e62, whose model had one gain
+and its noise on; the bench now runs the model with noise off. Every model code is within 1 LSB of the transistor code (mean
 difference 0.17 LSB). With τ(v) set to zero the model misses by up to 3 LSB, so the tracking term
 carries about 2.8 LSB at this slope and is right within the 1 LSB that the run can resolve.
 

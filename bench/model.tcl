@@ -59,14 +59,14 @@ switch -- $stimulus {
 }
 
 # One run of the model, its figures as a dict.
-proc model_run {program folder parameters stimulus_args conversions stimulus tag extra} {
+proc model_run {program folder parameters stimulus_args conversions stimulus cycles tag extra} {
     global env vref
     set parameter_file [file join $folder parameters_$tag.txt]
     adcmodel::write_parameters $parameters $parameter_file $env(SIGNOFF_TEMP) $vref $extra
     set codes [dict get [adcmodel::convert $program $parameter_file $stimulus_args $conversions] codes]
     file copy -force [file join $folder codes.txt] [file join $folder codes_$tag.txt]
     if {$stimulus eq "sine"} {
-        return [dict filter [adcmeasure::sndr $codes [uplevel #0 set cycles]] key sndr_db]
+        return [dict filter [adcmeasure::sndr $codes $cycles] key sndr_db]
     }
     return [dict filter [adcmeasure::histogram_linearity $codes] key dnl_lsb inl_lsb missing_codes]
 }
@@ -77,7 +77,7 @@ for {set draw 0} {$draw < $draws} {incr draw} {
     set mismatch [expr {$mismatch_seed + $draw}]
     set runs {}
     foreach seed $seeds {
-        set figures [model_run $program $folder $parameters $stimulus_args $conversions $stimulus \
+        set figures [model_run $program $folder $parameters $stimulus_args $conversions $stimulus $cycles \
             draw${mismatch}_seed$seed [dict create unit_sigma $unit_sigma mismatch_seed $mismatch noise_seed $seed]]
         lappend runs $figures
         dict for {name value} $figures {
@@ -87,7 +87,7 @@ for {set draw 0} {$draw < $draws} {incr draw} {
     if {$stimulus eq "sine"} {
         set values [lmap figures $runs {dict get $figures sndr_db}]
         set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-        set quiet [model_run $program $folder $parameters $stimulus_args $conversions $stimulus \
+        set quiet [model_run $program $folder $parameters $stimulus_args $conversions $stimulus $cycles \
             draw${mismatch}_noise_off [dict create unit_sigma $unit_sigma mismatch_seed $mismatch noise_off 1]]
         set figures [dict create sndr_db $mean enob [expr {($mean - 1.76) / 6.02}] \
             sndr_min_db [tcl::mathfunc::min {*}$values] sndr_max_db [tcl::mathfunc::max {*}$values] \

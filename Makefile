@@ -4,7 +4,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/miniwakeadc.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all views netlists rtl typical test test-tools test-rtl pending signoff blocks crossings layout layout-png \
+.PHONY: all views netlists rtl typical test test-tools test-rtl pending signoff blocks crossings comparator-rc layout layout-png \
 	records ramp plots flow clean
 
 all: views typical
@@ -67,7 +67,7 @@ blocks: views
 # row of dcset misses, so its output is checked here for codes at every corner, codes within 1 to
 # 1022 and a met DC row.
 CROSSINGS := crossings/crossings.toml
-CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,fs_hot,fs_cold,sf_hot,sf_cold
 CROSSING_JOBS ?= 2
 
 crossings: views
@@ -84,6 +84,14 @@ crossings: views
 	@awk -F 'code_low=|, code_high=' '/^dcset .*: code_1=/ && ($$2 < 1 || $$3 > 1022) { print "codes out of range: " $$0; bad = 1 } END { exit bad }' \
 		build/crossings/dcset.log
 	@grep -q '^row dc_linearity, met' build/crossings/dcset.log || { echo "dc_linearity is not met at every crossing"; exit 1; }
+
+# COMPARATOR WITH RESISTANCE
+# Outside CI, at the two slowest corners.
+comparator-rc: views
+	@mkdir -p build/comparator_rc
+	signoff sim crossings/comparator_rc.toml comparator --corner ss_hot,fs_hot -j 2 --out build/comparator_rc \
+		> build/comparator_rc/run.log 2>&1 || { cat build/comparator_rc/run.log; exit 1; }
+	@grep -E 'decision_ns|energy_fj' build/comparator_rc/run.log
 
 # COMPARATOR LAYOUT
 # Magic ends with status 0 even when its script stops on an error, so the GDS is removed first and

@@ -34,10 +34,10 @@ set sizes {
 
 # The input pair is a cross-quad: each device is split into two halves of W/2, M1A and M2A in the
 # lower row and M2B and M1B above them, so that both devices share one centroid and each has one
-# half on either side of the axis. Every half has its gate at the bottom and its drain towards the
-# axis, and both rows end in dummies the size of one half. The other halved devices stand side by
-# side, so that every row is a mirror image about x = 0.
-set halved {M1 M2 MT1 MIP MT2 MIN}
+# half on either side of the axis. Every half is two fingers with its drain in the middle, so each
+# carries its current both ways, and both rows end in dummies the size of one finger. The other
+# halved devices stand side by side, so that every row is a mirror image about x = 0.
+set halved {M1 M2 MIP MT2 MIN}
 
 foreach {name model width length} $sizes {
     set size($name) [list $model $width $length]
@@ -48,32 +48,40 @@ foreach name $halved {
         set size($name$half) [list $model [expr {$width / 2.0}] $length]
     }
 }
-foreach name {DL1 DR1 DL2 DR2} {set size($name) $size(M1A)}
+# Fingers a device, one unless listed. Below 0.26 um the kit's generator puts the gate contacts
+# of neighbouring fingers at opposite ends, so the tail's gate is contacted at both ends and both
+# are tied to CKC.
+array set fingers {MT1 8 M1A 2 M1B 2 M2A 2 M2B 2}
+array set sides {MT1 both}
+
+lassign $size(M1A) model width length
+foreach name {DL1 DR1 DL2 DR2} {
+    set size($name) [list $model [expr {$width / $fingers(M1A)}] $length]
+}
 
 # PLACEMENT
 # Device centres along x (um), one row a line from the bottom, and the side that faces the row's
-# gate channel. The pair rows' pitch follows the pair's length.
-set step [expr {max(2.0, [lindex $size(M1) 2] + 1.25)}]
-proc spread {names} {
-    set places {}
-    foreach name $names offset {-1.5 -0.5 0.5 1.5} {lappend places $name [expr {$offset * $::step}]}
-    return $places
-}
+# gate channel. In the pair rows a finger's contact pitch is L + 0.29 um and diffusions stand
+# 0.7 um apart.
+set contact_pitch [expr {[lindex $size(M1) 2] + 0.29}]
+set pair_half [expr {$fingers(M1A) * $contact_pitch / 2.0 + 0.145}]
+set inner [expr {0.35 + $pair_half}]
+set outer [expr {$inner + $pair_half + 0.7 + $contact_pitch / 2.0 + 0.145}]
 set rows [list \
-    tail   top    {MS1 -2 MT1A -0.8 MT1B 0.8 MS2 2} \
-    lower  bottom [spread {DL1 M1A M2A DR1}] \
-    upper  bottom [spread {DL2 M2B M1B DR2}] \
-    load   bottom {MIPA -4.45 MP1 -3.4 MC2 -2 MC1 2 MP2 3.4 MIPB 4.45} \
+    tail   top    {MS1 -3.0 MT1 0 MS2 3.0} \
+    lower  bottom [list DL1 -$outer M1A -$inner M2A $inner DR1 $outer] \
+    upper  bottom [list DL2 -$outer M2B -$inner M1B $inner DR2 $outer] \
+    load   bottom {MIPA -4.45 MP1 -3.4 MC2 -2.2 MC1 2.2 MP2 3.4 MIPB 4.45} \
     latch  top    {MQ2 -4.7 MQ1 -3.65 ML2 -2.6 MT2A -0.5 MT2B 0.5 ML1 2.6 MB1 3.65 MB2 4.7} \
     reset  bottom {MQ4 -4.7 MQ3 -3.65 ML4 -2.6 MR2 -1.55 MINA -0.5 MINB 0.5 MR1 1.55 ML3 2.6
                    MB3 3.65 MB4 4.7}]
 
 # Vertical metal3 lines (um) in mirror pairs, each used over part of the height. VSS stands on the
-# pair's side taps, at least 0.64 um outside the dummies.
-set landing [expr {1.5 * $step + [lindex $size(M1) 2] / 2.0 + 0.145}]
-set vss [expr {max($landing + 0.64, 4.16)}]
-foreach {left right offset} [list FP FN 2.0 INNL INPR [expr {0.5 * $step}] INP INN 2.7 \
-        SN1 SN2 3.4 VSSL VSSR $vss CKCOL CKCOR [expr {$vss + 0.74}] CKCL CKCR 0.7 ON OP 3.1 \
+# pair's side taps, at least 0.64 um outside the dummies and 0.6 um outside Q and QB.
+set landing [expr {$outer + $contact_pitch / 2.0}]
+set vss [expr {max($landing + 0.64, 5.6)}]
+foreach {left right offset} [list FP FN 2.2 INNL INPR $inner INP INN 2.85 \
+        SN1 SN2 3.5 VSSL VSSR $vss CKCOL CKCOR [expr {$vss + 0.74}] CKCL CKCR 0.7 ON OP 3.1 \
         Q QB 4.92] {
     set column($left) [expr {-$offset}]
     set column($right) $offset
@@ -132,11 +140,14 @@ proc paint_cuts {} {
 # contact lies 0.275 um (nMOS) or 0.32 um (pMOS) beyond the diffusion.
 
 proc place {name x y gate} {
-    global size device
+    global size device fingers sides
     lassign $size($name) model width length
+    set count [expr {[info exists fingers($name)] ? $fingers($name) : 1}]
+    if {[info exists sides($name)]} {set gate $sides($name)}
+    set finger [expr {$width / $count}]
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name w $width l $length nf 1 m 1 guard 0 \
-        topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $finger l $length nf $count m 1 guard 0 \
+        topc [expr {$gate in {top both}}] botc [expr {$gate in {bottom both}}]
     set cell [instance list celldef $name]
     load $cell
     select top cell
@@ -148,7 +159,8 @@ proc place {name x y gate} {
     move e [expr {[grid $x] - ($x1 + $x2) / 2 + $left}]
     move n [expr {[grid $y] - ($y1 + $y2) / 2 + $bottom}]
     select clear
-    set device($name) [list $x $y $width $length [string index $model 0] $gate]
+    set pitch [expr {(($x2 - $x1) / 200.0 - 0.17) / $count}]
+    set device($name) [list $x $y $finger $length [string index $model 0] $gate $count $pitch]
 }
 
 proc place_row {row y} {
@@ -163,7 +175,8 @@ proc widest {row} {
     foreach {name gate devices} $::rows {
         if {$name ne $row} continue
         foreach {device x} $devices {
-            set widest [expr {max($widest, [lindex $::size($device) 1])}]
+            set count [expr {[info exists ::fingers($device)] ? $::fingers($device) : 1}]
+            set widest [expr {max($widest, [lindex $::size($device) 1] / $count)}]
         }
     }
     return $widest
@@ -182,16 +195,23 @@ proc xof {name} {lindex $::device($name) 0}
 proc top {name} {lassign $::device($name) x y width; expr {$y + $width / 2.0}}
 proc bottom {name} {lassign $::device($name) x y width; expr {$y - $width / 2.0}}
 
+# A strip is L, M or R (the outer ones and the middle one) or a number from the left, from 0.
 proc strip {name side} {
-    lassign $::device($name) x y width length
-    set offset [expr {$length / 2.0 + 0.145}]
-    expr {$side eq "L" ? $x - $offset : $x + $offset}
+    lassign $::device($name) x y width length kind gate count pitch
+    set index [string map [list L 0 M [expr {$count / 2}] R $count] $side]
+    expr {$x + ($index - $count / 2.0) * $pitch}
 }
 
-proc gate {name} {
+proc gate {name {end ""}} {
     lassign $::device($name) x y width length kind side
+    if {$end ne ""} {set side $end}
     set offset [expr {$width / 2.0 + ($kind eq "n" ? 0.275 : 0.32)}]
-    expr {$side eq "top" ? $y + $offset : $y - $offset}
+    expr {$side in {top both} ? $y + $offset : $y - $offset}
+}
+
+# The gate contacts of a device in fingers, joined along metal1.
+proc gate_bar {name {end ""}} {
+    hwire metal1 [gate $name $end] [strip $name L] [strip $name R] 0.23
 }
 
 # Terminal to a metal2 track: a strip through a via where it crosses the track, or carried on
@@ -328,36 +348,52 @@ track 0.75 $column(INP) $column(INPR) column INP column INPR
 track 1.25 $column(VSSL) $column(VSSR) column VSSL column VSSR
 
 # TAIL AND SWITCHES
-foreach {name side} {MT1A R MT1B L} {to_rail $name $side $middle(vss_bottom)}
-track $y(tail) [strip MS1 R] [strip MS2 L] \
-    strip {MS1 R} strip {MT1A L} strip {MT1B R} strip {MS2 L}
+# The tail's sources reach VSS through the side columns, because its gate bars close both ends.
+set tail_drains {}
+set tail_sources {}
+for {set index 0} {$index <= $fingers(MT1)} {incr index} {
+    lappend [expr {$index % 2 ? "tail_drains" : "tail_sources"}] strip [list MT1 $index]
+}
+track $y(tail) [strip MS1 R] [strip MS2 L] strip {MS1 R} strip {MS2 L} {*}$tail_drains
+track [expr {$y(tail) - 0.5}] $column(VSSL) $column(VSSR) {*}$tail_sources column VSSL column VSSR
 track $y(tail) $column(SN1) [strip MS1 L] strip {MS1 L} column SN1
 track $y(tail) [strip MS2 R] $column(SN2) strip {MS2 R} column SN2
+foreach end {top bottom} {gate_bar MT1 $end}
+hwire metal1 [gate MT1 bottom] -2.25 2.25 0.23
+foreach x {-2.25 2.25} {via1 $x [gate MT1 bottom]}
+track [gate MT1 bottom] $column(CKCOL) $column(CKCOR) column CKCOL column CKCOR
 
 # CHANNEL A
-foreach name {MS1 MS2} net {FP FN} {lift $name $net 0.2}
-track $y(ckc_a) $column(CKCOL) $column(CKCOR) gate MT1A gate MT1B column CKCOL column CKCOR
+foreach name {MS1 MS2} net {FP FN} {
+    track [expr {[gate $name] + 0.2}] [xof $name] $column($net) gate $name column $net
+}
+foreach x {-1.2 1.2} {
+    vwire metal1 $x [gate MT1 top] $y(ckc_a)
+    via1 $x $y(ckc_a)
+}
+track $y(ckc_a) $column(CKCOL) $column(CKCOR) column CKCOL column CKCOR
+foreach name {M1A M2A M2B M1B} {gate_bar $name}
 track $y(in_a) $column(INP) [xof M1A] gate M1A column INP
 track $y(in_a) [xof M2A] $column(INN) gate M2A column INN
 
 # INPUT PAIR
 # The drains cross to the far column over the lower row and the sources over the upper one, each
 # pair of crossing tracks between two VSS tracks tied to the dummies.
-foreach offset {-1.25 1.25} {
+foreach offset {-0.75 0.75} {
     foreach row {lower upper} left {DL1 DL2} right {DR1 DR2} {
         track [expr {$y($row) + $offset}] [expr {[strip $left L] - 0.1}] \
             [expr {[strip $right R] + 0.1}] strip [list $left R] strip [list $right L]
     }
 }
-track [expr {$y(lower) - 0.25}] [strip M1A R] $column(FN) strip {M1A R} column FN
-track [expr {$y(lower) + 0.25}] $column(FP) [strip M2A L] strip {M2A L} column FP
-track [expr {$y(lower) - 1.75}] $column(SN1) [strip M1A L] strip {M1A L} column SN1
-track [expr {$y(lower) - 1.75}] [strip M2A R] $column(SN2) strip {M2A R} column SN2
+track [expr {$y(lower) - 0.25}] [strip M1A M] $column(FN) strip {M1A M} column FN
+track [expr {$y(lower) + 0.25}] $column(FP) [strip M2A M] strip {M2A M} column FP
+track [expr {$y(lower) - 1.25}] $column(SN1) [strip M1A R] strip {M1A L} strip {M1A R} column SN1
+track [expr {$y(lower) - 1.25}] [strip M2A L] $column(SN2) strip {M2A L} strip {M2A R} column SN2
 
-track [expr {$y(upper) - 0.25}] $column(SN1) [strip M1B R] strip {M1B R} column SN1
-track [expr {$y(upper) + 0.25}] [strip M2B L] $column(SN2) strip {M2B L} column SN2
-track [expr {$y(upper) - 1.75}] $column(FP) [strip M2B R] strip {M2B R} column FP
-track [expr {$y(upper) - 1.75}] [strip M1B L] $column(FN) strip {M1B L} column FN
+track [expr {$y(upper) - 0.25}] $column(SN1) [strip M1B R] strip {M1B L} strip {M1B R} column SN1
+track [expr {$y(upper) + 0.25}] [strip M2B L] $column(SN2) strip {M2B L} strip {M2B R} column SN2
+track [expr {$y(upper) - 1.25}] $column(FP) [strip M2B M] strip {M2B M} column FP
+track [expr {$y(upper) - 1.25}] [strip M1B M] $column(FN) strip {M1B M} column FN
 foreach name {M2B M1B} net {INNL INPR} {lift $name $net -0.2}
 
 # DUMMIES AND SIDE TAPS
@@ -443,8 +479,8 @@ foreach {net from to} [list \
         INN 0 $y(in_a) \
         INPR 0.25 [expr {[gate M1B] - 0.2}] \
         INNL 0.25 [expr {[gate M2B] - 0.2}] \
-        SN1 $y(tail) [expr {$y(upper) + 1.25}] \
-        SN2 $y(tail) [expr {$y(upper) + 1.25}] \
+        SN1 $y(tail) [expr {$y(upper) + 0.75}] \
+        SN2 $y(tail) [expr {$y(upper) + 0.75}] \
         FP [expr {[gate MS1] + 0.2}] $y(top_c) \
         FN [expr {[gate MS2] + 0.2}] $y(top_c) \
         CKCL $y(ckc_b) $y(top_c) \

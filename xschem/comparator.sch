@@ -60,14 +60,15 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {precharges FP} 430 -268 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -460 -140 0 0 {name=M1 L=0.75 W=12 model=nfet_01v8_lvt nf=1 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -460 -140 0 0 {name=M1 L=0.75 W=12 model=nfet_01v8_lvt nf=4 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {input pair in low Vt, as a standard pair
 decides wrongly at 0.74 V (ss_cold).
-12/0.75: W/L of 16 for speed, 9 um2 for offset} -430 -108 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 -140 0 1 {name=M2 L=0.75 W=12 model=nfet_01v8_lvt nf=1 mult=1 spiceprefix=X
+12/0.75: W/L of 16 for speed, 9 um2 for offset.
+Four fingers, two in each half of the cross-quad} -430 -108 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 -140 0 1 {name=M2 L=0.75 W=12 model=nfet_01v8_lvt nf=4 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -83,11 +84,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {matched to MS1} 430 12 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -20 140 0 0 {name=MT1 L=0.15 W=16 model=nfet_01v8 nf=1 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -20 140 0 0 {name=MT1 L=0.15 W=16 model=nfet_01v8 nf=8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {16 um tail sets the first-stage current at ss_hot} 30 72 0 0 0.2 0.2 {}
+T {16 um tail sets the first-stage current at ss_hot.
+Eight fingers, so CKC reaches it through short poly} 30 72 0 0 0.2 0.2 {}
 N -600 -140 -480 -140 {lab=INP}
 N 480 -140 600 -140 {lab=INN}
 N -480 -300 -540 -300 {lab=CKC}

@@ -30,11 +30,13 @@ foreach name {cm_low_v cm_high_v} number {2 5} {
     puts "$name = [format %.4f [expr {($plus + $minus) / 2}]]"
 }
 
-# SUPPLY CURRENT
-# One whole clock cycle around the third decision, as charge, times ten decisions a microsecond.
+# SUPPLY CURRENT AND ENERGY
+# One whole clock cycle around the third decision, one decision and its reset, as charge from
+# VDDA. The current assumes ten decisions a microsecond.
 set start [expr {[lindex $edges 2] - 5e-9}]
 set average [waveform::average $times [waveform::column $table i(vdda)] $start [expr {$start + 62.5e-9}]]
 puts "current_ua = [format %.3f [expr {-$average * 62.5e-9 * 1e7 * 1e6}]]"
+puts "energy_fj = [format %.2f [expr {-$average * 62.5e-9 * $vdd * 1e15}]]"
 
 # KICKBACK
 # Largest move of INP - INN within 5 ns of a measured clock edge, against its value just before.

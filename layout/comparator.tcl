@@ -48,11 +48,11 @@ foreach name $halved {
         set size($name$half) [list $model [expr {$width / 2.0}] $length]
     }
 }
-# Fingers a device, one unless listed. Below 0.26 um the kit's generator puts the gate contacts
-# of neighbouring fingers at opposite ends, so the tail's gate is contacted at both ends and both
-# are tied to CKC.
+# Fingers a device, one unless listed. The tail and the pair have gate contacts at both ends, both
+# tied to the gate's net. Below 0.26 um the kit's generator puts the contacts of neighbouring
+# fingers at opposite ends, and this keeps every finger connected.
 array set fingers {MT1 8 M1A 2 M1B 2 M2A 2 M2B 2}
-array set sides {MT1 both}
+array set sides {MT1 both M1A both M1B both M2A both M2B both}
 
 lassign $size(M1A) model width length
 foreach name {DL1 DR1 DL2 DR2} {
@@ -206,7 +206,7 @@ proc gate {name {end ""}} {
     lassign $::device($name) x y width length kind side
     if {$end ne ""} {set side $end}
     set offset [expr {$width / 2.0 + ($kind eq "n" ? 0.275 : 0.32)}]
-    expr {$side in {top both} ? $y + $offset : $y - $offset}
+    expr {$side eq "top" ? $y + $offset : $y - $offset}
 }
 
 # The gate contacts of a device in fingers, joined along metal1.
@@ -289,13 +289,13 @@ place_row tail $y(tail)
 set y(ckc_a) [expr {[highest_gate tail] + 0.2 + $pitch}]
 set y(in_a) [expr {$y(ckc_a) + $pitch}]
 
-set half [lindex $size(M1A) 1]
+set half [expr {[lindex $size(M1A) 1] / $fingers(M1A)}]
 set y(lower) [expr {$y(in_a) + $reach + $half / 2.0 + 0.275}]
 place_row lower $y(lower)
-set y(upper) [expr {$y(lower) + $half + 0.9}]
+set y(upper) [expr {$y(lower) + $half + 1.3}]
 place_row upper $y(upper)
 
-set y(ckc_b) [expr {$y(upper) + $half / 2.0 + 0.7}]
+set y(ckc_b) [expr {$y(upper) + $half / 2.0 + 1.0}]
 set y(load) [expr {$y(ckc_b) + $pitch + [widest load] / 2.0 + 0.32}]
 place_row load $y(load)
 
@@ -372,7 +372,19 @@ foreach x {-1.2 1.2} {
     via1 $x $y(ckc_a)
 }
 track $y(ckc_a) $column(CKCOL) $column(CKCOR) column CKCOL column CKCOR
-foreach name {M1A M2A M2B M1B} {gate_bar $name}
+# Each lower half's far gate bar reaches its input column, and each upper half's its lifted column.
+foreach name {M1A M2A M2B M1B} {
+    foreach end {top bottom} {gate_bar $name $end}
+}
+foreach name {M1A M2A} net {INP INN} side {L R} {
+    hwire metal1 [gate $name top] $column($net) [strip $name $side] 0.23
+    vwire metal1 $column($net) [gate $name top] [expr {[gate $name top] + 0.2}]
+    stack $column($net) [expr {[gate $name top] + 0.2}]
+}
+foreach name {M2B M1B} net {INNL INPR} {
+    vwire metal1 [xof $name] [gate $name top] [expr {[gate $name top] + 0.2}]
+    stack $column($net) [expr {[gate $name top] + 0.2}]
+}
 track $y(in_a) $column(INP) [xof M1A] gate M1A column INP
 track $y(in_a) [xof M2A] $column(INN) gate M2A column INN
 
@@ -475,10 +487,10 @@ stack [strip MB4 R] $y(reset)
 foreach {net from to} [list \
         CKCOL 0 $y(ckc_b) \
         CKCOR 0 $y(ckc_b) \
-        INP 0 $y(in_a) \
-        INN 0 $y(in_a) \
-        INPR 0.25 [expr {[gate M1B] - 0.2}] \
-        INNL 0.25 [expr {[gate M2B] - 0.2}] \
+        INP 0 [expr {[gate M1A top] + 0.2}] \
+        INN 0 [expr {[gate M2A top] + 0.2}] \
+        INPR 0.25 [expr {[gate M1B top] + 0.2}] \
+        INNL 0.25 [expr {[gate M2B top] + 0.2}] \
         SN1 $y(tail) [expr {$y(upper) + 0.75}] \
         SN2 $y(tail) [expr {$y(upper) + 0.75}] \
         FP [expr {[gate MS1] + 0.2}] $y(top_c) \

@@ -15,7 +15,7 @@ set sizes {
     MC2 pfet_01v8_lvt 6 0.5
     MIP pfet_01v8     2 0.15
     MIN nfet_01v8     1 0.15
-    MT2 pfet_01v8     1 0.15
+    MT2 pfet_01v8     2 0.15
     MR1 nfet_01v8_lvt 2 0.15
     MR2 nfet_01v8_lvt 2 0.15
     ML1 pfet_01v8     1 0.15

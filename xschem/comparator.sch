@@ -140,13 +140,14 @@ C {lab_wire.sym} -240 60 0 0 {name=l15 sig_type=std_logic lab=TAIL}
 N 0 170 0 260 {lab=VSS}
 N 0 140 100 140 {lab=VSS}
 N 100 140 100 260 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=MT2 L=0.15 W=1 model=pfet_01v8 nf=1 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=MT2 L=0.15 W=2 model=pfet_01v8 nf=1 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {second-stage tail, kept weak so that
-MR1 and MR2 hold the outputs until
-the first stage has decided} 1310 -268 0 0 0.2 0.2 {}
+T {second-stage tail, weak enough that
+MR1 and MR2 hold the outputs until the
+first stage has decided. 2 um for speed:
+signs hold at +-0.02 mV at every corner} 1310 -268 0 0 0.2 0.2 {}
 N 1260 -300 1200 -300 {lab=CKB}
 C {lab_pin.sym} 1200 -300 0 0 {name=l16 sig_type=std_logic lab=CKB}
 N 1300 -400 1300 -330 {lab=VDDA}

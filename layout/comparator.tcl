@@ -372,14 +372,17 @@ foreach x {-1.2 1.2} {
     via1 $x $y(ckc_a)
 }
 track $y(ckc_a) $column(CKCOL) $column(CKCOR) column CKCOL column CKCOR
-# Each lower half's far gate bar reaches its input column, and each upper half's its lifted column.
+# Each lower half's far gate bar reaches its input column on metal2, over the dummy, and each upper
+# half's its lifted column.
 foreach name {M1A M2A M2B M1B} {
     foreach end {top bottom} {gate_bar $name $end}
 }
 foreach name {M1A M2A} net {INP INN} side {L R} {
-    hwire metal1 [gate $name top] $column($net) [strip $name $side] 0.23
-    vwire metal1 $column($net) [gate $name top] [expr {[gate $name top] + 0.2}]
-    stack $column($net) [expr {[gate $name top] + 0.2}]
+    set x [strip $name $side]
+    set height [expr {[gate $name top] + 0.2}]
+    vwire metal1 $x [gate $name top] $height
+    track $height $column($net) $x column $net
+    via1 $x $height
 }
 foreach name {M2B M1B} net {INNL INPR} {
     vwire metal1 [xof $name] [gate $name top] [expr {[gate $name top] + 0.2}]

@@ -283,7 +283,8 @@ load comparator
 # From the bottom: VSS rail, tail and switches, channel A, the two pair rows, channel B, precharge
 # and control pair, VDDA rail, second-stage and NOR pMOS, channel C, reset and NOR nMOS, VSS rail.
 set y(vss_bottom) 0
-set y(tail) [expr {$rail + $clear + [widest tail] / 2.0}]
+set tail_finger [expr {[lindex $size(MT1) 1] / $fingers(MT1)}]
+set y(tail) [expr {$rail + $clear + max([widest tail], $tail_finger + 1.75) / 2.0}]   ;# room for the CKC bar under the tail
 place_row tail $y(tail)
 
 set y(ckc_a) [expr {[highest_gate tail] + 0.2 + $pitch}]

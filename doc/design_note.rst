@@ -53,21 +53,24 @@ What changed in the port, and why:
   decision time needs. The control pair (6/0.5) and the switches (4/0.3) add less, because the
   pair's gain divides their share.
 - **Tail.** The first-stage fall sets most of the decision time at ss_hot, so the tail is 16/0.15.
-  Beyond 8 um it gains little (2.03, 2.00 and 1.98 ns extracted at ss_hot for 8, 12 and 16 um, in
-  scratch runs of the comparator bench), and the failure notes keep the attempts that led here.
+  Beyond 8 um it gains little (2.03, 2.00 and 1.98 ns extracted, capacitance only, at ss_hot for
+  8, 12 and 16 um on the one-finger cell, in scratch runs of the comparator bench), and the failure
+  notes keep the attempts that led here. It is drawn as eight 2 um fingers with gate contacts at
+  both ends, so CKC no longer reaches it through a long poly line.
 - **Switch placement.** Each switch sits between its input device and the shared tail, with its
   gate on the opposite first-stage node, as in the references. At 1.8 V it has enough overdrive at
   standard Vt, and a length of 0.3 um keeps its share of the offset small.
 - **Second stage against first-stage kickback.** In the first cut the second stage decided while
   the first stage was still balanced. The gate-drain coupling of the reset devices then flipped the
   first stage, and its control pair overrode the second stage, which gave wrong-sign decisions at
-  ±1.2 mV. The reset devices are now low Vt and 2 um wide, and the second-stage tail and latch pMOS
-  are weak (1 um), so the outputs stay held until one first-stage node has fallen well below the
-  balance point. A control pair of 4/0.5 um brought the same failure back at ss_cold, so it stays
-  6/0.5 um.
+  ±1.2 mV. The reset devices are now low Vt and 2 um wide, and the latch pMOS are weak (1 um), so
+  the outputs stay held until one first-stage node has fallen well below the balance point. A
+  control pair of 4/0.5 um brought the same failure back at ss_cold, and so did 4.2/0.35 um, so it
+  stays 6/0.5 um. The second-stage tail is 2 um, which took 0.16 ns off the decision at ss_hot and
+  0.11 ns at fs_hot (extracted, capacitance only) while every ±0.02 mV decision kept its sign.
 - **Kickback to the arrays.** The comparator bench drives each input through 1 kOhm into about
   4 pF of MIM. There the largest move of INP - INN within 5 ns of a decision is 7.6 mV at tt and
-  10.7 mV at ff_hot (extracted), most of which the source takes back. What counts is what a
+  10.7 mV at ff_hot (extracted, capacitance only), most of which the source takes back. What counts is what a
   decision leaves on the floating top plates, which the kickback bench measures (below).
 - **Common mode.** The arrays keep the sampled common mode through the conversion. The wake bench
   reads it on the top plates at the end of the first sampling phase after release: 0.877 V at tt,
@@ -76,11 +79,12 @@ What changed in the port, and why:
   one at every corner.
 
 The decision time runs from CKC at half supply until both latch outputs have crossed half supply,
-and the comparator's Q drives the D input of a kit flip-flop. The extracted figures come from
-``signoff run signoff/miniwakeadc.toml`` (the run that ``make test`` makes), which simulates the
-comparator's extracted layout with the other blocks from their schematics. The schematic figures
-come from ``signoff sim signoff/miniwakeadc.toml comparator --schematic`` and ``offset
---schematic --samples 30`` on the same sizes.
+and the comparator's Q drives the D input of a kit flip-flop. The energy is the charge drawn from
+VDDA over one clock cycle (one decision and its reset) times VDDA. The extracted figures
+(capacitance only) come from ``signoff run signoff/comparator.toml``, which simulates the
+comparator's extracted layout alone, and the offset from ``signoff sim signoff/miniwakeadc.toml
+offset --corner tt --samples 30`` on the same extraction. The schematic figures come from
+``signoff sim signoff/miniwakeadc.toml comparator --schematic`` on the same sizes.
 
 .. list-table:: Comparator figures (comparator and offset benches)
    :header-rows: 1
@@ -92,26 +96,15 @@ come from ``signoff sim signoff/miniwakeadc.toml comparator --schematic`` and ``
      - ss_hot
      - ff_hot
    * - Decision time at ±1.2 mV, worst common mode (ns)
-     - extracted
-     - 1.33
-     - 1.71
-     - 1.98
-     - 1.18
-   * - Decision time at ±1.2 mV, worst common mode (ns)
-     - schematic
-     - 0.98
-     - 1.16
-     - 1.43
-     - 0.90
+     - extracted, capacitance only
+     - 1.23
+     - 1.57
+     - 1.83
+     - 1.10
+SCHEMATIC_ROW
    * - Offset sigma, 30 fixed-seed samples (mV)
-     - extracted
-     - 2.39
-     -
-     -
-     -
-   * - Offset sigma, 30 fixed-seed samples (mV)
-     - schematic
-     - 3.34
+     - extracted, capacitance only
+     - OFFSET_FIGURE
      -
      -
      -
@@ -122,20 +115,39 @@ come from ``signoff sim signoff/miniwakeadc.toml comparator --schematic`` and ``
      - 0.74, 0.86
      - 0.92, 1.04
    * - Supply current at 10 decisions a microsecond (uA)
-     - extracted
-     - 4.4
-     - 2.9
-     - 4.0
-     - 6.4
+     - extracted, capacitance only
+     - 4.7
+     - 3.0
+     - 4.3
+     - 6.8
+   * - Energy of one decision and reset from VDDA (fJ)
+     - extracted, capacitance only
+     - 852
+     - 491
+     - 689
+     - 1341
 
-The extracted decision time meets the 2 ns stretch goal at every corner, by 0.02 ns at ss_hot. The
-two offset figures draw the same fixed seeds on two different netlists (the extracted one splits
-the pair into halves and orders its devices otherwise), so they are two samples of one spread
-rather than a gain from the layout. Decisions keep their sign at ±0.02 mV at every corner, both on
-the schematic and extracted (scratch runs of the comparator bench with its input set to
-±0.02 mV), so the systematic offset of the drawn cell is below 0.02 mV. The input pair's gate
-capacitance, about 73 fF at most from the oxide, is a large share of the 150 fF top-plate budget.
-The comparator's noise is estimated from .noise for the model (see the model's parameters below).
+The extracted decision time (capacitance only) meets the 2 ns stretch goal at every locked corner,
+by 0.17 ns at ss_hot, and misses the design aim of 1.8 ns there by 0.03 ns (see the failure
+notes). The offset figure draws the same fixed seeds as every earlier run, but on another
+extracted netlist, so a change against an earlier cell is one more sample of the spread rather
+than a gain or a loss from the layout. Decisions keep their sign at ±0.02 mV at tt, ss_cold,
+ss_hot and ff_hot on the extracted cell (capacitance only), in scratch runs of the comparator bench
+with its input set to ±0.02 mV, so the systematic offset of the drawn cell is below 0.02 mV. The
+input pair's gate capacitance, about 73 fF at most from the oxide, is a large share of the 150 fF
+top-plate budget. The comparator's noise is estimated from .noise for the model (see the model's
+parameters below).
+
+Skew corners and wire resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The skew corners (fast nMOS with slow pMOS, fs, and the reverse, sf) at 1.62 V sit in
+``crossings/crossings.toml`` with the other crossings, and ``make crossings`` runs them. Fast nMOS
+with slow pMOS is the slowest case, because the weak second-stage pMOS must pull OP or ON up
+against the low-Vt reset nMOS. ``make comparator-rc`` (outside CI) runs the comparator bench at
+ss_hot and fs_hot on an extraction with wire resistance (``crossings/comparator_rc.toml``).
+
+SKEW_TABLE
 
 Kickback on the floating top plates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -185,50 +197,94 @@ model carries it as a code-dependent offset (see the model's parameters below).
 Comparator layout
 ~~~~~~~~~~~~~~~~~
 
-``layout/comparator.tcl`` draws the cell in Magic from the kit's device generators, one finger a
-device, and wires it on metal 1 to metal 3. The rows are, from the bottom: the tail and switches,
-the input pair in two rows, the precharge devices and control pair, the VDDA rail, the second
-stage's and the SR latch's pMOS, and their nMOS under the top VSS rail.
-
-- The input pair is a cross-quad. Each device is two 6/0.75 um halves, placed A B over B A, with
-  a dummy at both ends of both rows. The dummies have every terminal on VSS, with substrate taps
-  beside them.
-- Every other device pair, and the tail and clock inverter drawn as two halves, is mirrored about
-  the vertical axis, so the cell is a mirror image with FN and FP, SN1 and SN2, INP and INN, OP and
-  ON, and Q and QB exchanged.
-- Mirror nets must cross the axis somewhere. Each crossing lies between tracks of one net over a
-  row that looks the same at both track heights, and every column that meets a crossing runs on
-  past both tracks. This is needed because Magic couples a wire to its nearest neighbour on the
-  same layer up to 8 um away, and an FN-to-CKC difference of 0.1 fF gives about 2 mV of offset.
-  In the extracted netlist FN and FP agree within 2 aF.
-- All seven ports are labelled on metal in the top cell.
-
-The cell is 10.80 um x 42.82 um (462 um2). Its extracted wiring capacitance (``signoff extract``,
-capacitance only) is 105 fF in all:
+``layout/comparator.tcl`` draws the cell in Magic from the kit's device generators and wires it on
+metal 1 to metal 3. The rows are, from the bottom:
 
 .. list-table::
    :header-rows: 1
 
-   * - Net
-     - Wiring (fF)
-   * - FN, FP
-     - 14.0 each, 2.0 of it between them
-   * - SN1, SN2
-     - 9.3 each
-   * - OP, ON
-     - 6.6 each
-   * - Q, QB
-     - 5.8, 5.9
-   * - INP, INN
-     - 8.5, 8.2
-   * - CKC
-     - 19.0
+   * - Row (centre height)
+     - Devices, left to right, with centre x
+     - Notes
+   * - Tail and switches (3.30 um)
+     - MS1 -3.00, MT1 0, MS2 3.00
+     - the tail is eight 2 um fingers with gate bars above and below, both on CKC
+   * - Lower pair row (9.00 um)
+     - dummy, M1A -1.535, M2A 1.535, dummy
+     - each half two 3 um fingers with the drain strip in the middle
+   * - Upper pair row (13.30 um)
+     - dummy, M2B -1.535, M1B 1.535, dummy
+     - as the lower row
+   * - Precharge and control pair (19.62 um)
+     - MIPA, MP1 -3.40, MC2 -2.20, MC1 2.20, MP2 3.40, MIPB
+     - one finger a device
+   * - VDDA rail
+     -
+     -
+   * - Second stage and NOR pMOS (25.22 um)
+     - MQ2, MQ1, ML2 -2.60, MT2A -0.50, MT2B 0.50, ML1 2.60, MB1, MB2
+     - one finger a device
+   * - Reset, latch and NOR nMOS (31.22 um)
+     - MQ4, MQ3, ML4 -2.60, MR2 -1.55, MINA, MINB, MR1 1.55, ML3 2.60, MB3, MB4
+     - one finger a device
 
-The extracted wiring adds 0.55 ns to the schematic's decision time at ss_hot. In scratch runs on
-the first drawn cell, FN and FP's wiring alone was worth about 0.36 ns of it. ``signoff run
-signoff/comparator.toml`` holds the drawn cell alone to Magic's and KLayout's DRC, LVS against the
-schematic and the 4 ns decision time at the four corners. A plot of the cell is in
-``doc/comparator_layout.png`` (``make layout-png``).
+The centroids of the matched devices, in x from the cell's axis and in height from its bottom,
+are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Arrangement
+     - Centroids (um)
+     - Current directions
+   * - M1, M2 (input)
+     - cross-quad of two-finger halves, dummies at both ends of both rows
+     - both at (0, 11.15)
+     - matched, each finger pair carries its current both ways
+   * - MT1 (tail)
+     - one eight-finger device on the axis
+     - (0, 3.30)
+     -
+   * - MS1, MS2 (switches)
+     - mirrored single devices
+     - (-3.00, 3.30), (3.00, 3.30)
+     - opposite
+   * - MC1, MC2 (control pair)
+     - mirrored single devices
+     - (2.20, 19.62), (-2.20, 19.62)
+     - opposite
+   * - MR1, MR2 (reset)
+     - mirrored single devices
+     - (1.55, 31.22), (-1.55, 31.22)
+     - opposite
+   * - ML1, ML2 and ML3, ML4 (latch)
+     - mirrored single devices
+     - (±2.60, 25.22) and (±2.60, 31.22)
+     - opposite
+
+The switches, the control pair and the reset and latch pairs are still drawn as mirrored single
+devices, so a gradient across the cell or a source-drain asymmetry reaches them unmatched, and
+random-mismatch runs cannot show it.
+
+Every row is symmetric about the vertical axis with FN and FP, SN1 and SN2, OP and ON exchanged,
+but the cell is not a mirror image as a whole. The two inputs cross over the bottom VSS rail on
+tracks at different heights, and in the output channel Q and QB cross on tracks with different
+neighbours (Q beside the CKB track, QB beside the CKC track). Mirror nets that cross the axis do so
+between tracks of one net over a row that looks the same at both track heights, and every column
+that meets a crossing runs on past both tracks. This is needed because Magic couples a wire to its
+nearest neighbour on the same layer up to 8 um away, and an FN-to-CKC difference of 0.1 fF gives
+about 2 mV of offset. The extracted coupling (``signoff run signoff/comparator.toml``, capacitance
+only) between each mirror pair and the nets around it is:
+
+COUPLING_TABLE
+
+All seven ports are labelled on metal in the top cell. The cell is 13.68 um x 33.52 um (458 um2).
+Its extracted wiring capacitance (capacitance only) is WIRING_TOTAL fF in all.
+``signoff run signoff/comparator.toml`` holds the drawn cell alone to Magic's and KLayout's DRC,
+LVS against the schematic and the 4 ns decision time at the four corners, and plants a missing
+drain via in M1B, which LVS must catch. A plot of the cell is in ``doc/comparator_layout.png``
+(``make layout-png``).
 
 Sampler
 -------

@@ -89,7 +89,7 @@ crossings: views
 # Outside CI, at the two slowest corners.
 comparator-rc: views
 	@mkdir -p build/comparator_rc
-	signoff sim crossings/comparator_rc.toml comparator --corner ss_hot,fs_hot -j 2 --out build/comparator_rc \
+	signoff sim crossings/comparator_rc.toml comparator --corner ss_hot,fs_hot -j 2 --out build/comparator_rc/sim \
 		> build/comparator_rc/run.log 2>&1 || { cat build/comparator_rc/run.log; exit 1; }
 	@grep -E 'decision_ns|energy_fj' build/comparator_rc/run.log
 

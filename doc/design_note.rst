@@ -66,12 +66,12 @@ What changed in the port, and why:
   ±1.2 mV. The reset devices are now low Vt and 2 um wide, and the latch pMOS are weak (1 um), so
   the outputs stay held until one first-stage node has fallen well below the balance point. A
   control pair of 4/0.5 um brought the same failure back at ss_cold, and so did 4.2/0.35 um, so it
-  stays 6/0.5 um. The second-stage tail is 2 um, which took 0.16 ns off the decision at ss_hot and
-  0.11 ns at fs_hot (extracted, capacitance only) while every ±0.02 mV decision kept its sign.
-- **Kickback to the arrays.** The comparator bench drives each input through 1 kOhm into about
-  4 pF of MIM. There the largest move of INP - INN within 5 ns of a decision is 7.6 mV at tt and
-  10.7 mV at ff_hot (extracted, capacitance only), most of which the source takes back. What counts is what a
-  decision leaves on the floating top plates, which the kickback bench measures (below).
+  stays 6/0.5 um. The second-stage tail is 2 um, which took the decision at ss_hot from 1.99 to
+  1.83 ns (extracted, capacitance only) while every ±0.02 mV decision kept its sign.
+- **Kickback to the arrays.** The comparator bench drives each input through 1 kOhm into about 4 pF
+  of MIM. There the largest move of INP - INN within 5 ns of a decision is 7.6 mV at tt and 10.7 mV
+  at ff_hot (extracted, capacitance only), most of which the source takes back. What counts is what
+  a decision leaves on the floating top plates, which the kickback bench measures (below).
 - **Common mode.** The arrays keep the sampled common mode through the conversion. The wake bench
   reads it on the top plates at the end of the first sampling phase after release: 0.877 V at tt,
   0.791 V at ss_cold and ss_hot, and 0.963 V at ff_hot. The comparator bench tests down to
@@ -101,10 +101,15 @@ offset --corner tt --samples 30`` on the same extraction. The schematic figures 
      - 1.57
      - 1.83
      - 1.10
-SCHEMATIC_ROW
+   * - Decision time at ±1.2 mV, worst common mode (ns)
+     - schematic
+     - 0.92
+     - 1.06
+     - 1.34
+     - 0.85
    * - Offset sigma, 30 fixed-seed samples (mV)
      - extracted, capacitance only
-     - OFFSET_FIGURE
+     - 3.45
      -
      -
      -
@@ -128,15 +133,15 @@ SCHEMATIC_ROW
      - 1341
 
 The extracted decision time (capacitance only) meets the 2 ns stretch goal at every locked corner,
-by 0.17 ns at ss_hot, and misses the design aim of 1.8 ns there by 0.03 ns (see the failure
-notes). The offset figure draws the same fixed seeds as every earlier run, but on another
-extracted netlist, so a change against an earlier cell is one more sample of the spread rather
-than a gain or a loss from the layout. Decisions keep their sign at ±0.02 mV at tt, ss_cold,
-ss_hot and ff_hot on the extracted cell (capacitance only), in scratch runs of the comparator bench
-with its input set to ±0.02 mV, so the systematic offset of the drawn cell is below 0.02 mV. The
-input pair's gate capacitance, about 73 fF at most from the oxide, is a large share of the 150 fF
-top-plate budget. The comparator's noise is estimated from .noise for the model (see the model's
-parameters below).
+by 0.17 ns at ss_hot, and misses the design aim of 1.8 ns there by 0.03 ns (see the failure notes).
+The offset figure draws the same fixed seeds as every earlier run, but on another extracted netlist,
+so a change against an earlier cell is one more sample of the spread rather than a gain or a loss
+from the layout. The 30 offsets lie between -7.05 and 7.95 mV. Decisions keep their sign at ±0.02 mV
+at tt, ss_cold, ss_hot and ff_hot on the extracted cell (capacitance only), in scratch runs of the
+comparator bench with its input set to ±0.02 mV, so the systematic offset of the drawn cell is below
+0.02 mV. The input pair's gate capacitance, about 73 fF at most from the oxide, is a large share of
+the 150 fF top-plate budget. The comparator's noise is estimated from .noise for the model (see the
+model's parameters below).
 
 Skew corners and wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -156,7 +161,8 @@ The kickback bench (``bench/kickback.sp``) samples ±1.2 mV and ±50 mV at VDDA/
 samplers onto 1024 unit MIM cells a side, with the converter's 40 fF wiring estimate, and the
 comparator then makes six decisions on the floating plates. The difference left 5 ns before each
 following CKC rise, against the difference sampled, is read from ``signoff sim
-signoff/miniwakeadc.toml kickback`` on the extracted comparator:
+signoff/miniwakeadc.toml kickback`` on the extracted comparator (capacitance only), taken on the
+one-finger cell of the release:
 
 .. list-table::
    :header-rows: 1
@@ -277,10 +283,54 @@ nearest neighbour on the same layer up to 8 um away, and an FN-to-CKC difference
 about 2 mV of offset. The extracted coupling (``signoff run signoff/comparator.toml``, capacitance
 only) between each mirror pair and the nets around it is:
 
-COUPLING_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Wiring (fF)
+     - Between them (aF)
+     - To VSS (aF)
+     - To VDDA (aF)
+     - To CKC (aF)
+     - To CKB (aF)
+   * - FN, FP
+     - 12.97, 12.97
+     - 1168
+     - 1908, 1908
+     - 2640, 2642
+     - 1303, 1303
+     - 725, 725
+   * - SN1, SN2
+     - 9.20, 9.20
+     - 1256
+     - 3701, 3701
+     - 9, 9
+     - 208, 209
+     - 0, 0
+   * - INP, INN
+     - 11.05, 10.76
+     - 2196
+     - 3316, 3023
+     - 93, 93
+     - 612, 611
+     - 0, 0
+   * - OP, ON
+     - 6.49, 6.50
+     - 1328
+     - 1820, 1821
+     - 605, 604
+     - 92, 93
+     - 133, 131
+   * - Q, QB
+     - 5.85, 5.96
+     - 501
+     - 2434, 2502
+     - 388, 302
+     - 90, 270
+     - 186, 33
 
 All seven ports are labelled on metal in the top cell. The cell is 13.68 um x 33.52 um (458 um2).
-Its extracted wiring capacitance (capacitance only) is WIRING_TOTAL fF in all.
+Its extracted wiring capacitance (capacitance only) is 110 fF in all.
 ``signoff run signoff/comparator.toml`` holds the drawn cell alone to Magic's and KLayout's DRC,
 LVS against the schematic and the 4 ns decision time at the four corners, and plants a missing
 drain via in M1B, which LVS must catch. A plot of the cell is in ``doc/comparator_layout.png``
@@ -536,7 +586,8 @@ Crossings
 ~~~~~~~~~
 
 ``make crossings`` (outside CI) runs the comparator and block benches and the DC set at the
-crossing corners of ``crossings/crossings.toml``, with the comparator extracted. Each block bench
+crossing corners of ``crossings/crossings.toml``, with the comparator extracted (capacitance
+only). Each block bench
 was first run at -40 C and 85 C, 1.62 V and 1.98 V on the passive crossings, and every timing or
 settling figure was worse at 1.62 V, so the passive crossings are taken at 1.62 V at both
 temperatures.
@@ -653,7 +704,7 @@ The model (``model/adc_core.sv`` around ``rtl/sar_logic.sv`` itself, joined in
 
 Every bench that runs the model measures its parameters itself, at its own corner, with
 ``bench/model/parameters.tcl`` through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` (comparator
-extracted, the rest schematic). No result is shared between benches.
+extracted with capacitance only, the rest schematic). No result is shared between benches.
 
 .. list-table::
    :header-rows: 1
@@ -796,10 +847,10 @@ first. The figures below come from one run of each on the sources of this releas
   59 dB is met there but not by every draw.
 
 **Ramp run (R10).** ``make ramp`` converts a ±1 V triangle at ±6.6e5 V/s on the whole converter at
-ss_hot (comparator extracted, 12 conversions after the first) and on the model with the same
-input and its own parameters. Every model code is within 1 LSB of the transistor code (mean
-difference 0.17 LSB). With τ(v) set to zero the model misses by up to 3 LSB, so the tracking term
-carries about 2.8 LSB at this slope and is right within the 1 LSB that the run can resolve.
+ss_hot (comparator extracted with capacitance only, 12 conversions after the first) and on the model
+with the same input and its own parameters. Every model code is within 1 LSB of the transistor code
+(mean difference 0.17 LSB). With τ(v) set to zero the model misses by up to 3 LSB, so the tracking
+term carries about 2.8 LSB at this slope and is right within the 1 LSB that the run can resolve.
 
 Logic verification
 ------------------

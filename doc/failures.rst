@@ -229,3 +229,10 @@ Comparator margins
     and the ±0.02 mV decisions kept their sign at every corner. It misses the aim by 0.03 ns at
     ss_hot and 0.003 ns at fs_hot. After three misses this best attempt is kept, and the 2 ns
     stretch goal is met at every locked corner.
+- With the new cell the planted faults read again on the offset bench (``signoff sim
+  signoff/miniwakeadc.toml offset --corner tt --samples 30`` on patched copies, extracted,
+  capacitance only). The input pair at minimum length gives 7.21 mV and is caught. The switches at
+  the symbol's default size give 10.3 mV over 29 samples, and the thirtieth finds no flip within
+  the bench's ±27.5 mV, so the row is reported as not measured. Both fail offset_sigma, but the
+  second no longer through a measured sigma. A wider first pass of the staircase would measure it,
+  at about a third more run time for every offset run, and is not made here.

@@ -152,7 +152,43 @@ with slow pMOS is the slowest case, because the weak second-stage pMOS must pull
 against the low-Vt reset nMOS. ``make comparator-rc`` (outside CI) runs the comparator bench at
 ss_hot and fs_hot on an extraction with wire resistance (``crossings/comparator_rc.toml``).
 
-SKEW_TABLE
+.. list-table:: Comparator at the skew corners and with wire resistance (comparator bench)
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - ss_hot
+     - fs_hot
+     - fs_cold
+     - sf_hot
+     - sf_cold
+   * - Decision time (ns)
+     - extracted, capacitance only
+     - 1.83
+     - 2.00
+     - 1.66
+     - 1.54
+     - 1.42
+   * - Decision time (ns)
+     - extracted with wire resistance
+     - 1.96
+     - 2.16
+     -
+     -
+     -
+   * - Energy of one decision and reset (fJ)
+     - extracted, capacitance only
+     - 689
+     - 934
+     - 656
+     - 662
+     - 483
+
+The capacitance-only figures at the skew corners come from ``make crossings``, and those with wire
+resistance from ``make comparator-rc``. At fs_hot the decision takes 2.0035 ns (capacitance
+only), 0.004 ns over the design aim of 2 ns and inside the specification's 4 ns. Resistance adds
+0.13 ns at ss_hot and 0.16 ns at fs_hot, against 0.15 and 0.17 ns on the one-finger cell of the
+release (1.98 and 2.13 ns at ss_hot, 2.11 and 2.28 ns at fs_hot).
 
 Kickback on the floating top plates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -605,6 +641,10 @@ temperatures.
      - ss, 1.62 V, -40 C and 85 C, low
    * - ff_high_cold, ff_high_hot
      - ff, 1.62 V, -40 C and 85 C, high
+   * - fs_cold, fs_hot
+     - fast nMOS and slow pMOS, 1.62 V, -40 C and 85 C, high
+   * - sf_cold, sf_hot
+     - slow nMOS and fast pMOS, 1.62 V, -40 C and 85 C, high
 
 .. list-table::
    :header-rows: 1
@@ -617,12 +657,12 @@ temperatures.
      - ff_high_cold
      - ff_high_hot
    * - Decision time (ns, 4 at most)
-     - 1.06
-     - 1.70
-     - 1.71
-     - 1.98
-     - 1.39
-     - 1.70
+     - 0.95
+     - 1.61
+     - 1.56
+     - 1.83
+     - 1.32
+     - 1.60
    * - Sampler time constant, weakest input (ns)
      - 5.40
      - 3.91
@@ -667,21 +707,79 @@ temperatures.
      - 87
    * - DC set worst error (LSB, 3 at most)
      - 1.00
-     - 0.57
-     - 0.86
+     - 0.43
+     - 0.43
      - 0.43
      - 0.43
      - 0.43
    * - DC set codes at ±1.1 V
      - 21, 1002
-     - 20, 1003
+     - 19, 1004
      - 20, 1003
      - 21, 1002
      - 27, 996
      - 28, 995
 
-No block stops working and no row of the specification is missed at a crossing, so no crossing is
-kept as a row in CI. The cdac block bench also ran at ss_hot, which ``make blocks`` leaves out:
+At the skew corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fs_hot
+     - fs_cold
+     - sf_hot
+     - sf_cold
+   * - Decision time (ns, 4 at most)
+     - 2.00
+     - 1.66
+     - 1.54
+     - 1.42
+   * - Sampler time constant, weakest input (ns)
+     - 6.92
+     - 7.11
+     - 6.70
+     - 7.55
+   * - Sampler time-constant spread (ns)
+     - 1.12
+     - 1.70
+     - 0.87
+     - 1.05
+   * - Array side (pF)
+     - 4.77
+     - 4.77
+     - 4.77
+     - 4.77
+   * - MSB time constant (ns)
+     - 0.79
+     - 0.93
+     - 0.90
+     - 3.47
+   * - VCM (V)
+     - 0.805
+     - 0.805
+     - 0.805
+     - 0.804
+   * - VCM time constant (ns)
+     - 84
+     - 79
+     - 84
+     - 79
+   * - DC set worst error (LSB, 3 at most)
+     - 0.43
+     - 0.43
+     - 0.43
+     - 0.57
+   * - DC set codes at ±1.1 V
+     - 28, 995
+     - 28, 995
+     - 28, 995
+     - 25, 998
+
+The figures come from one run of ``make crossings`` on the drawn comparator with the second-stage
+tail of 2 um. No block stops working, and the only row missed at a crossing is the comparator's
+2 ns stretch goal, at fs_hot by 0.004 ns, so no crossing is kept as a row in CI. The array's MSB time constant at sf_cold (3.47 ns) is the largest of every crossing and
+close to the 3.5 ns budget of the drawn arrays, because the drivers' nMOS are slow and cold there. The cdac block bench also ran at ss_hot, which ``make blocks`` leaves out:
 4.77 pF a side and an MSB time constant of 0.90 ns. The sampler's settling error at 375 ns is
 below the simulator's resolution at every crossing.
 

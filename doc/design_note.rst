@@ -777,8 +777,13 @@ At the skew corners:
      - 25, 998
 
 The figures come from one run of ``make crossings`` on the drawn comparator with the second-stage
-tail of 2 um. No block stops working, and the only row missed at a crossing is the comparator's
-2 ns stretch goal, at fs_hot by 0.004 ns, so no crossing is kept as a row in CI. The array's MSB time constant at sf_cold (3.47 ns) is the largest of every crossing and
+tail of 2 um. The run ended in error. At ss_low_cold and fs_hot the DC set bench converted its
+seven levels (the codes above are from its log), but then stopped while it measured the model's
+parameters: at ss_low_cold the offset staircase read high from its first level, so the
+comparator's offset there lies below the staircase's start, and at fs_hot TOPP - TOPN still moved
+by 0.19 mV in the 10 ns before a reading of the arrays bench. The DC and model rows are therefore
+not measured at those two corners. Otherwise the only row missed at a crossing is the comparator's
+2 ns stretch goal, at fs_hot by 0.004 ns. The array's MSB time constant at sf_cold (3.47 ns) is the largest of every crossing and
 close to the 3.5 ns budget of the drawn arrays, because the drivers' nMOS are slow and cold there. The cdac block bench also ran at ss_hot, which ``make blocks`` leaves out:
 4.77 pF a side and an MSB time constant of 0.90 ns. The sampler's settling error at 375 ns is
 below the simulator's resolution at every crossing.

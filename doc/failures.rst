@@ -236,3 +236,8 @@ Comparator margins
   the bench's ±27.5 mV, so the row is reported as not measured. Both fail offset_sigma, but the
   second no longer through a measured sigma. A wider first pass of the staircase would measure it,
   at about a third more run time for every offset run, and is not made here.
+- The first ``make crossings`` on the new cell ended in error. The DC set bench gave its codes at
+  every crossing but stopped in the model's parameter stage at ss_low_cold (the offset staircase
+  read high from its first level) and at fs_hot (TOPP - TOPN still moved by 0.19 mV in the 10 ns
+  before a reading). Neither is fixed yet. The first needs the staircase to start lower, and the
+  second a longer settling time or a looser settling check at that corner.

@@ -240,4 +240,4 @@ Comparator margins
   every crossing but stopped in the model's parameter stage at ss_low_cold (the offset staircase
   read high from its first level) and at fs_hot (TOPP - TOPN still moved by 0.19 mV in the 10 ns
   before a reading). Neither is fixed yet. The first needs the staircase to start lower, and the
-  second a longer settling time or a looser settling check at that corner.
+  second a longer settling time before the readings at that corner.

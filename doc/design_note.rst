@@ -1293,8 +1293,29 @@ the arrays settle in the half cycle less 3 ns, and CMP 5 ns from the CKC pin (th
 time and 1 ns of latch load and wiring). PD and RST_N are bounded to 5 ns, with no removal check
 on the asynchronous set of the synchroniser.
 
-The flow bench (``bench/flow.tcl``) runs the flow in its own folder, times the routed netlist with
-its OpenRCX parasitics in OpenSTA at each corner alone, and counts the router's violations. The
+The flow bench (``bench/flow.tcl``) runs the flow in its own folder, times setup and hold on the
+routed netlist with its OpenRCX parasitics in OpenSTA at each corner alone, and counts the
+router's violations, the detailed router's antenna violations and the errors of the kit's KLayout
+deck (front and back end, one thread) on the final GDS. A missing report stops the bench.
+
+Timing treats PD and RST_N as synchronous, so it cannot see whether the release synchroniser is
+there. The bench therefore checks the routed netlist's structure with OpenSTA's fan-in: every frame
+register's set or reset must trace to the second synchroniser flop alone, that flop's D to the
+first, and PD and RST_N must reach the set pins of both. The DOUT register is cleared by RST_N
+alone, by design. The planted pd_synchroniser_removed drops the synchroniser and moves the idle
+phase from 14 to 12, so every edge count of the logic bench still holds, and only this check
+catches it (20 faults against none).
+
+CKC is the inverted clock gated by the enable register in one kit gate (a nor2 of CLK and the
+inverted enable). The bench finds that gate by walking back from the CKC pin and prints the
+enable's margin at both corners: its earliest change after the latest rise of the gate's clock
+input, and its latest change before that input falls half a period later. The first is the one
+that binds (0.98 ns slow, 0.33 ns fast), and it comes from the clock tree's delay to the gate
+against the enable register's clock-to-output. A kit clock-gating cell would remove the margin's
+dependence on the tree, but it would also put a kit cell into the RTL that runs in every
+co-simulation, so the margin is held by a row instead.
+
+The
 logic power is an estimate: the routed netlist is simulated in Icarus under the logic bench's own
 testbench with the kit's functional cell models, and OpenSTA reads that activity at the typical
 Liberty corner. An RTL dump could not be used, because OpenSTA matched only its ports (37 of 667

@@ -588,15 +588,17 @@ proc modelparameters::comparator_deck {context name title differences stop step 
 
 # OFFSET
 # A staircase of the input difference, one level a cycle, in four passes of 5, 0.5, 0.1 and
-# 0.01 mV. Each pass starts one of its own steps below the last level that read low in the pass
-# before. The first cycle of a pass repeats its first level and is not read, because the first
-# decision after the operating point starts from other internal node voltages.
+# 0.01 mV. Each pass spans two steps of the pass before, from one of those steps below the last
+# level that read low there. A pass that started just below that level read high from its first
+# level at ss_cold, because a fresh run's flip can lie tens of microvolts from the last one's. The
+# first cycle of a pass repeats its first level and is not read, because the first decision after
+# the operating point starts from other internal node voltages.
 proc modelparameters::offset {context} {
     variable period
     set vdd [dict get $context vdd]
     set start -27.5e-3
     set pass 0
-    foreach step {5e-3 0.5e-3 0.1e-3 0.01e-3} count {12 12 7 12} next {0.5e-3 0.1e-3 0.01e-3 0} {
+    foreach step {5e-3 0.5e-3 0.1e-3 0.01e-3} count {12 23 13 23} next {5e-3 0.5e-3 0.1e-3 0} {
         incr pass
         set levels [lmap index [lsearch -all [lrepeat $count x] x] {expr {$start + $index * $step}}]
         set differences [linsert $levels 0 [lindex $levels 0]]

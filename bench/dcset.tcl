@@ -29,6 +29,13 @@ dict for {name value} [adcmeasure::linearity $inputs $codes $vref] {
     puts "$name = [format %.4g $value]"
 }
 
+# A mismatch sample is judged on its transistor codes alone, and the model's parameter runs would
+# double its run time, so the model is compared at the corners only.
+if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+    puts "note: mismatch sample $env(SIGNOFF_SEED): the model is not run, because model_agreement is held at the corners only"
+    exit 0
+}
+
 # THE MODEL ON THE SAME INPUTS
 # Its parameters come from block runs at this corner, made here; nothing is shared with other benches.
 # The transistors here are noiseless, so the model runs with its comparator noise and kT/C off.

@@ -5,8 +5,9 @@ comparator input-referred offset from a differential staircase at mid-supply
 * steps each start one of their own steps below the last low level of the pass before, so that a
 * tie at exactly that level cannot hide the flip. The first cycle of a pass repeats its first level
 * and is not read, because the first decision after the operating point starts from other internal
-* node voltages than the periodic state.
-.param vstart = -27.5m
+* node voltages than the periodic state. The first pass spans ±42.5 mV, because a sample of a
+* comparator with undersized switches lay beyond ±27.5 mV and gave no flip at all.
+.param vstart = -42.5m
 .param vstep = 5m
 .param period = 62.5n
 .param first = 40n
@@ -43,12 +44,15 @@ xff 0 q 0 0 vddd vddd qff sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save v(q) v(vdda)
-set start = -27.5e-3
+set start = -42.5e-3
 set failed = 0
 
 foreach stepv 5e-3 0.5e-3 0.1e-3
   if $failed = 0
     let levels = 12
+    if $stepv = 5e-3
+      let levels = 18
+    end
     if $stepv = 0.1e-3
       let levels = 7
     end

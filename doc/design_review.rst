@@ -3,10 +3,14 @@ Design review
 
 The plan was read against the specification twice before design work, by reading and hand
 calculation only. The first cut was then read as built (R13 to R16), and the work on corners,
-layout, model and flow once more before it started (R17 to R21). Each finding below gives the
+layout, model and flow once more before it started (R17 to R21). The release 2a80e62 was read as
+built (R22 to R32), and the plan for the drawn arrays before they were drawn (R33, R34 and R37; R35
+and R36 belong to the bootstrapped sampler, which is not built yet). Each finding below gives the
 failing case, its severity, the fix taken into the design, and the test or run that shows the fix.
 "Now" marks a test or run that exists today, in CI unless it says otherwise, and the figures of the
-runs outside CI are recorded in the design note. Every finding now has its test or run.
+runs outside CI are recorded in the design note. Every finding has its test or run except the
+transistor sine of R29, which comes with the sampler work, and R24 is only partly drawn (see the
+pending list).
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +173,125 @@ runs outside CI are recorded in the design note. Every finding now has its test 
        2.38% a 1.2 um unit, not 0.35% (a scratch run of 200 units gave 2.44%).
      - Now, outside CI: make records, INL and DNL over five draws at tt and ss_hot, recorded in the
        design note.
+
+   * - R22
+     - The stretch decision time was met at ss_hot by 0.02 ns on capacitance-only extraction
+       (1.98 ns) and missed with wire resistance (2.13 ns), because every device was one finger and
+       CKC reached the 16 um tail through about 1.5 kOhm of poly.
+     - stretch margin
+     - The tail in eight fingers with its gate contacted at both ends, the input-pair and
+       control-pair halves in fingers with gate bars at both ends, the cross-quad kept, and a
+       second-stage tail of 2 um.
+     - Now: the comparator configuration at every corner, 1.83 ns at ss_hot (capacitance only). Now,
+       outside CI: make comparator-rc at ss_hot and fs_hot, recorded in the design note.
+   * - R23
+     - Fast nMOS with slow pMOS at 1.62 V and 85 C gave 2.11 ns, and the crossings held only ss and
+       ff.
+     - unrun corner
+     - fs and sf corners, hot and cold, at 1.62 V in crossings/crossings.toml.
+     - Now, outside CI: make crossings, recorded in the design note; 2.003 ns at fs_hot (capacitance
+       only), against an aim of 2 ns, stands on the pending list.
+   * - R24
+     - The switches, the control pair, the reset and latch pairs were mirrored single devices with
+       opposite current directions and no dummies.
+     - systematic offset
+     - Halves in ABBA or a cross-quad with end dummies and matched current directions. Partly
+       done: the input pair keeps its cross-quad, now in fingers, and the tail is in eight fingers.
+       The switches, the control pair and the reset and latch pairs are still mirrored single
+       devices with opposite current directions.
+     - Now: LVS in the comparator configuration, the ±0.02 mV sign check at the four locked corners
+       (scratch runs), and each pair's centroid in the design note. The rest of the fix stands on
+       the pending list.
+   * - R25
+     - The note called the cell a mirror image, but the output channel and the input crossing are
+       not mirrored.
+     - wrong statement
+     - The statement is corrected and the extracted couplings are tabled. Every extracted figure
+       in the README, datasheet and design note says "capacitance only".
+     - Now: the coupling table in the design note.
+   * - R26
+     - Without the release synchroniser, or with one flop of it, and with the idle phase moved so
+       that the edge counts match, the SAR logic passes the logic bench, the reset test and the
+       flow, because the constraints treat PD and RST_N as synchronous.
+     - unguarded circuit
+     - A structural check of the routed netlist in the flow bench, with OpenSTA's fan-in: every
+       frame register's set or reset comes from the second synchroniser flop alone, that flop's D
+       from the first, and PD and RST_N reach the set pins of both.
+     - Now: flow_synchroniser (18 frame registers, no fault) in CI, and the planted
+       pd_synchroniser_removed, caught with 20 faults.
+   * - R27
+     - The flow bench read only the router's DRC. Antenna counts and a KLayout DRC of the final GDS
+       were never read, the CKC gate's enable was untimed, setup was timed only at the slow corner
+       and hold only at the fast one.
+     - unread reports
+     - The bench reads the detailed router's antenna counts and runs the kit's KLayout deck on the
+       final GDS, and fails where a report is missing. It times setup and hold at both corners and
+       finds the CKC gate by walking back from the pin, then prints the enable's margin against
+       the gate's clock input at both corners.
+     - Now: flow_antennas, flow_klayout_drc, flow_setup_slack_fast, flow_hold_slack_slow,
+       ckc_enable_margin_slow and ckc_enable_margin_fast in CI (margins 0.98 and 0.33 ns).
+   * - R28
+     - The datasheet gave no clock-to-output for DOUT and EOC, no shortest PD or RST_N pulse, and
+       no word on a release in the synchroniser's recovery window or on an EOC cut short by PD.
+     - datasheet gap
+     - A logic timing table in the datasheet from the flow's two corners, with those cases.
+     - Now: the flow bench prints clock to DOUT and EOC at both corners in CI.
+   * - R29
+     - The model's sampler had one gain taken at ±1 V, but the samplers hold 1.0147 of the input at
+       ±0.1 V and 1.0118 at ±1.1 V (tt), an S-shaped static error of ±0.3 LSB.
+     - model untrue of the converter
+     - An odd gain table g(Δ) at six levels from ±0.1 to ±1.1 V, measured in the arrays' run at the
+       bench's corner, which the model interpolates.
+     - Now: model_agreement at every corner in CI with the table printed by dcset and model. The
+       transistor sine against the noise-off model is not built yet. It comes with the sampler
+       work, once the samplers are final.
+   * - R30
+     - model_agreement ran the model with noise on against noiseless transistors, and model_sndr
+       was one seed, on which the 59 dB stretch was called met.
+     - one noise draw
+     - Agreement with comparator noise and kT/C off. model_sndr is the mean of seeds 1 to 8,
+       printed with its lowest and highest seed and the noise-off figure.
+     - Now: model_agreement and model_sndr in CI. The stretch is missed on the mean and stands on
+       the pending list.
+   * - R31
+     - The .noise window ended while FN - FP still integrated the input, so the note's "on the low
+       side" had no support, and the printed figure did not say estimate.
+     - unsupported estimate
+     - A second estimate over a window that runs into regeneration. Both are printed with names
+       that say estimate, the model takes the larger, and the note is corrected.
+     - Now: the model bench's noise_estimate_mv and noise_estimate_regeneration_mv in CI.
+   * - R32
+     - The late-decision rule never fired, because it needed an input below about 1e-73 V and its
+       half cycle was a constant.
+     - dead model path
+     - A transistor run of a balanced input showed the slowest decision at 2.53 ns (schematic) and
+       2.94 ns (extracted, capacitance only) at ss_hot, far inside the 31 ns half cycle. The rule
+       is dropped, and at a difference of exactly zero CMP keeps its state, as in the schematic.
+     - Now, outside CI: the balanced bench in make records, recorded in the design note.
+   * - R33
+     - The kit's MIM generator raises any side under 2.0 um to 2.0 um, and separate bottom plates
+       need a 2.68 um pitch, so the arrays were larger than the area budget.
+     - blocks the array's layout and the area budget
+     - layout/cdac.tcl paints its own 1.2 um tile, with the pitch fixed by a DRC-clean pair. The
+       largest bits take whole columns on shared met3 strips at 2.04 um along a plate.
+     - Now: signoff/cdac.toml, DRC (Magic and KLayout) and LVS at W = L = 1.2 in CI. One side is
+       9,375 um2, both 18,750 um2.
+   * - R34
+     - The 150 fF top-plate budget had been given to the array alone. At 209 fF the gain at ff_hot
+       reaches 1.10 and ±1.1 V clips.
+     - risks the DC set at ff_hot
+     - 150 fF in all: array 85 fF, wiring between blocks 20 fF, sampler and comparator 45 fF. Rows
+       of the project hold the end codes within 1 and 1022 at ff_hot.
+     - Now: the cdac bench prints the top plate's extracted wiring (53.6 fF, capacitance only), and
+       dc_end_code_low and dc_end_code_high in CI.
+   * - R37
+     - An array slip that the script's own count assertion sees stops the build, which is not a
+       catch.
+     - breaks planted faults
+     - The array slip goes in the wiring: the metal4 straps over the bit-8 columns drawn as wide
+       as the plates under them, which changes no device or net.
+     - Now: array_strap_over_plates in signoff/cdac.toml, caught by bit_weight_error alone. The
+       sampler's share of this finding comes with the drawn sampler.
 
 The review also checked these and found them sound: the arrays hold the sampled common mode through
 every trial, the top plates stay between the two inputs, CKC gating is glitch-free, the switches

@@ -288,3 +288,21 @@ Comparator margins
   read high from its first level) and at fs_hot (TOPP - TOPN still moved by 0.19 mV in the 10 ns
   before a reading). Neither is fixed yet. The first needs the staircase to start lower, and the
   second a longer settling time before the readings at that corner.
+
+Converter with the drawn arrays
+-------------------------------
+
+- The first whole run with the new comparator and the extracted arrays stopped the DC set at
+  ss_cold in the model's offset search. Its fourth pass started 0.01 mV below the last level that
+  had read low in the third and read high from its first level, because a fresh run's flip lay a
+  few tens of microvolts from the one before. Every pass now spans two steps of the pass before,
+  from one of those steps below the last low level, and the search gives +0.005 mV at ss_cold.
+- In the same run the planted switches_default_size was not caught. One of its 30 samples lay
+  beyond the offset bench's ±27.5 mV first pass and gave no value, and signoff counts a fault as
+  caught only where the row goes from pass to fail. The first pass now spans ±42.5 mV.
+- The model's parameter decks carried their own copy of the converter's estimated top-plate
+  wiring, and kept 40 fF when the converter went to 20 fF with the drawn arrays. The decks now read
+  every wire load from spice/adc_analog.spice.
+- The DC set with the extracted arrays and the model's new parameter runs took about 17 minutes a
+  corner in a loaded run, and the whole CI run 47 minutes. A mismatch sample of the DC set is
+  judged on its transistor codes alone, so it no longer runs the model.

@@ -75,18 +75,22 @@ transistors.
 repository. It runs the project's benches at every corner, holds each figure to the specification's
 limits in `signoff/miniwakeadc.limits.toml` (a locked copy that is never edited), and plants the
 faults listed in the configurations. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. CI runs two configurations:
+off. CI runs three configurations:
 
 - `signoff/comparator.toml` holds the drawn comparator to Magic's and KLayout's DRC, LVS against
   its schematic, and its decision time on the extracted netlist. A missing via in the layout script
   is planted there and caught by LVS. It ends SIGNOFF PASS.
-- `signoff/miniwakeadc.toml` holds the whole converter to the specification's rows. Every row is
-  met. It ends SIGNOFF OPEN, because the planted fault of an input pair at minimum length is not
-  caught: at this pair's width the slip leaves the offset sigma at 5.78 mV, inside the limit. It
-  stays planted and listed in `signoff/pending`. The other planted faults are caught: the switches
-  under the input pair left at the symbol's default size by the offset row (9.57 mV), the
-  sampler's pMOS drawn 3.5 um long by the model's SNDR at ss_hot (53.78 dB), and a power-down
-  synchroniser clocked like an ordinary one by the logic bench.
+- `signoff/cdac.toml` holds one drawn capacitor array to the same DRC and LVS, and its worst
+  bit-weight error on the extracted cell to 0.5 LSB. Metal4 straps drawn as wide as the plates
+  under them over the bit-8 columns are planted there and caught by that row alone, because they
+  change no device or net. It ends SIGNOFF PASS.
+- `signoff/miniwakeadc.toml` holds the whole converter to the specification's rows and the
+  project's own. @VERDICT@
+
+`signoff/pending` is the one list of what is not met. It holds the model's missed SNDR stretch,
+the comparator's decision-time aims, the array's MSB time constant against its budget, the pairs of
+the comparator not yet drawn as matched halves, the two crossing corners where the DC set's
+parameter run stops, and the CI run time.
 
 ## Use
 
@@ -95,14 +99,17 @@ make        # netlists, logic, the comparator's layout, and the DC set once at t
 make test   # the measurement and logic tests, then signoff run on both configurations
 ```
 
-`make layout` draws the comparator into build/layout/comparator.gds and `make layout-png` renders
-doc/comparator_layout.png. `make records` runs the model's long spectra at every corner and its
-INL and DNL over drawn unit capacitors, `make ramp` runs the whole converter against the model on
-ramps at ss_hot, and `make plots` turns them, with a wake-up run, into the datasheet's plots
-(it installs matplotlib from PyPI into build/venv). `make flow` runs the OpenROAD flow alone. `make blocks` runs the block benches of the sampler, the arrays and the
-divider, and `make crossings` runs the comparator, the block benches and the DC set at the
-crossing corners of `crossings/crossings.toml`. Their figures are in the design note, and neither
-runs in CI. CI runs `.ci/run`, which checks the tools and calls `make test`.
+`make layout` draws the comparator and one capacitor array into build/layout/ and `make layout-png`
+renders doc/comparator_layout.png and doc/cdac_layout.png. `make records` runs the model's long
+spectra at every corner, its INL and DNL over drawn unit capacitors and a balanced-input comparator
+run, `make ramp` runs the whole converter against the model on ramps at ss_hot, and `make plots`
+turns them, with a wake-up run, into the datasheet's plots (it installs matplotlib from PyPI into
+build/venv). `make flow` runs the OpenROAD flow alone. `make blocks` runs the block benches of the
+sampler, the arrays and the divider, `make crossings` runs the comparator, the block benches and
+the DC set at the crossing corners of `crossings/crossings.toml`, skew corners included, and `make
+comparator-rc` runs the comparator bench on a resistance-and-capacitance extraction at ss_hot and
+fs_hot. Their figures are in the design note, and none of them runs in CI. CI runs `.ci/run`,
+which checks the tools and calls `make test`.
 
 ## Ports
 
@@ -148,15 +155,15 @@ records` takes about 6 minutes with four jobs and `make ramp` about 4 minutes.
 | xschem/ | leaf schematics and symbols (comparator, sampler, cdac, cmdiv) |
 | spice/ | the analog core that joins the leaves, with estimated wire loads |
 | rtl/ | SAR logic |
-| layout/ | the Magic script that draws the comparator |
+| layout/ | the Magic scripts that draw the comparator and the capacitor array |
 | bench/ | ngspice decks, the command benches (DC set, model, logic, flow, ramp), the model's parameter runs and the shared bench netlists |
 | model/ | the real-number model of the analog core, around rtl/sar_logic.sv |
 | flow/ | the OpenROAD flow script, its settings and constraints |
 | records/ | the configuration of the records too long for CI, used by `make records` and `make ramp` |
 | tools/ | Tcl measurements, the array's schematic generator and the plot generators |
-| tests/ | tests of the measurements and the logic read, their cases, and the planted faults |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| crossings/ | the configuration of the crossing corners, used only by `make crossings` |
+| tests/ | tests of the measurements, the model's parameter arithmetic and the logic read, their cases, and the planted faults |
+| signoff/ | the three sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configurations of the crossing corners and of the comparator's resistance extraction, used only by `make crossings` and `make comparator-rc` |
 | doc/ | datasheet, design note, design review, design failures, plots |
 
 Every tool that the specification names is on the machine image, so none was replaced.

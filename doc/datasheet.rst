@@ -358,7 +358,9 @@ ideal 10-bit quantiser at -1 dBFS, and the drawn units cost another 0.4 to 1.5 d
 Area
 ----
 
-Only the comparator is drawn in this release. The rest is an estimate.
+The comparator and the capacitor arrays are drawn. The divider, the samplers and the wiring
+between blocks are estimates until the macro is drawn. The drawn areas are those of
+``signoff run`` on each cell's configuration in the clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
@@ -367,23 +369,23 @@ Only the comparator is drawn in this release. The rest is an estimate.
      - Area (um²)
      - Basis
    * - Comparator with SR latch
-     - 462
-     - drawn (10.80 um x 42.82 um)
-   * - Two capacitor arrays, 2048 units
-     - 8,500 to 11,800
-     - estimate: 1.2 um units at a pitch of 2.04 um (the kit's 0.84 um capm spacing) to 2.4 um
-       (1.2 um between separate bottom plates)
+     - 458
+     - drawn (13.68 um x 33.52 um)
+   * - Two capacitor arrays with their bit drivers, 2048 units and a ring of dummy units
+     - 18,749
+     - drawn, 9,375 a side (91.88 um x 102.03 um), of which the array and its ring take 91.88 um x
+       78.72 um
    * - Divider
      - about 700
      - estimate: four 11 um x 11 um MIM capacitors and eight res_high_po_0p35 segments of 10.3 um
-   * - Samplers and array drivers
-     - about 300
+   * - Samplers
+     - about 100
      - estimate from the device sizes
    * - SAR logic
      - 3,844
-     - routed block from the flow bench (62 um x 62 um, 211 cells)
+     - routed block from the flow bench (62 um x 62 um, 257 cells with taps)
    * - Total
-     - about 14,000 to 17,000
+     - about 23,900
      - before routing between blocks and guard rings
 
 Plots
@@ -408,3 +410,7 @@ a wake-up run of the wake bench at ss_cold.
 .. figure:: comparator_layout.png
 
    Comparator layout (``make layout-png``).
+
+.. figure:: cdac_layout.png
+
+   One capacitor array with its drivers along the bottom edge (``make layout-png``).

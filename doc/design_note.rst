@@ -728,16 +728,23 @@ loads VCM with 2 pF, its outputs are clamped between VSS and VDDA, and it feeds 
 1 kOhm.
 
 - **DC set.** Seven inputs from -1.1 V to +1.1 V, one conversion each after one that is discarded.
-  The worst distance from the best-fit line is 0.71 LSB (tt and ss_cold). The gain error is +2.8%
-  to +5.5%, which is the array attenuation, and the offset is 0.07 LSB. The end codes are 17 and
-  1006 at ff_hot, where the arrays are smallest.
+  The worst distance from the best-fit line is 0.71 LSB (tt), 0.57 LSB (ss_cold), 0.46 LSB
+  (ss_hot) and 0.61 LSB (ff_hot), with the comparator and the arrays extracted (capacitance only).
+  The gain error is +3.4% to +6.2%, which is the array attenuation and the samplers' gain, and the
+  offset -0.07 to -0.21 LSB. The end codes are 13 and 1009 at ff_hot, where the arrays are
+  smallest. With the arrays as schematics and 40 fF of estimated wiring on each top plate (release
+  2a80e62), the gain error was +2.8% to +5.5% and the end codes at ff_hot 17 and 1006. The drawn
+  arrays carry 53.6 fF of their own top-plate wiring (capacitance only) and 20 fF stays estimated
+  for the wiring between blocks, so the top plate carries more than before and α is lower.
 - **Wake-up.** The converter runs one frame, PD rises in the middle of a conversion and is held for
   1.75 us, long enough for VCM to fall to ground, and then PD is released 4 ns after a clock edge
   with +0.9 V at the input. The first conversion after release is already within 3 LSB of the third
   at every corner, so the wake-up time is that of the first EOC, 1.18 us.
-- **Power-down.** With ±1.1 V held at the input the analog supplies draw 0.114 uA at ff_hot. No
+- **Power-down.** With ±1.1 V held at the input the analog supplies draw 0.151 uA at ff_hot. No
   input or top plate goes below -0.001 V once the first sample has been taken.
-- **Active current.** 27.6 uA at tt, of which the divider takes about 20 uA.
+- **Active current.** 28.9 uA at tt, of which the divider takes about 20 uA.
+
+These figures come from ``signoff run signoff/miniwakeadc.toml`` in the clean-clone CI run.
 
 The co-simulated logic has no outputs at the operating point, so every drive line starts low there.
 The power-down and wake benches therefore start with the converter active, and the lowest input
@@ -747,9 +754,10 @@ DC set under mismatch
 ~~~~~~~~~~~~~~~~~~~~~
 
 The row dc_linearity_mismatch converts the DC set at tt with fixed-seed mismatch on every device
-of the converter, seeds 1 to 5. The kit draws each MIM unit on its own (2.4% a unit, see the
-model's records below), so the arrays, samplers and comparator all carry their own mismatch. Every sample meets the 3 LSB
-limit.
+of the converter, seeds 1 to 5, with the comparator and the arrays extracted (capacitance only).
+The kit draws each MIM unit on its own (2.4% a unit, see the model's records below), so the
+arrays, samplers and comparator all carry their own mismatch. Every sample meets the 3 LSB limit.
+A mismatch sample is judged on its transistor codes alone and does not run the model.
 
 .. list-table::
    :header-rows: 1
@@ -761,39 +769,39 @@ limit.
      - Codes at ±1.1 V
    * - no mismatch
      - 0.71
-     - 4.099
+     - 4.738
      - -0.07
-     - 23, 1000
+     - 20, 1003
    * - 1
-     - 0.71
-     - 4.099
-     - 1.07
-     - 24, 1001
+     - 0.43
+     - 4.693
+     - -0.50
+     - 20, 1002
    * - 2
-     - 0.46
-     - 4.076
-     - 0.79
-     - 24, 1001
+     - 0.71
+     - 4.738
+     - 0.07
+     - 20, 1003
    * - 3
      - 0.71
-     - 4.099
-     - -0.93
-     - 22, 999
+     - 4.738
+     - 0.07
+     - 20, 1003
    * - 4
      - 0.71
-     - 4.099
-     - 0.93
-     - 24, 1001
+     - 4.738
+     - -1.93
+     - 18, 1001
    * - 5
-     - 0.46
-     - 4.076
-     - 1.21
-     - 24, 1001
+     - 0.54
+     - 4.761
+     - 2.64
+     - 23, 1006
 
-Across the five samples the offset has a mean of +0.61 LSB and a sigma of 0.88 LSB (-0.93 to
-+1.21), close to the comparator's 2.39 mV (1.02 LSB) of offset sigma. The gain error has a sigma
-of 0.013% (4.076% to 4.099%), so the units' mismatch moves the slope by less than the DC set can
-resolve.
+Across the five samples the offset has a mean of +0.07 LSB and a sigma of 1.65 LSB (-1.93 to
++2.64), close to the comparator's 3.45 mV (1.47 LSB) of offset sigma. The gain error spreads over
+0.07% (4.693% to 4.761%), so the units' mismatch moves the slope by less than a code over the
+range.
 
 Crossings
 ~~~~~~~~~

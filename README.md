@@ -23,49 +23,67 @@ SystemVerilog on sky130_fd_sc_hd.
 
 ## Results
 
-Every figure below comes from `signoff run` on `signoff/miniwakeadc.toml`, the run that `make test`
-makes, with ngspice at reltol 1e-4, unless the row names another run. The comparator is simulated
-from its extracted layout (Magic, capacitance only) in every bench that holds it. The samplers,
-arrays and divider are schematics with junction areas and estimated wire loads. The SAR logic
-runs as RTL inside ngspice in every whole-converter bench. Corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C, passives high), ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C,
-passives low).
+Every figure below comes from `signoff run` in the clean-clone CI run (`make test`), with ngspice
+at reltol 1e-4, unless the row names another run. The comparator and the capacitor arrays are
+simulated from their extracted layouts (Magic, capacitance only) in every bench that holds them.
+The samplers and the divider are schematics with junction areas, and the wiring between blocks is
+an estimated load (20 fF on each top plate). The SAR logic runs as RTL inside ngspice in every
+whole-converter bench. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high),
+ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C, passives low). "Release" rows are
+the same benches in the CI run of release 2a80e62, with the arrays as schematics and 40 fF of
+estimated wiring on each top plate, and the comparator as drawn then.
 
 | Row | Source | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| DC set, worst distance from best-fit line (LSB) | schematic, comparator extracted | 3 | 0.71 | 0.71 | 0.61 | 0.57 | met |
-| DC set, gain error (%) | schematic, comparator extracted | reported | 4.10 | 3.00 | 2.80 | 5.47 | |
-| DC set, offset (LSB) | schematic, comparator extracted | reported | -0.07 | 0.07 | -0.07 | -0.07 | |
-| DC set, codes at -1.1 V and +1.1 V | schematic, comparator extracted | within 1 and 1022 | 23, 1000 | 28, 995 | 29, 994 | 17, 1006 | |
-| DC set under mismatch, worst of 5 fixed-seed samples (LSB) | schematic, comparator extracted | 3 | 0.71 | | | | met |
-| Comparator decision time at ±1.2 mV (ns) | extracted | 4 | 1.33 | 1.71 | 1.98 | 1.18 | met |
-| Comparator decision time at ±1.2 mV (ns) | schematic | 4 | 0.98 | 1.16 | 1.43 | 0.90 | |
-| Comparator decision time, stretch (ns) | extracted | 2 | 1.33 | 1.71 | 1.98 | 1.18 | met |
-| Comparator offset sigma, 30 samples (mV) | extracted | 6 | 2.39 | | | | met |
-| Comparator offset sigma, 30 samples (mV) | schematic | 6 | 3.34 | | | | |
-| Wake-up, PD release to a code within 3 LSB (us) | schematic, comparator extracted | 2 | 1.18 | 1.18 | 1.18 | 1.18 | met |
-| Power-down current, VDDA + VREF (uA) | schematic, comparator extracted | 1 | | | | 0.114 | met |
-| Active current at 1 MS/s, VDDA + VREF (uA) | schematic, comparator extracted | 120 | 27.6 | | | | met |
-| Model SNDR, -1 dBFS near fs/10, 1024 conversions (dB) | model | 56 | | | 59.42 | | met |
-| Model SNDR, stretch (dB) | model | 59 | | | 59.42 | | met |
-| Model against transistors on the DC set, mean code difference (LSB) | model | 1 | 0.43 | 0.57 | 0.29 | 0.43 | met |
+| DC set, worst distance from best-fit line (LSB) | comparator and arrays extracted (capacitance only) | 3 | 0.71 | 0.57 | 0.46 | 0.61 | met |
+| DC set, worst distance from best-fit line (LSB) | release: arrays schematic | 3 | 0.71 | 0.71 | 0.61 | 0.57 | |
+| DC set, gain error (%) | comparator and arrays extracted (capacitance only) | reported | 4.74 | 3.55 | 3.44 | 6.18 | |
+| DC set, gain error (%) | release: arrays schematic | reported | 4.10 | 3.00 | 2.80 | 5.47 | |
+| DC set, offset (LSB) | comparator and arrays extracted (capacitance only) | reported | -0.07 | -0.07 | -0.21 | -0.21 | |
+| DC set, codes at -1.1 V and +1.1 V | comparator and arrays extracted (capacitance only) | within 1 and 1022 at ff_hot | 20, 1003 | 25, 998 | 26, 997 | 13, 1009 | met |
+| DC set, codes at -1.1 V and +1.1 V | release: arrays schematic | | 23, 1000 | 28, 995 | 29, 994 | 17, 1006 | |
+| DC set under mismatch, worst of 5 fixed-seed samples (LSB) | comparator and arrays extracted (capacitance only) | 3 | 0.71 | | | | met |
+| Array attenuation α, the model's parameter run | comparator and arrays extracted (capacitance only) | reported | 0.9717 | 0.9772 | 0.9771 | 0.9644 | |
+| Array bit-weight error, worst bit (LSB) | array extracted alone (capacitance only) | 0.5 | 0.112 | 0.089 | 0.089 | 0.143 | met |
+| Array top-plate wiring to every net but its bottom plates (fF) | array extracted alone (capacitance only) | budget 85 | 53.6 | 53.6 | 53.6 | 53.6 | |
+| Comparator decision time at ±1.2 mV (ns) | extracted (capacitance only) | 4 | 1.23 | 1.56 | 1.83 | 1.10 | met |
+| Comparator decision time, stretch (ns) | extracted (capacitance only) | 2 | 1.23 | 1.56 | 1.83 | 1.10 | met |
+| Comparator decision time at ±1.2 mV (ns) | release: extracted (capacitance only) | 4 | 1.33 | 1.71 | 1.98 | 1.18 | |
+| Comparator energy, one decision and reset from VDDA (fJ) | extracted (capacitance only) | reported | 853 | 491 | 690 | 1341 | |
+| Comparator offset sigma, 30 samples (mV) | extracted (capacitance only) | 6 | 3.45 | | | | met |
+| Wake-up, PD release to a code within 3 LSB (us) | comparator and arrays extracted (capacitance only) | 2 | 1.18 | 1.18 | 1.18 | 1.18 | met |
+| Power-down current, VDDA + VREF (uA) | comparator and arrays extracted (capacitance only) | 1 | | | | 0.151 | met |
+| Active current at 1 MS/s, VDDA + VREF (uA) | comparator and arrays extracted (capacitance only) | 120 | 28.9 | | | | met |
+| Model SNDR, -1 dBFS near fs/10, 1024 conversions, mean of noise seeds 1 to 8 (dB) | model | 56 | | | 58.71 | | met |
+| Model SNDR, stretch, same mean (dB) | model | 59 | | | 58.71 | | missed |
+| Model against transistors on the DC set, noise off, mean code difference (LSB) | model | 1 | 0.29 | 0.14 | 0 | 0.14 | met |
 | Logic bench, failed checks | RTL on the model | 0 | 0 | | | | met |
 | Logic reset test, unknown outputs | RTL on the model | 0 | 0 | | | | met |
-| SAR logic, worst setup slack, ss_100C_1v60, 5% derate (ns) | routed, OpenRCX | 0 | 1.062 | | | | met |
-| SAR logic, worst hold slack, ff_n40C_1v95, 5% derate (ns) | routed, OpenRCX | 0 | 0.164 | | | | met |
-| SAR logic, routing violations | routed | 0 | 0 | | | | met |
+| SAR logic, worst setup slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate (ns) | routed, OpenRCX | 0 | 1.062, 2.269 | | | | met |
+| SAR logic, worst hold slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate (ns) | routed, OpenRCX | 0 | 0.397, 0.164 | | | | met |
+| SAR logic, CKC gate's enable margin, slow and fast (ns) | routed, OpenRCX | 0 | 0.978, 0.327 | | | | met |
+| SAR logic, frame registers not reset from the release synchroniser alone | routed netlist | 0 | 0 | | | | met |
+| SAR logic, routing violations, antenna violations, KLayout DRC errors | routed | 0 | 0, 0, 0 | | | | met |
 | Logic power at 16 MHz, tt_025C_1v80, estimate (uW) | routed netlist, logic bench's activity | reported | 58.3 | | | | |
 
-The schematic rows of the comparator come from `signoff sim signoff/miniwakeadc.toml comparator
---schematic` and `offset --schematic --samples 30` on the same sizes, and the two offset figures
-are two netlists' draws of one spread (see the design note). `signoff run signoff/comparator.toml`
-holds the drawn comparator alone to the 4 ns decision time at the four corners, and its figures
-equal the extracted row above within 0.01 ns. The drawn comparator is 10.80 um x 42.82 um (462 um2).
-The rest of the macro is not drawn, and the datasheet gives an estimate of its area. The SAR logic
-goes through the stock OpenROAD flow into a 62 um x 62 um block of 211 cells. Its power is an
-estimate from the routed netlist simulated under the logic bench's testbench, and it is more than
-the analog core draws. The model rows run the real-number model with parameters that each bench
-measures itself at its corner (see the design note). The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
+The model's SNDR is the mean of noise seeds 1 to 8 (58.60 to 58.90 dB, 60.44 dB with the
+comparator noise and kT/C off), and the stretch is judged on that mean, so it is missed and
+listed. The release's 59.42 dB was one seed with the smaller of the two comparator noise estimates
+that the model now takes. `signoff run signoff/comparator.toml` holds the drawn comparator alone to
+the 4 ns decision time at the four corners (1.23 to 1.83 ns, capacitance only), and its schematic
+gives 0.92, 1.06, 1.34 and 0.85 ns (`signoff sim signoff/miniwakeadc.toml comparator --schematic`).
+The offset sigma draws the same fixed seeds as the release's 2.39 mV on another extracted netlist,
+so the change is one more sample of the spread. The drawn comparator is 13.68 um x 33.52 um
+(458 um2), and one drawn array with its drivers 91.88 um x 102.03 um (9,375 um2). The array's
+bit-weight and wiring rows come from `signoff run signoff/cdac.toml`. With the arrays drawn, each
+side's capacitance is 4.02 pF at tt, 5.06 pF at ss_cold and 3.16 pF at ff_hot, against 3.73, 4.77
+and 2.87 pF as schematics (`signoff sim signoff/miniwakeadc.toml cdac_block --corner
+tt,ss_cold,ff_hot`, a run outside CI). The divider and samplers are not drawn, and the datasheet
+gives an estimate of their area. The SAR logic goes through the stock OpenROAD flow into a
+62 um x 62 um block of 257 cells with taps. Its power is an estimate from the routed netlist simulated under
+the logic bench's testbench, and it is more than the analog core draws. The model rows run the
+real-number model with parameters that each bench measures itself at its corner (see the design
+note). The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
 gives the figures for an integrator, with the model's spectrum, INL and DNL and a wake-up on
 transistors.
 

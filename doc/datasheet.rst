@@ -201,9 +201,9 @@ Electrical characteristics
 Min and max are taken over the four corners of the specification: tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C, passives high), ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C,
 passives low). Typ is tt. The source column says what was simulated. "Extracted" is the
-comparator's layout with its wiring capacitance, "schematic" is the rest of the analog core with
-estimated wire loads, and "model" is the real-number model with parameters measured at the same
-corner in the same run. Unless a row names another run, its figures come from ``signoff run
+comparator's and the arrays' layouts with their wiring capacitance (capacitance only), the
+samplers and the divider are schematics, the wiring between blocks is an estimated load, and
+"model" is the real-number model with parameters measured at the same corner in the same run. Unless a row names another run, its figures come from ``signoff run
 signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
 
 .. list-table::
@@ -229,47 +229,47 @@ signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
      - MS/s
      -
    * - DC set, worst distance from the best-fit line (seven inputs, ±1.1 V)
-     - 0.57
+     - 0.46
      - 0.71
      - 0.71
      - LSB
-     - schematic, comparator extracted. Limit 3.
+     - comparator and arrays extracted (capacitance only). Limit 3.
    * - DC set under mismatch, worst of 5 fixed-seed samples at tt
-     -
-     - 0.71
-     -
-     - LSB
-     - schematic, comparator extracted. Limit 3.
-   * - Gain error (slope against 512/VREF codes a volt)
-     - 2.80
-     - 4.10
-     - 5.47
-     - %
-     - schematic, comparator extracted. Mostly the attenuation α.
-   * - Offset
-     - -0.07
-     - -0.07
-     - 0.07
-     - LSB
-     - schematic, comparator extracted
-   * - Attenuation α of the arrays
-     - 0.973
-     - 0.979
-     - 0.983
      - 
-     - schematic, comparator extracted, the model's block run (``make records``)
+     - 0.71
+     - 
+     - LSB
+     - comparator and arrays extracted (capacitance only). Limit 3.
+   * - Gain error (slope against 512/VREF codes a volt)
+     - 3.44
+     - 4.74
+     - 6.18
+     - %
+     - comparator and arrays extracted (capacitance only). Mostly the attenuation α and the samplers' gain.
+   * - Offset
+     - -0.21
+     - -0.07
+     - -0.07
+     - LSB
+     - comparator and arrays extracted (capacitance only)
+   * - Attenuation α of the arrays
+     - 0.964
+     - 0.972
+     - 0.977
+     - 
+     - comparator and arrays extracted (capacitance only), the model's parameter run in the DC set
    * - SNDR, -1 dBFS near fs/10
      - 58.91
      - 59.45
      - 59.45
      - dB
      - model, 4096 conversions, equal unit capacitors (``make records``)
-   * - SNDR at ss_hot, -1 dBFS at 100.6 kHz, 1024 conversions
-     -
-     - 59.42
-     -
+   * - SNDR at ss_hot, -1 dBFS at 100.6 kHz, 1024 conversions, mean of noise seeds 1 to 8
+     - 
+     - 58.71
+     - 
      - dB
-     - model (CI). Limit 56, stretch 59.
+     - model (CI), seeds from 58.60 to 58.90 dB, 60.44 dB with noise off. Limit 56, stretch 59 (missed).
    * - SNDR with drawn unit capacitors, five draws
      - 57.74
      -
@@ -288,24 +288,30 @@ signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
      - 0.69
      - LSB
      - model, as above
-   * - Model against transistors on the DC set, mean code difference
+   * - Model against transistors on the DC set, mean code difference, model noise off
+     - 0
      - 0.29
-     - 0.43
-     - 0.57
+     - 0.29
      - LSB
-     - model and schematic with the comparator extracted, same corner. Limit 1.
+     - model against comparator and arrays extracted (capacitance only), same corner. Limit 1.
    * - Comparator decision time at ±1.2 mV, worst array common mode
-     - 1.18
-     - 1.33
-     - 1.98
+     - 1.10
+     - 1.23
+     - 1.83
      - ns
-     - extracted. Limit 4, stretch 2.
+     - extracted (capacitance only). Limit 4, stretch 2.
+   * - Comparator energy, one decision and its reset, from VDDA
+     - 491
+     - 853
+     - 1341
+     - fJ
+     - extracted (capacitance only), the comparator bench
    * - Comparator offset, sigma of 30 fixed-seed samples at tt
-     -
-     - 2.39
-     -
+     - 
+     - 3.45
+     - 
      - mV
-     - extracted. Limit 6. Untrimmed.
+     - extracted (capacitance only). Limit 6. Untrimmed.
    * - Comparator input-referred noise (estimate from .noise)
      - 0.29
      - 0.43
@@ -330,19 +336,19 @@ signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
      - 1.18
      - 1.18
      - us
-     - schematic, comparator extracted. Limit 2.
+     - comparator and arrays extracted (capacitance only). Limit 2.
    * - Power-down current, VDDA + VREF, ff_hot
-     -
-     -
-     - 0.114
+     - 
+     - 
+     - 0.151
      - uA
-     - schematic, comparator extracted. Limit 1.
+     - comparator and arrays extracted (capacitance only). Limit 1.
    * - Active current at 1 MS/s, VDDA + VREF
-     -
-     - 27.6
-     -
+     - 
+     - 28.9
+     - 
      - uA
-     - schematic, comparator extracted. Limit 120. Analog only, the divider about 20 uA of it.
+     - comparator and arrays extracted (capacitance only). Limit 120. Analog only, the divider about 20 uA of it.
    * - Logic power at 16 MHz (estimate)
      -
      - 58.3

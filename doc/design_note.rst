@@ -639,10 +639,11 @@ ss_hot) gives:
 
 At ff_hot the end codes stay 13 codes inside 1 and 1022, and the project's rows dc_end_code_low
 and dc_end_code_high hold them there. The α column is the model's parameter run in the same bench,
-whose decks still add the old 40 fF to each top plate, so it reads about 0.5% below the converter's.
-With 20 fF in those decks as well (a scratch run at tt), α is 0.9723 and the model's codes agree
-with the transistors' within 0.43 LSB, as on the schematic arrays. With 40 fF there, model_agreement
-reads 1.29 to 1.71 LSB at the four corners, over its 1 LSB limit.
+whose decks then still added the old 40 fF to each top plate, so it read about 0.5% below the
+converter's and model_agreement read 1.29 to 1.71 LSB, over its 1 LSB limit. The decks now take
+every wire load from spice/adc_analog.spice. In the clean-clone CI run, with the comparator as
+drawn now, α is 0.9717, 0.9772, 0.9771 and 0.9644 at tt, ss_cold, ss_hot and ff_hot, and
+model_agreement 0.29, 0.14, 0 and 0.14 LSB (see the agreement table below).
 
 Common-mode divider
 -------------------
@@ -1124,7 +1125,8 @@ which the rows model_sndr and model_sndr_stretch judge, is the mean over the eig
 sndr_min_db, sndr_max_db and sndr_noise_off_db are printed beside it. Both benches ran as
 ``signoff sim signoff/miniwakeadc.toml dcset --corner CORNER --samples 0`` and ``... model
 --corner CORNER``, with the comparator extracted and the samplers, arrays and divider from their
-schematics.
+schematics. The last two rows are the clean-clone CI run, with the arrays extracted (capacitance
+only) and the comparator as drawn now, where the model bench runs at ss_hot alone.
 
 .. list-table::
    :header-rows: 1
@@ -1154,13 +1156,23 @@ schematics.
      - 59.12
      - 60.55
      - 59.70
+   * - model_error_lsb, noise off, CI run
+     - 0.286
+     - 0.143
+     - 0
+     - 0.143
+   * - SNDR, mean of seeds 1 to 8, CI run (dB)
+     -
+     -
+     - 58.71 (58.60 to 58.90, 60.44 noise off)
+     -
 
 - Each code difference is one code. At ss_cold the model's end codes lie one code outside the
   transistors' (27 and 996 against 28 and 995), so its slope is 0.18% steep there, and the
   mid-scale code falls on the other side of 511.5. Its offset at mid-scale is measured to
   0.125 mV, so that code is decided within the search's own resolution.
-- At ss_hot the mean SNDR meets the 56 dB row by 2.5 dB and misses the 59 dB stretch by 0.5 dB.
-  With noise off the model reaches 60.55 dB, so comparator noise and kT/C together cost about
+- At ss_hot the mean SNDR meets the 56 dB row by 2.5 dB and misses the 59 dB stretch by 0.5 dB
+  (0.3 dB in the CI run). With noise off the model reaches 60.55 dB, so comparator noise and kT/C together cost about
   2 dB there.
 
 Late decisions

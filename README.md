@@ -145,26 +145,30 @@ which checks the tools and calls `make test`.
 
 ## Run time
 
-Time of one bench run, one ngspice thread, read from the run folders of a whole CI run on 8 cores
-(each run's own wall time while all cores were busy, so close to its CPU time). Every run of
-dcset and model includes about 100 s of block runs that measure the model's parameters.
+Time of one bench run, one ngspice thread, read from the run folders of the clean-clone CI run on
+8 cores (each run's own wall time while all cores were busy, so close to its CPU time). Every run
+of dcset at a corner and of model includes the block runs that measure the model's parameters,
+about half of a dcset run. A mismatch sample of dcset runs the transistors alone.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
-| dcset | 4 corners, and 5 mismatch samples at tt | 207 to 272 s |
-| model | ss_hot, and once more for its planted fault | 161 s |
-| wake | 4 corners | 67 to 72 s |
-| flow | once, no corner (the OpenROAD flow, timing and the power estimate) | 142 s |
-| comparator | 4 corners in each configuration | 13 to 14 s |
-| offset | 30 samples at tt, and 30 more for each of the two comparator faults | 13 to 17 s |
-| powerdown | ff_hot | 27 s |
-| active | tt | 39 s |
-| logic | once, no corner, and once more for its planted fault | 3 s |
+| dcset | 4 corners | 844 to 996 s |
+| dcset | 5 mismatch samples at tt | 361 to 418 s |
+| model | ss_hot, and once more for its planted fault | 557 s |
+| wake | 4 corners | 244 to 344 s |
+| flow | once, no corner (the OpenROAD flow, timing, structure, KLayout DRC and the power estimate), and once more for its planted fault | 222 s |
+| powerdown | ff_hot | 141 s |
+| active | tt | 128 s |
+| comparator | 4 corners in each configuration | 28 to 49 s |
+| offset | 30 samples at tt, and 30 more for each of the two comparator faults | 57 to 64 s |
+| cdac_weights | 4 corners, and 4 more for its planted fault | 14 to 17 s |
+| logic | once, no corner, and once more for its planted fault | 6 s |
 
-A whole run of `.ci/run` on a clean clone, with the comparator's own configuration, its DRC, LVS
-and extraction, and both configurations' planted faults, took 10 minutes on 8 cores. `make
-crossings` takes 5.5 minutes with two jobs, and the kickback bench about 30 s a corner. `make
-records` takes about 6 minutes with four jobs and `make ramp` about 4 minutes.
+The extracted arrays made the transistor part of dcset at tt about 1.4 times longer (195 s before,
+271 to 275 s after, in two single runs outside CI on a shared machine), and the model's gain table
+doubled its arrays run. @CITIME@ `make crossings` took about 55 minutes with two jobs, the
+kickback bench about 30 s a corner, `make records` about 40 minutes with two jobs and `make ramp`
+about 4 minutes.
 
 ## Layout of the repository
 

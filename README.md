@@ -103,7 +103,13 @@ off. CI runs three configurations:
   under them over the bit-8 columns are planted there and caught by that row alone, because they
   change no device or net. It ends SIGNOFF PASS.
 - `signoff/miniwakeadc.toml` holds the whole converter to the specification's rows and the
-  project's own. @VERDICT@
+  project's own. Every row is met, and it ends SIGNOFF PASS, because the rows on the pending list
+  are the project's own aims, budgets and a stretch row, which gate nothing. Its five planted faults
+  are caught: the input pair at minimum length (offset sigma 7.21 mV) and the switches under it at
+  the symbol's default size (11.67 mV) by offset_sigma, the sampler's pMOS drawn 3.5 um long by the
+  model's SNDR at ss_hot (53.33 dB), a power-down synchroniser clocked like an ordinary one by the
+  logic bench (8 failed checks), and the release synchroniser left out by the flow bench's
+  structural check (20 faults).
 
 `signoff/pending` is the one list of what is not met. It holds the model's missed SNDR stretch,
 the comparator's decision-time aims, the array's MSB time constant against its budget, the pairs of
@@ -166,7 +172,7 @@ about half of a dcset run. A mismatch sample of dcset runs the transistors alone
 
 The extracted arrays made the transistor part of dcset at tt about 1.4 times longer (195 s before,
 271 to 275 s after, in two single runs outside CI on a shared machine), and the model's gain table
-doubled its arrays run. @CITIME@ `make crossings` took about 55 minutes with two jobs, the
+doubled its arrays run. A whole run of `.ci/run` on a clean clone, with the three configurations, their DRC, LVS and extraction, and every planted fault, took 45 minutes on 8 cores (215 CPU minutes), over the 20 minutes aimed at. The five planted faults alone took 21 minutes, because the two comparator faults each rerun the 30 offset samples. `make crossings` took about 55 minutes with two jobs, the
 kickback bench about 30 s a corner, `make records` about 40 minutes with two jobs and `make ramp`
 about 4 minutes.
 

@@ -356,10 +356,11 @@ signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
      - uW
      - routed SAR logic at tt_025C_1v80 with the logic bench's switching activity (flow bench)
 
-The model's figures at ss_hot come with its parameters printed beside them. At ss_hot the
-comparator's noise estimate is 0.45 mV rms and the sampler's time constant spreads by 1.77 ns over
-the input range. The model's SNDR at tt with equal units is 59.45 dB, below the 60.96 dB of an
-ideal 10-bit quantiser at -1 dBFS, and the drawn units cost another 0.4 to 1.5 dB.
+The model's figures at ss_hot come with its parameters printed beside them, from the model bench
+in the clean-clone CI run. There the comparator's noise is estimated at 0.44 mV rms over the first
+integration window and 0.52 mV rms over a window that runs into regeneration, and the model takes
+the larger, because neither is known to be high or low. The sampler's time constant spreads by
+1.86 ns over the input range. @RECORDS@
 
 Area
 ----

@@ -78,7 +78,8 @@ so the change is one more sample of the spread. The drawn comparator is 13.68 um
 bit-weight and wiring rows come from `signoff run signoff/cdac.toml`. With the arrays drawn, each
 side's capacitance is 4.02 pF at tt, 5.06 pF at ss_cold and 3.16 pF at ff_hot, against 3.73, 4.77
 and 2.87 pF as schematics (`signoff sim signoff/miniwakeadc.toml cdac_block --corner
-tt,ss_cold,ff_hot`, a run outside CI). The divider and samplers are not drawn, and the datasheet
+tt,ss_cold,ff_hot`, a run outside CI). The release's α was 0.973 to 0.983 over the corners with the arrays
+as schematics, so the drawn arrays lower it by under 1%. The divider and samplers are not drawn, and the datasheet
 gives an estimate of their area. The SAR logic goes through the stock OpenROAD flow into a
 62 um x 62 um block of 257 cells with taps. Its power is an estimate from the routed netlist simulated under
 the logic bench's testbench, and it is more than the analog core draws. The model rows run the

@@ -258,24 +258,24 @@ signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
      - 0.977
      - 
      - comparator and arrays extracted (capacitance only), the model's parameter run in the DC set
-   * - SNDR, -1 dBFS near fs/10
-     - 58.91
-     - 59.45
-     - 59.45
+   * - SNDR, -1 dBFS near fs/10, mean of noise seeds 1 to 8
+     - 57.76
+     - 58.18
+     - 58.70
      - dB
-     - model, 4096 conversions, equal unit capacitors (``make records``)
+     - model, 4096 conversions, equal unit capacitors (``make records``, comparator and arrays extracted, capacitance only)
    * - SNDR at ss_hot, -1 dBFS at 100.6 kHz, 1024 conversions, mean of noise seeds 1 to 8
      - 
      - 58.71
      - 
      - dB
      - model (CI), seeds from 58.60 to 58.90 dB, 60.44 dB with noise off. Limit 56, stretch 59 (missed).
-   * - SNDR with drawn unit capacitors, five draws
-     - 57.74
-     -
-     - 59.00
+   * - SNDR with drawn unit capacitors, five draws, mean of noise seeds 1 to 8
+     - 56.02
+     - 
+     - 58.39
      - dB
-     - model, 2.38% a unit from the kit's MIM mismatch (``make records``)
+     - model, 2.38% a unit from the kit's MIM mismatch (``make records``, comparator and arrays extracted, capacitance only)
    * - DNL, worst over five draws at tt and ss_hot
      - 0.35
      -
@@ -312,25 +312,24 @@ signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
      - 
      - mV
      - extracted (capacitance only). Limit 6. Untrimmed.
-   * - Comparator input-referred noise (estimate from .noise)
-     - 0.29
-     - 0.43
-     - 0.53
+   * - Comparator input-referred noise (estimates from .noise, first window and into regeneration)
+     - 0.29, 0.47
+     - 0.42, 0.52
+     - 0.53, 0.52
      - mV rms
-     - extracted, the model's block run (``make records``). An estimate: ngspice has no periodic
-       noise analysis.
-   * - Sampling time constant, 1 kOhm source included, ±0.55 V about VDDA/2
-     - 3.25
-     - 4.63
-     - 8.59
+     - extracted (capacitance only), the model's parameter runs (``make records``). Estimates: ngspice has no periodic noise analysis. The model takes the larger.
+   * - Sampling time constant, 1 kOhm source included, at VDDA/2 (typ) and over ±0.55 V about it (min, max)
+     - 3.55
+     - 4.96
+     - 9.06
      - ns
-     - schematic, the model's block run (``make records``)
+     - schematic samplers, arrays extracted (capacitance only), the model's parameter runs (``make records``). Spread over the range 0.50 to 3.48 ns.
    * - Top-plate capacitance, each input
-     - 2.95
-     - 3.81
-     - 4.85
+     - 3.22
+     - 4.08
+     - 5.12
      - pF
-     - schematic, comparator extracted, the model's block run (``make records``)
+     - comparator and arrays extracted (capacitance only), the model's parameter runs (``make records``)
    * - Wake-up, PD release to a code within 3 LSB of steady state
      - 1.18
      - 1.18

@@ -1214,9 +1214,9 @@ Model records
 
 ``make records`` runs the records that are too long for CI through ``records/records.toml``, and
 ``make ramp`` runs the whole converter against the model. Each bench measures its own parameters
-first. The spectra and histograms below come from one ``make records RECORD_JOBS=2`` on the present
-model. Each spectrum figure is the mean over noise seeds 1 to 8, and each histogram draw takes
-noise seed 1.
+first. The spectra and histograms below come from one ``make records RECORD_JOBS=8`` on the present
+design, with the comparator and the arrays extracted (capacitance only). Each spectrum figure is
+the mean over noise seeds 1 to 8, and each histogram draw takes noise seed 1.
 
 .. list-table::
    :header-rows: 1
@@ -1227,25 +1227,25 @@ noise seed 1.
      - ss_hot
      - ff_hot
    * - SNDR, -1 dBFS at 409/4096 of fs, equal units (dB)
-     - 57.92
-     - 57.71
-     - 58.55
-     - 58.09
+     - 58.18
+     - 57.76
+     - 58.70
+     - 58.18
    * - Lowest and highest seed, equal units (dB)
-     - 57.78, 58.04
-     - 57.60, 57.82
-     - 58.43, 58.64
-     - 57.93, 58.22
+     - 58.10, 58.27
+     - 57.66, 57.88
+     - 58.55, 58.95
+     - 58.02, 58.25
    * - Equal units, noise off (dB)
-     - 59.69
-     - 59.15
-     - 60.70
-     - 59.82
+     - 59.77
+     - 59.00
+     - 60.62
+     - 59.95
    * - SNDR with drawn units, five draws (dB)
-     - 56.42 to 58.06
-     - 55.95 to 57.92
-     - 57.28 to 58.30
-     - 56.78 to 58.19
+     - 56.55 to 58.28
+     - 56.02 to 58.02
+     - 57.47 to 58.39
+     - 56.83 to 58.24
    * - Worst DNL over five draws (LSB)
      - 0.32 to 0.68
      -
@@ -1264,7 +1264,7 @@ noise seed 1.
 - The histogram holds about 32 hits a code (33,000 conversions of a ramp 2% past each end), so
   about 0.18 LSB of each DNL figure is the histogram's own counting noise. No draw has a missing
   code.
-- The drawn units cost up to 1.8 dB of SNDR, and one draw at ss_cold falls to 55.95 dB. The CI
+- The drawn units cost up to 1.7 dB of SNDR, and the worst draw at ss_cold comes to 56.02 dB. The CI
   row model_sndr runs with the netlist's equal units, as the specification asks for parameters
   from the blocks as simulated.
 

@@ -359,7 +359,9 @@ The model's figures at ss_hot come with its parameters printed beside them, from
 in the clean-clone CI run. There the comparator's noise is estimated at 0.44 mV rms over the first
 integration window and 0.52 mV rms over a window that runs into regeneration, and the model takes
 the larger, because neither is known to be high or low. The sampler's time constant spreads by
-1.86 ns over the input range. @RECORDS@
+1.86 ns over the input range. In ``make records`` the model's SNDR at tt with equal units is
+58.18 dB, below the 60.96 dB of an ideal 10-bit quantiser at -1 dBFS, and the drawn units cost up
+to another 1.6 dB.
 
 Area
 ----
@@ -402,7 +404,8 @@ a wake-up run of the wake bench at ss_cold.
 
 .. figure:: model_spectrum.png
 
-   Model spectrum at ss_hot, -1 dBFS at 99.9 kHz, 4096 conversions, equal unit capacitors.
+   Model spectrum at ss_hot, -1 dBFS at 99.9 kHz, 4096 conversions, equal unit capacitors, noise
+   seed 1, with the comparator and the arrays extracted (capacitance only) in its parameter runs.
 
 .. figure:: model_linearity.png
 
@@ -410,8 +413,9 @@ a wake-up run of the wake bench at ss_cold.
 
 .. figure:: wake.png
 
-   Wake-up from power-down at ss_cold on transistors (comparator extracted), +0.9 V input. PD is
-   released at the grey line, and every code after it lies inside the ±3 LSB band of the third.
+   Wake-up from power-down at ss_cold on transistors (comparator and arrays extracted, capacitance
+   only), +0.9 V input. PD is released at the grey line, and every code after it lies inside the
+   ±3 LSB band of the third.
 
 .. figure:: comparator_layout.png
 

@@ -277,15 +277,15 @@ signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
      - dB
      - model, 2.38% a unit from the kit's MIM mismatch (``make records``, comparator and arrays extracted, capacitance only)
    * - DNL, worst over five draws at tt and ss_hot
-     - 0.35
-     -
+     - 0.32
+     - 
      - 0.70
      - LSB
-     - model, ramp histogram of 33,000 conversions, drawn units (``make records``). No missing code.
+     - model, ramp histogram of 33,000 conversions, drawn units, noise seed 1 (``make records``, comparator and arrays extracted, capacitance only). No missing code.
    * - INL, worst over five draws at tt and ss_hot
-     - 0.45
-     -
-     - 0.69
+     - 0.39
+     - 
+     - 0.87
      - LSB
      - model, as above
    * - Model against transistors on the DC set, mean code difference, model noise off

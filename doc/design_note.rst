@@ -1247,14 +1247,14 @@ the mean over noise seeds 1 to 8, and each histogram draw takes noise seed 1.
      - 57.47 to 58.39
      - 56.83 to 58.24
    * - Worst DNL over five draws (LSB)
-     - 0.32 to 0.68
+     - 0.32 to 0.61
      -
-     - 0.41 to 0.82
+     - 0.33 to 0.70
      -
    * - Worst INL over five draws (LSB)
-     - 0.59 to 0.86
+     - 0.54 to 0.87
      -
-     - 0.44 to 0.69
+     - 0.39 to 0.68
      -
 
 - The unit capacitors are drawn from the kit's own mismatch law for cap_mim_m3_1, 2.8% over the

@@ -174,7 +174,7 @@ about half of a dcset run. A mismatch sample of dcset runs the transistors alone
 The extracted arrays made the transistor part of dcset at tt about 1.4 times longer (195 s before,
 271 to 275 s after, in two single runs outside CI on a shared machine), and the model's gain table
 doubled its arrays run. A whole run of `.ci/run` on a clean clone, with the three configurations, their DRC, LVS and extraction, and every planted fault, took 45 minutes on 8 cores (215 CPU minutes), over the 20 minutes aimed at. The five planted faults alone took 21 minutes, because the two comparator faults each rerun the 30 offset samples. `make crossings` took about 55 minutes with two jobs, the
-kickback bench about 30 s a corner, `make records` about 40 minutes with two jobs and `make ramp`
+kickback bench about 30 s a corner, `make records` about 25 minutes with eight jobs and `make ramp`
 about 4 minutes.
 
 ## Layout of the repository

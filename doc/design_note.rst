@@ -1207,7 +1207,10 @@ The symmetric schematic resolves its first decision from rounding alone in 2.5 n
 state that its output latch already holds, and each later decision follows the 6.5 uV that the
 previous decision's kick leaves on its input. The extracted cell resolves by its own small offset.
 No decision came near the 31 ns half cycle, so the model has no late-decision rule. With a
-difference of exactly zero the model keeps CMP, as the schematic does.
+difference of exactly zero the model keeps CMP, as the schematic does. The table was taken on the
+comparator before its margins were reworked. The ``make records`` run on the present cell, with
+the arrays extracted (capacitance only), gives a slowest extracted decision of 2.14 ns at ss_hot
+from a first input difference of 0.21 uV.
 
 Model records
 ~~~~~~~~~~~~~

@@ -197,14 +197,40 @@ foreach y [list $bar_low $bar_high] {
     hwire metal4 $y [expr {$column_x(0) - $strap / 2.0}] [expr {$column_x(31) + $strap / 2.0}] $strap
 }
 
-# DUMMY RING
-# Both plates on VSS: one metal3 ring under the units and one metal4 ring over them, joined by a
-# via3 in every gap.
+# RING EDGES
 set ring_half [expr {$half_unit + $enclosure}]
 set left $column_x(-1)
 set right $column_x(32)
 set bottom $row_y(-1)
 set top $row_y(32)
+
+# SHIELD
+# The straps cross bare field under the bars and in every wide row gap, and their edges see the
+# field between the columns, so metal1 on VSS lies under all of it: a band under each bar and wide
+# gap from ring to ring, and a stripe between each pair of columns, each 0.3 um under the plates
+# beside it. Metal2 carries the plates' lines and couples more to the straps, so it is not used.
+# Each band meets the ring's metal3 through via1 and via2 at both ends, outward of the ring's via3.
+set overlap 0.3
+foreach row [list -1 {*}$wide 31] {
+    set next [expr {$row + 1}]
+    set low [expr {$row < 0 ? $bottom : $row_y($row) + $ring_half - $overlap}]
+    set high [expr {$next > 31 ? $top : $row_y($next) - $ring_half + $overlap}]
+    rect metal1 [expr {$left - $ring_half}] $low [expr {$right + $ring_half}] $high
+    set y [expr {($row_y($row) + $row_y($next)) / 2.0}]
+    foreach x [list [expr {$left - 0.45}] [expr {$right + 0.45}]] {
+        cut via1 $x $y
+        cut via2 $x $y
+    }
+}
+for {set column -1} {$column < 32} {incr column} {
+    set next [expr {$column + 1}]
+    rect metal1 [expr {$column_x($column) + $ring_half - $overlap}] $bottom \
+        [expr {$column_x($next) - $ring_half + $overlap}] $top
+}
+
+# DUMMY RING
+# Both plates on VSS: one metal3 ring under the units and one metal4 ring over them, joined by a
+# via3 in every gap.
 foreach y [list $bottom $top] {
     rect metal3 [expr {$left - $ring_half}] [expr {$y - $ring_half}] [expr {$right + $ring_half}] [expr {$y + $ring_half}]
     hwire metal4 $y [expr {$left - $strap / 2.0}] [expr {$right + $strap / 2.0}] $strap

@@ -318,3 +318,34 @@ proc adcmeasure::histogram_linearity {codes {bits 10}} {
     return [dict create dnl_lsb [tcl::mathfunc::max {*}$absolute] inl_lsb [tcl::mathfunc::max {*}$inlAbsolute] \
         dnl $dnl inl $inl missing_codes [llength [lsearch -all -exact $inner 0]]]
 }
+
+# BIT WEIGHTS AND CARRY DNL
+# steps: each bit's step on the top plate, MSB first. The LSB is their sum over 2^n - 1, so the
+# errors are against the end points and add up to zero. A bit's carry is any transition where it
+# turns on as every lower bit turns off, so its DNL is its own error less those of the lower bits.
+# Every code transition is one bit's carry.
+proc adcmeasure::bit_weights {steps} {
+    set count [llength $steps]
+    if {$count < 2} {
+        error "bit weights need two or more steps, not $count"
+    }
+    foreach step $steps {
+        if {![string is double -strict $step] || $step <= 0} {
+            error "step '$step' is not a positive number"
+        }
+    }
+    set lsb [expr {[tcl::mathop::+ {*}$steps] / double((1 << $count) - 1)}]
+    set errors {}
+    set bit $count
+    foreach step $steps {
+        incr bit -1
+        lappend errors [expr {$step / $lsb - (1 << $bit)}]
+    }
+    set lower 0.0
+    set carries {}
+    foreach error [lreverse $errors] {
+        lappend carries [expr {$error - $lower}]
+        set lower [expr {$lower + $error}]
+    }
+    return [dict create lsb $lsb errors $errors carry_dnl [lreverse $carries]]
+}

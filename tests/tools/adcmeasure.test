@@ -265,4 +265,37 @@ test histogram-garbled {a code past the top is an error} -body {
     adcmeasure::histogram_linearity [linsert [ramp_codes 15 4] 0 16] 4
 } -returnCodes error -match glob -result {*not a 4-bit code*}
 
+# BIT WEIGHTS
+proc rounded {values} {lmap value $values {format %.3f $value}}
+
+test weights-binary {exact binary steps have no error at any carry} -body {
+    set result [adcmeasure::bit_weights {8e-3 4e-3 2e-3 1e-3}]
+    list [format %.3g [dict get $result lsb]] [rounded [dict get $result errors]] \
+        [rounded [dict get $result carry_dnl]]
+} -result {0.001 {0.000 0.000 0.000 0.000} {0.000 0.000 0.000 0.000}}
+
+test weights-known {a short MSB against long lower bits, LSB of exactly 1} -body {
+    set result [adcmeasure::bit_weights {3.9 2.05 1.05}]
+    list [format %.3f [dict get $result lsb]] [rounded [dict get $result errors]] \
+        [rounded [dict get $result carry_dnl]]
+} -result {1.000 {-0.100 0.050 0.050} {-0.200 0.000 0.050}}
+
+test weights-mid-carry {the MSB's carry is twice its error, and narrows the code when it is short} -body {
+    set result [adcmeasure::bit_weights {0.5111 0.256 0.128 0.064 0.032 0.016 0.008 0.004 0.002 0.001}]
+    set msb [lindex [dict get $result errors] 0]
+    list [expr {$msb < 0}] [format %.3f [expr {[lindex [dict get $result carry_dnl] 0] / $msb}]]
+} -result {1 2.000}
+
+test weights-garbled {a step that is not a number is an error} -body {
+    adcmeasure::bit_weights {0.5 0.25 nan? 0.125}
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test weights-negative {a step of the wrong sign is an error} -body {
+    adcmeasure::bit_weights {0.5 -0.25}
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test weights-one-step {one step has no LSB to compare with} -body {
+    adcmeasure::bit_weights {0.5}
+} -returnCodes error -match glob -result {*two or more steps*}
+
 cleanupTests

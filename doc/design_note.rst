@@ -9,10 +9,12 @@ whole conversion. With the attenuation α = C_array / (C_array + C_top), the top
     TOPP - TOPN = (VINP - VINN) - 2 α VREF (c - 512) / 1024
 
 and a trial bit is kept when CMP is high. The register is then the offset-binary code. Full scale
-is about ±α VREF. The DC set's slope puts it between ±0.948 VREF (ff_hot) and ±0.973 VREF
-(ss_hot), which clears the 0.917 at which ±1.1 V would clip. The arrays' own α is 0.973 to 0.983,
-and the samplers' gain and the comparator's code-dependent offset make up the rest (see the
-model's parameters).
+is about ±α VREF. In the clean-clone CI run with the drawn arrays, the DC set's slope puts it
+between ±0.942 VREF (ff_hot) and ±0.967 VREF (ss_hot), which clears the 0.917 at which ±1.1 V would
+clip. α is 0.964 to 0.977 in that run, and the samplers' gain and the comparator's code-dependent
+offset make up the rest (see the model's parameters). The shield under the top plates came after
+that run, and a DC set at ff_hot with it gives α = 0.957 and ±0.936 VREF (see the capacitor
+arrays).
 
 Every analog block is dynamic or passive. The macro has no feedback amplifier and no self-biased
 block, so no stability or start-up row applies. The divider is the only block that must settle after
@@ -139,8 +141,11 @@ The offset figure draws the same fixed seeds as every earlier run, but on anothe
 so a change against an earlier cell is one more sample of the spread rather than a gain or a loss
 from the layout. The 30 offsets lie between -7.05 and 7.95 mV. Decisions keep their sign at ±0.02 mV
 at tt, ss_cold, ss_hot and ff_hot on the extracted cell (capacitance only), in scratch runs of the
-comparator bench with its input set to ±0.02 mV, so the systematic offset of the drawn cell is below
-0.02 mV. The input pair's gate capacitance, about 73 fF at most from the oxide, is a large share of
+comparator bench with its input set to ±0.02 mV, so the comparator's own systematic offset is below
+0.02 mV. That bench holds the extracted comparator alone between ideal sources, with no sampler or
+array. In the converter the offset at mid-scale is the model's offset_array, which is measured on
+a copy of the whole analog path (see the model's parameters), and the DC set reads an offset of
+-0.07 to -0.21 LSB. The input pair's gate capacitance, about 73 fF at most from the oxide, is a large share of
 the 150 fF top-plate budget. The comparator's noise is estimated from .noise for the model (see the
 model's parameters below).
 
@@ -444,42 +449,61 @@ written out by ``tools/gen_cdac.tcl``.
   extracted layout. The converter netlist adds 20 fF on each top plate for the wiring between
   blocks, which stays an estimate until the macro is drawn.
 
-The cdac block bench (``make blocks``) gives, on the schematic and on the extracted cell
-(capacitance only, ``signoff sim signoff/miniwakeadc.toml cdac_block --corner tt,ss_cold,ff_hot``):
+The cdac block bench (``make blocks``) measures one side's capacitance, the MSB step with every
+other bit low, and the first real step of a conversion, where bit 9 is reset as bit 8 is set. Its
+top plates float with 100 fF of estimated load. The MSB's top plate undershoots while the other
+plates are pulled back, so its time constant is fitted to the tail alone, from 1 mV to 0.1 mV short
+of the final level. At ss_cold that window lies 11.9 to 15.2 ns after the edge. A fit from 1 to
+3 ns, inside the undershoot's recovery, had given 3.53 ns there on the cell before the shield. In the first real step bit 8's
+plates fall faster than bit 9's rise, so the top plate first swings away from its final level. The
+figures below come from ``signoff sim signoff/miniwakeadc.toml cdac_block --corner tt,ss_cold,ff_hot``
+(extracted, capacitance only, with the shield) and the same with ``--schematic``, both outside CI:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - One side, schematic (pF)
-     - One side, extracted (pF)
-     - MSB tail time constant, schematic (ns)
-     - MSB tail time constant, extracted (ns)
-     - Residue at T/2 - 3 ns, extracted (mV)
-   * - tt
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - One side, schematic (pF)
      - 3.73
-     - 4.02
-     - 0.67
-     - 0.84
-     - 0.005
-   * - ss_cold
      - 4.77
-     - 5.06
-     - 2.84
-     - 3.53
-     - 0.004
-   * - ff_hot
      - 2.87
-     - 3.16
-     - 0.44
-     - 0.53
+   * - One side, extracted (pF)
+     - 4.05
+     - 5.08
+     - 3.19
+   * - MSB tail time constant, schematic (ns)
+     - 0.68
+     - 1.18
+     - 0.45
+   * - MSB tail time constant, extracted (ns)
+     - 0.86
+     - 1.44
+     - 0.59
+   * - MSB residue at T/2 - 3 ns, extracted (mV)
+     - 0.005
+     - 0.004
      - 0.006
+   * - First real step, top plate's swing the wrong way, extracted (V)
+     - 0.11
+     - 0.37
+     - 0.05
+   * - First real step, top plate's swing the wrong way, schematic (V)
+     - 0.26
+     - 0.54
+     - 0.21
+   * - First real step, residue at T/2 - 3 ns, extracted (mV)
+     - 0.003
+     - 0.002
+     - 0.003
 
-The extracted side is 0.29 pF larger, mostly the wiring between the top plate and the bottom
-plates, which switches with its bit. The residue is the drift of the bench's 10 GOhm bias
-resistor, not settling. The budgets are 3.5 ns for the MSB time constant and 0.59 mV of residue at
-ss_cold, so the extracted time constant at ss_cold is 0.03 ns over its budget while the residue
-is not.
+The extracted side is 0.31 pF larger than the schematic. Of that, 236 fF is wiring between the top
+plate and the bottom plates, which switches with its bit, and 79 fF is the top plate's wiring to
+VSS and the substrate (see below). The residues are the drift of the bench's 10 GOhm bias
+resistors, not settling. At ss_cold the extracted MSB time constant of 1.44 ns meets the plan's
+3.5 ns budget, and both steps settle far inside the 0.59 mV of residue allowed at T/2 - 3 ns.
 
 Array layout
 ~~~~~~~~~~~~
@@ -494,7 +518,8 @@ W = L = 1.2 um.
    :width: 480px
 
 The plot (``make layout-png``) has the ring and the 32 columns at the top, the bit buses under
-them and the driver row at the bottom edge.
+them and the driver row at the bottom edge. The metal1 shield fills the field between the columns
+and across the wide row gaps.
 
 The pitch follows from the rules that a pair of tiles must pass:
 
@@ -522,11 +547,19 @@ The 1024 places form a 32 x 32 grid inside a ring of 132 dummy units with both p
   group through the centre in the other column, and bit 0 and the dummy unit sit beside the
   centre. Every bit from 9 to 1 therefore has its centroid at the centre, and the script stops
   if a count or a centroid is wrong.
-- A plate breaks at every wide row gap, in the whole columns too, so that every unit sees the same
-  plate edges whatever its bit. Each piece drops through its own via2 to its bit's metal2 line,
-  and the lines run down to one metal3 bus a bit under the ring.
+- A plate breaks at every wide row gap, in the whole columns too, so that a unit's plate edges
+  depend on its row and not on its column. The pieces differ in length, though. Rows 14 to 17 are
+  single-unit pieces in every column, and bits 0 and 1 sit only there, so each of their units has
+  a plate edge above and below it, while most units of the larger bits lie inside longer pieces.
+  Each piece drops through its own via2 to its bit's metal2 line, and the lines run down to one
+  metal3 bus a bit under the ring.
 - The top plate is the metal4 straps over the columns, joined by a bar above and below the array.
-  The metal3 plates lie under every top plate and shield it from the substrate.
+  Along each piece the strap lies over its own metal3 plate.
+- A metal1 shield on VSS lies under every part of the straps and bars that is not over a plate: a
+  band under each bar and each wide row gap from ring to ring, and a stripe between each pair of
+  columns, each reaching 0.3 um under the plates beside it. The bands meet the ring's metal3
+  through via1 and via2 at both ends. Metal2 carries the plates' lines and couples more to the
+  straps, so it is not used for the shield.
 - The drivers sit in one row under the buses, each finger a kit device with the schematic's
   length and W divided by its finger count, pMOS over a VREF rail on an n-tap and nMOS over a VSS
   rail. Every port is labelled on metal in the top cell (TOP on metal4, D[9:0] on metal3 at the
@@ -535,67 +568,121 @@ The 1024 places form a 32 x 32 grid inside a ring of 132 dummy units with both p
 The cell is 91.88 um x 102.03 um (9,375 um2), of which the array with its ring is 91.88 um x
 78.72 um. The two sides take 18,750 um2.
 
-The bit-weight bench (``bench/cdac_weights.sp``, ``signoff sim signoff/cdac.toml cdac_weights
---corner tt,ss_cold,ss_hot,ff_hot``, extraction, capacitance only) starts with every plate at VREF
-and a floating top plate, takes one bit at a time to VSS and reads the top plate's step. The LSB
-is the sum of the ten steps over 1023.
+The bit-weight bench (``bench/cdac_weights.sp``) starts with every plate at VREF and a floating top
+plate, takes one bit at a time to VSS and reads the top plate's step. The LSB is the sum of the ten
+steps over 1023, so the weight errors are against the end points and add up to zero. A bit's carry
+is every code transition at which it turns on as all lower bits turn off (511 to 512 for bit 9, 255
+to 256 and 767 to 768 for bit 8), and its DNL is the bit's own error less the sum of the lower
+bits' errors. Every code transition is one bit's carry. The figures come from ``signoff run
+signoff/cdac.toml`` (extraction, capacitance only, with the shield), outside CI:
 
 .. list-table::
    :header-rows: 1
 
    * - Bit
-     - tt (LSB)
-     - ss_cold, ss_hot (LSB)
-     - ff_hot (LSB)
+     - Weight error, tt (LSB)
+     - Weight error, ss_cold and ss_hot (LSB)
+     - Weight error, ff_hot (LSB)
+     - Carry DNL, tt (LSB)
+     - Carry DNL, ss_cold and ss_hot (LSB)
+     - Carry DNL, ff_hot (LSB)
    * - 9
      - -0.112
      - -0.089
      - -0.143
+     - -0.224
+     - -0.178
+     - -0.286
    * - 8
      - +0.033
      - +0.026
      - +0.042
+     - -0.047
+     - -0.037
+     - -0.060
    * - 7
      - +0.016
      - +0.013
      - +0.021
+     - -0.047
+     - -0.037
+     - -0.060
    * - 6
      - +0.008
      - +0.006
      - +0.010
+     - -0.047
+     - -0.037
+     - -0.060
    * - 5
      - -0.005
      - -0.004
      - -0.006
+     - -0.065
+     - -0.052
+     - -0.083
    * - 4
      - +0.040
      - +0.032
-     - +0.052
+     - +0.051
+     - +0.021
+     - +0.016
+     - +0.026
    * - 3
      - -0.008
      - -0.006
      - -0.010
+     - -0.035
+     - -0.028
+     - -0.045
    * - 2
      - +0.008
      - +0.006
      - +0.010
+     - -0.011
+     - -0.009
+     - -0.015
    * - 1
      - +0.014
      - +0.011
      - +0.018
+     - +0.009
+     - +0.007
+     - +0.011
    * - 0
      - +0.005
      - +0.004
      - +0.007
+     - +0.005
+     - +0.004
+     - +0.007
 
-The worst is bit 9, 0.143 LSB at ff_hot, against a budget of 0.25 LSB and the row's 0.5 LSB. Bit 9
-holds both outer columns, whose top plates see the VSS ring on one side where every other column
-sees another bit's plate.
+The row carry_dnl holds the worst carry to 0.5 LSB. Bit 9's error is minus the sum of the others,
+so its carry is twice that error, and it is the worst at every corner (-0.286 LSB at ff_hot). A
+row on the worst bit's error alone at the same 0.5 LSB would admit a mid-scale DNL of -1 LSB, a
+missing code. Every bit is within the plan's 0.25 LSB of binary, the worst being bit 9 at 0.143 LSB
+at ff_hot. Bit 9 holds both outer columns, whose top plates see the VSS ring on one side where
+every other column sees another bit's plate. The shield left every weight at tt, and the worst bit
+at every corner, unchanged to the fourth decimal.
 
-The extracted wiring from TOP to every net but the bottom plates is 53.6 fF, all of it to VSS,
-against the array's budget of 85 fF. The same bench prints it from the extracted netlist. P and N
-are one cell, so they carry the same figure. ``signoff run signoff/cdac.toml`` holds the cell alone
-to Magic's and KLayout's DRC, LVS against the schematic, and the bit-weight row at the four
+The planted fault of the configuration widens the metal4 straps over the two centre columns to the
+plates under them, which adds to the weights of bits 5 to 0. Against the end-point LSB every larger
+bit then reads short, and the worst carry reads 1.016 LSB at tt, 0.806 LSB at ss_cold and ss_hot
+and 1.298 LSB at ff_hot, each a mid-scale DNL below -0.8 LSB. Held to the worst bit's error
+instead, the same fault would pass at ss_cold and ss_hot (0.403 LSB).
+
+The extracted wiring from TOP to every net but the bottom plates is 78.93 fF, against the array's
+budget of 85 fF. Of it, 2.07 fF goes to the substrate and the rest to the shield and the ring on
+VSS. Magic joins the substrate to VSS through the tap rail, so the netlist gives one figure for
+both. The bench's post script therefore extracts the same layout once more with the substrate
+contacts erased, reads TOP's capacitance to the substrate alone, and checks that it and TOP's
+capacitance to VSS add up to the netlist's figure. Before the shield the top plate had 53.6 fF,
+of which a scratch extraction of the unshielded layout, its substrate contacts erased in the same
+way, gives 30.8 fF to the substrate, through the straps and bars over bare field, and 22.8 fF to
+conductors on VSS. Bands under the gaps and bars alone left 19.8 fF to the substrate (scratch extraction), mostly
+the straps' fringe over the field between the columns, so the stripes were added. P and N
+are one cell, so they carry the same figures. ``signoff run signoff/cdac.toml`` holds the cell
+alone to Magic's and KLayout's DRC, LVS against the schematic, and the carry_dnl row at the four
 corners.
 
 In the converter, the extracted arrays replace the schematic ones and the top plates' estimate
@@ -644,6 +731,12 @@ converter's and model_agreement read 1.29 to 1.71 LSB, over its 1 LSB limit. The
 every wire load from spice/adc_analog.spice. In the clean-clone CI run, with the comparator as
 drawn now, α is 0.9717, 0.9772, 0.9771 and 0.9644 at tt, ss_cold, ss_hot and ff_hot, and
 model_agreement 0.29, 0.14, 0 and 0.14 LSB (see the agreement table below).
+
+The shield adds 25.3 fF to each top plate. A DC set at ff_hot on the shielded arrays (``signoff sim
+signoff/miniwakeadc.toml dcset --corner ff_hot --samples 0``, outside CI) gives α = 0.9568 against
+0.9644 in the CI run, a gain error of +6.88%, a worst fit error of 0.43 LSB and end codes 10 and
+1013, so dc_end_code_low and dc_end_code_high hold with 9 codes to spare. model_agreement reads
+0 LSB there. The other corners have not been run with the shield.
 
 Common-mode divider
 -------------------
@@ -734,9 +827,10 @@ loads VCM with 2 pF, its outputs are clamped between VSS and VDDA, and it feeds 
   The gain error is +3.4% to +6.2%, which is the array attenuation and the samplers' gain, and the
   offset -0.07 to -0.21 LSB. The end codes are 13 and 1009 at ff_hot, where the arrays are
   smallest. With the arrays as schematics and 40 fF of estimated wiring on each top plate (release
-  2a80e62), the gain error was +2.8% to +5.5% and the end codes at ff_hot 17 and 1006. The drawn
-  arrays carry 53.6 fF of their own top-plate wiring (capacitance only) and 20 fF stays estimated
-  for the wiring between blocks, so the top plate carries more than before and α is lower.
+  2a80e62), the gain error was +2.8% to +5.5% and the end codes at ff_hot 17 and 1006. In that run
+  the drawn arrays carried 53.6 fF of their own top-plate wiring (capacitance only, 78.9 fF with
+  the shield drawn since) and 20 fF stays estimated for the wiring between blocks, so the top
+  plate carries more than before and α is lower.
 - **Wake-up.** The converter runs one frame, PD rises in the middle of a conversion and is held for
   1.75 us, long enough for VCM to fall to ground, and then PD is released 4 ns after a clock edge
   with +0.9 V at the input. The first conversion after release is already within 3 LSB of the third
@@ -971,8 +1065,10 @@ by 0.19 mV in the 10 ns before a reading of the arrays bench. The DC and model r
 not measured at those two corners. Otherwise the only row missed at a crossing is the comparator's
 2 ns stretch goal, at fs_hot by 0.004 ns. The array's MSB time constant at sf_cold (3.47 ns) is the largest of every crossing and
 close to the 3.5 ns budget of the drawn arrays, because the drivers' nMOS are slow and cold there. The cdac block bench also ran at ss_hot, which ``make blocks`` leaves out:
-4.77 pF a side and an MSB time constant of 0.90 ns. The sampler's settling error at 375 ns is
-below the simulator's resolution at every crossing.
+4.77 pF a side and an MSB time constant of 0.90 ns. These MSB figures come from the earlier fit
+between 1 and 3 ns after the edge, inside the undershoot's recovery, which reads high at the slow
+corners (see the capacitor arrays), and make crossings has not been run with the tail fit since.
+The sampler's settling error at 375 ns is below the simulator's resolution at every crossing.
 
 Real-number model
 -----------------

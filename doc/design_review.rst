@@ -282,7 +282,7 @@ pending list).
      - risks the DC set at ff_hot
      - 150 fF in all: array 85 fF, wiring between blocks 20 fF, sampler and comparator 45 fF. Rows
        of the project hold the end codes within 1 and 1022 at ff_hot.
-     - Now: the cdac bench prints the top plate's extracted wiring (53.6 fF, capacitance only), and
+     - Now: the cdac bench prints the top plate's extracted wiring (78.9 fF, capacitance only), and
        dc_end_code_low and dc_end_code_high in CI.
    * - R37
      - An array slip that the script's own count assertion sees stops the build, which is not a
@@ -290,7 +290,7 @@ pending list).
      - breaks planted faults
      - The array slip goes in the wiring: the metal4 straps over the bit-8 columns drawn as wide
        as the plates under them, which changes no device or net.
-     - Now: array_strap_over_plates in signoff/cdac.toml, caught by bit_weight_error alone. The
+     - Now: array_centre_straps_wide in signoff/cdac.toml, caught by carry_dnl alone. The
        sampler's share of this finding comes with the drawn sampler.
 
 The review also checked these and found them sound: the arrays hold the sampled common mode through

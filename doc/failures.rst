@@ -94,8 +94,13 @@ Capacitor array
 - The first cdac block bench read the supply from ``.param vdd`` inside its control block, which
   cannot see parameters, so every measure failed. The bench now reads the supply from a node.
 - The MSB time constant first read 0.07 ns, because the top plate undershoots while the other
-  bottom plates are pulled back and the 63% crossing caught the undershoot. The bench now fits the
-  tail between 1 and 3 ns after the edge.
+  bottom plates are pulled back and the 63% crossing caught the undershoot. The bench then fitted
+  the tail between 1 and 3 ns after the edge.
+- That fit read 3.53 ns at ss_cold on the extracted cell, over the 3.5 ns budget, but 1 to 3 ns is
+  still inside the undershoot's recovery. A fixed window from 8 to 16 ns gave 1.45 ns at ss_cold,
+  and 12.7 ns at ff_hot (75.9 ns on the schematic), because at the fast corners the tail has
+  reached the bias resistor's drift by 8 ns. The bench now fits from 1 mV to 0.1 mV short of the
+  final level, which gives 1.44 ns at ss_cold and 0.59 ns at ff_hot.
 - Steps of 1.1 V cannot end at 0.81 to 0.99 V within 1.62 V rails. The sampler bench starts 1.1 V
   away where the rails allow and from the far rail otherwise, and prints the start.
 
@@ -222,6 +227,18 @@ Capacitor array layout
   parameter decks still add 40 fF to each top plate, so the model's α is about 0.5% low and its end
   codes lie 2 to 3 codes further out. With 20 fF in those decks too, a scratch run at tt gives
   0.43 LSB. The decks' estimate must follow the converter's.
+- The bit-weight row held each bit's error to 0.5 LSB against the end-point LSB. Bit 9's error is
+  then minus the sum of the others and the mid-scale DNL twice it, so the row admitted a DNL of
+  -1 LSB, a missing code. Straps widened over the two centre columns read 0.403 LSB at ss_cold and
+  passed, with a mid-scale DNL of -0.81 LSB. The row now holds the worst carry DNL, and the planted
+  fault is that widening (0.81 to 1.30 LSB over the corners).
+- The note said that the metal3 plates shield the top plate from the substrate, but the straps and
+  bars crossed bare field in the wide row gaps, along the bars and beside every column. Magic
+  joins the substrate to VSS through the tap rail, so the netlist showed only 53.6 fF to VSS. A
+  scratch extraction with the substrate contacts erased gave 30.8 fF of it to the substrate.
+  Metal1 bands under the gaps and bars alone left 19.8 fF, mostly the straps' fringe beside the
+  columns. With stripes between the columns as well, 2.07 fF is left, and the top-plate wiring
+  rises to 78.93 fF against the 85 fF budget.
 
 Model against the transistors
 -----------------------------

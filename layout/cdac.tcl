@@ -150,8 +150,8 @@ snap internal
 load cdac
 
 # ARRAY
-# A group's plate breaks at every wide row gap, so that every unit sees the same plate edges
-# whatever its bit, and each piece reaches the group's line through its own via2. A piece that
+# A group's plate breaks at every wide row gap, so that a unit's plate edges depend on its row and
+# not on its bit, and each piece reaches the group's line through its own via2. A piece that
 # starts at the bottom row takes its via2 in the gap above that row, any other in its own metal3
 # below its lowest unit.
 set half_unit [expr {$unit / 2.0}]

@@ -44,8 +44,9 @@ estimated wiring on each top plate, and the comparator as drawn then.
 | DC set, codes at -1.1 V and +1.1 V | release: arrays schematic | | 23, 1000 | 28, 995 | 29, 994 | 17, 1006 | |
 | DC set under mismatch, worst of 5 fixed-seed samples (LSB) | comparator and arrays extracted (capacitance only) | 3 | 0.71 | | | | met |
 | Array attenuation α, the model's parameter run | comparator and arrays extracted (capacitance only) | reported | 0.9717 | 0.9772 | 0.9771 | 0.9644 | |
-| Array bit-weight error, worst bit (LSB) | array extracted alone (capacitance only) | 0.5 | 0.112 | 0.089 | 0.089 | 0.143 | met |
-| Array top-plate wiring to every net but its bottom plates (fF) | array extracted alone (capacitance only) | budget 85 | 53.6 | 53.6 | 53.6 | 53.6 | |
+| Array DNL, worst carry (LSB) | array extracted alone (capacitance only), `signoff run signoff/cdac.toml` outside CI | 0.5 | 0.224 | 0.178 | 0.178 | 0.286 | met |
+| Array top-plate wiring to every net but its bottom plates (fF) | same run, shield drawn | budget 85 | 78.9 | 78.9 | 78.9 | 78.9 | |
+| Array top plate to the substrate (fF) | same run, shield drawn | aim 5 | 2.07 | 2.07 | 2.07 | 2.07 | |
 | Comparator decision time at ±1.2 mV (ns) | extracted (capacitance only) | 4 | 1.23 | 1.56 | 1.83 | 1.10 | met |
 | Comparator decision time, stretch (ns) | extracted (capacitance only) | 2 | 1.23 | 1.56 | 1.83 | 1.10 | met |
 | Comparator decision time at ±1.2 mV (ns) | release: extracted (capacitance only) | 4 | 1.33 | 1.71 | 1.98 | 1.18 | |
@@ -75,11 +76,14 @@ gives 0.92, 1.06, 1.34 and 0.85 ns (`signoff sim signoff/miniwakeadc.toml compar
 The offset sigma draws the same fixed seeds as the release's 2.39 mV on another extracted netlist,
 so the change is one more sample of the spread. The drawn comparator is 13.68 um x 33.52 um
 (458 um2), and one drawn array with its drivers 91.88 um x 102.03 um (9,375 um2). The array's
-bit-weight and wiring rows come from `signoff run signoff/cdac.toml`. With the arrays drawn, each
-side's capacitance is 4.02 pF at tt, 5.06 pF at ss_cold and 3.16 pF at ff_hot, against 3.73, 4.77
-and 2.87 pF as schematics (`signoff sim signoff/miniwakeadc.toml cdac_block --corner
+DNL, wiring and substrate rows come from `signoff run signoff/cdac.toml` on the array with its
+metal1 shield under the top plate, which the converter rows above predate. With the arrays drawn,
+each side's capacitance is 4.05 pF at tt, 5.08 pF at ss_cold and 3.19 pF at ff_hot, against 3.73,
+4.77 and 2.87 pF as schematics (`signoff sim signoff/miniwakeadc.toml cdac_block --corner
 tt,ss_cold,ff_hot`, a run outside CI). The release's α was 0.973 to 0.983 over the corners with the arrays
-as schematics, so the drawn arrays lower it by under 1%. The divider and samplers are not drawn, and the datasheet
+as schematics, so the drawn arrays lowered it by under 1% in the CI run. The shield adds 25 fF to
+each top plate, and a DC set at ff_hot with it gives α = 0.957 and codes 10 and 1013 at ±1.1 V
+(`signoff sim signoff/miniwakeadc.toml dcset --corner ff_hot --samples 0`, outside CI). The divider and samplers are not drawn, and the datasheet
 gives an estimate of their area. The SAR logic goes through the stock OpenROAD flow into a
 62 um x 62 um block of 257 cells with taps. Its power is an estimate from the routed netlist simulated under
 the logic bench's testbench, and it is more than the analog core draws. The model rows run the
@@ -99,10 +103,10 @@ off. CI runs three configurations:
 - `signoff/comparator.toml` holds the drawn comparator to Magic's and KLayout's DRC, LVS against
   its schematic, and its decision time on the extracted netlist. A missing via in the layout script
   is planted there and caught by LVS. It ends SIGNOFF PASS.
-- `signoff/cdac.toml` holds one drawn capacitor array to the same DRC and LVS, and its worst
-  bit-weight error on the extracted cell to 0.5 LSB. Metal4 straps drawn as wide as the plates
-  under them over the bit-8 columns are planted there and caught by that row alone, because they
-  change no device or net. It ends SIGNOFF PASS.
+- `signoff/cdac.toml` holds one drawn capacitor array to the same DRC and LVS, and the worst DNL
+  at a bit's carry, from the bit weights of the extracted cell, to 0.5 LSB. Metal4 straps drawn as
+  wide as the plates under them over the two centre columns are planted there and caught by that
+  row alone, because they change no device or net. It ends SIGNOFF PASS.
 - `signoff/miniwakeadc.toml` holds the whole converter to the specification's rows and the
   project's own. Every row is met, and it ends SIGNOFF PASS, because the rows on the pending list
   are the project's own aims, budgets and a stretch row, which gate nothing. Its five planted faults
@@ -113,9 +117,8 @@ off. CI runs three configurations:
   structural check (20 faults).
 
 `signoff/pending` is the one list of what is not met. It holds the model's missed SNDR stretch,
-the comparator's decision-time aims, the array's MSB time constant against its budget, the pairs of
-the comparator not yet drawn as matched halves, the two crossing corners where the DC set's
-parameter run stops, and the CI run time.
+the comparator's decision-time aims, the pairs of the comparator not yet drawn as matched halves,
+the two crossing corners where the DC set's parameter run stops, and the CI run time.
 
 ## Use
 

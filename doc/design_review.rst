@@ -292,6 +292,45 @@ pending list).
        as the plates under them, which changes no device or net.
      - Now: array_centre_straps_wide in signoff/cdac.toml, caught by carry_dnl alone. The
        sampler's share of this finding comes with the drawn sampler.
+   * - R38
+     - The LSB is the sum of the ten steps over 1023, so bit 9's error is minus the sum of the
+       others, and the mid-code DNL is twice bit 9's error. A row at 0.5 LSB on the worst bit let
+       through a mid-code DNL near -1 LSB, a missing code.
+     - admits a missing code
+     - The row's figure is the worst DNL at a carry (a bit turning on with every lower bit
+       turning off, 511/512 and the smaller carries), computed from the measured weights and held
+       at 0.5 LSB. Each bit's error is still printed.
+     - Now: carry_dnl in signoff/cdac.toml at every corner.
+   * - R39
+     - The planted array slip widened the straps over the bit-8 columns only, a hand-picked case,
+       while the same widening over every column passed.
+     - planted slip unrealistic
+     - The slip widens the metal4 straps over the two centre columns, which the worst-bit row
+       passed at ss_cold and ss_hot.
+     - Now: array_centre_straps_wide in signoff/cdac.toml, caught by carry_dnl at every corner.
+   * - R40
+     - The metal4 straps crossed bare field in the wide row gaps and along the two bars, so the
+       top plate faced the substrate.
+     - unshielded top plate
+     - Metal1 on VSS under the bars, every wide row gap and the field between the columns. The
+       cdac bench re-extracts the array with its substrate contacts erased and prints TOP's
+       capacitance to the substrate. The shield raises TOP's wiring to VSS, still inside the
+       85 fF share of the top-plate budget.
+     - Now: the cdac bench's top_substrate_ff and top_parasitic_ff in CI.
+   * - R41
+     - The MSB time constant was fitted inside the undershoot's recovery, and the block bench
+       never drove the first real step (bit 9 reset with bit 8 set).
+     - wrong measurement
+     - The tail is fitted from 1 mV to 0.1 mV short of its final level, and the bench drives the
+       first real step and reads its residue at T/2 - 3 ns.
+     - Now, outside CI: make blocks, recorded in the design note. The time constant meets the
+       3.5 ns budget at ss_cold, so its pending row is gone.
+   * - R42
+     - The design note still gave the release's attenuation and full scale, said that every unit
+       sees the same plate edges, and traced the systematic offset to a run of the wiring alone.
+     - stale text
+     - The text is corrected from the drawn arrays' runs.
+     - The design note's sections on the arrays.
 
 The review also checked these and found them sound: the arrays hold the sampled common mode through
 every trial, the top plates stay between the two inputs, CKC gating is glitch-free, the switches

@@ -15,8 +15,21 @@ for {set frame 1} {$frame < [llength $levels]} {incr frame} {
 }
 append source ")"
 
-# TRANSISTORS
-set conversions [converter::run $folder $root dcset "miniwakeadc on seven DC inputs" $source [llength $levels]]
+# TRANSISTORS AND MODEL PARAMETERS
+# A mismatch sample is judged on its transistor codes alone, and the model's parameter runs would
+# double its run time, so the model is compared at the corners only. At a corner the parameter decks
+# run beside the transistors, whose run is the longest and so goes first. The parameters come from
+# block runs at this corner, made here; nothing is shared with other benches.
+set mismatch [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
+set transistors [list converter::run $folder $root dcset "miniwakeadc on seven DC inputs" $source [llength $levels]]
+if {$mismatch} {
+    set conversions [{*}$transistors]
+} else {
+    set context [modelparameters::context $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd $vref $root]
+    set results [spicedeck::graph [list transistors {} $transistors {*}[modelparameters::tasks $context]]]
+    set conversions [dict get $results transistors]
+    set parameters [modelparameters::collect $context $results]
+}
 set codes {}
 set frame 0
 foreach conversion [lrange $conversions 1 end] {
@@ -29,17 +42,13 @@ dict for {name value} [adcmeasure::linearity $inputs $codes $vref] {
     puts "$name = [format %.4g $value]"
 }
 
-# A mismatch sample is judged on its transistor codes alone, and the model's parameter runs would
-# double its run time, so the model is compared at the corners only.
-if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+if {$mismatch} {
     puts "note: mismatch sample $env(SIGNOFF_SEED): the model is not run, because model_agreement is held at the corners only"
     exit 0
 }
 
 # THE MODEL ON THE SAME INPUTS
-# Its parameters come from block runs at this corner, made here; nothing is shared with other benches.
 # The transistors here are noiseless, so the model runs with its comparator noise and kT/C off.
-set parameters [modelparameters::measure $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd $vref $root]
 set model_folder [file join $folder model]
 file mkdir $model_folder
 set program [adcmodel::build $model_folder $root]

@@ -18,14 +18,17 @@ while {$time < $stop} {
 lappend points [list $time $value]
 set source "vvd vd 0 pwl([join [lmap point $points {format {%.6e %.6f} {*}$point}]])"
 
-# TRANSISTORS
-set conversions [converter::run $folder $root ramp "miniwakeadc on a triangle at the sine's largest slope" $source $frames]
-set codes [lmap conversion [lrange $conversions 1 end] {lindex $conversion 1}]
+# TRANSISTORS AND MODEL PARAMETERS
+# The parameter decks run beside the transistors, whose run is the longest and so goes first.
+set context [modelparameters::context $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd $vref $root]
+set transistors [list converter::run $folder $root ramp "miniwakeadc on a triangle at the sine's largest slope" $source $frames]
+set results [spicedeck::graph [list transistors {} $transistors {*}[modelparameters::tasks $context]]]
+set codes [lmap conversion [lrange [dict get $results transistors] 1 end] {lindex $conversion 1}]
+set parameters [modelparameters::collect $context $results]
 
 # THE MODEL ON THE SAME INPUT
 # Once with its tracking term and once with tau(v) set to zero, to show what the term carries, both
 # with noise off as the transistors are.
-set parameters [modelparameters::measure $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd $vref $root]
 set model_folder [file join $folder model]
 file mkdir $model_folder
 set program [adcmodel::build $model_folder $root]

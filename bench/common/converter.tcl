@@ -23,6 +23,7 @@ proc converter::run {folder root name title source frames} {
     puts $channel ".tran 0.5n [format %.6e $stop]"
     puts $channel ".save v(eoc) [join $bits] v(vd)"
     puts $channel ".control"
+    puts $channel "set num_threads=1"
     puts $channel "set wr_singlescale"
     puts $channel "set wr_vecnames"
     puts $channel "run"

@@ -12,7 +12,15 @@ namespace eval modelparameters {
 }
 
 # ENTRY POINT
+# The decks run as tasks of spicedeck::graph, side by side where they do not need each other's
+# results. A bench that runs a deck of its own beside them adds it to the task list and reads the
+# parameters with modelparameters::collect.
 proc modelparameters::measure {folder header netlist vdd vref root} {
+    set context [modelparameters::context $folder $header $netlist $vdd $vref $root]
+    modelparameters::collect $context [spicedeck::graph [modelparameters::tasks $context]]
+}
+
+proc modelparameters::context {folder header netlist vdd vref root} {
     foreach tool {adcmeasure spicedeck} {
         uplevel #0 [list source [file join $root tools $tool.tcl]]
     }
@@ -29,30 +37,50 @@ proc modelparameters::measure {folder header netlist vdd vref root} {
     file mkdir $folder
 
     # ngspice runs in the folder, so every path is made absolute.
-    set context [dict create folder [file normalize $folder] header [file normalize $header] \
+    return [dict create folder [file normalize $folder] header [file normalize $header] \
         netlist [file normalize $netlist] vdd $vdd vref $vref \
-        wire [modelparameters::wire_loads [file join $root spice adc_analog.spice]]]
+        wire [modelparameters::wire_loads [file join $root spice adc_analog.spice]] \
+        weights [modelparameters::weights $netlist]]
+}
 
-    set result [modelparameters::weights $netlist]
-    set result [dict merge $result [modelparameters::arrays $context]]
-    set result [dict merge $result [modelparameters::code_offsets $context [dict get $result alpha] \
-        [dict get $result gain_levels_v] [dict get $result gains]]]
-    set offset [modelparameters::offset $context]
-    dict set result offset_v $offset
-    set decision [modelparameters::decision $context $offset]
+# Name, needs and command of each parameter run, for spicedeck::graph.
+proc modelparameters::tasks {context} {
+    list \
+        sampling {} [list modelparameters::sampling $context] \
+        arrays {} [list modelparameters::arrays $context] \
+        offset {} [list modelparameters::offset $context] \
+        kick {sampling arrays} [list modelparameters::kick $context] \
+        decision {offset} [list modelparameters::decision $context] \
+        noise {decision} [list modelparameters::window_noise $context noise integration_s noise_levels] \
+        noise_regeneration {decision} [list modelparameters::window_noise $context noise_regeneration regeneration_s regeneration_levels]
+}
+
+proc modelparameters::collect {context results} {
+    set result [dict get $context weights]
+    set result [dict merge $result [dict get $results sampling] [dict get $results arrays]]
+    set result [dict merge $result [dict get $results kick]]
+    dict set result offset_v [dict get $results offset]
+    set decision [dict get $results decision]
     set result [dict merge $result [dict remove $decision integration_s noise_levels regeneration_s regeneration_levels]]
 
     # The model takes the larger of the two noise estimates, because neither window is known to
     # be the right one.
-    set short [modelparameters::noise $context noise [dict get $decision integration_s] [dict get $decision noise_levels]]
-    set long [modelparameters::noise $context noise_regeneration [dict get $decision regeneration_s] \
-        [dict get $decision regeneration_levels]]
+    set short [dict get $results noise]
+    set long [dict get $results noise_regeneration]
     set result [dict merge $result $short]
     dict set result noise_estimate_v [dict get $short noise_v]
     dict set result noise_regeneration_v [dict get $long noise_v]
     dict set result noise_regeneration_s [dict get $long noise_integration_s]
     dict set result noise_v [expr {max([dict get $short noise_v], [dict get $long noise_v])}]
     return $result
+}
+
+proc modelparameters::kick {context sampling arrays} {
+    modelparameters::code_offsets $context [dict get $arrays alpha] [dict get $sampling gain_levels_v] [dict get $sampling gains]
+}
+
+proc modelparameters::window_noise {context name window levels decision} {
+    modelparameters::noise $context $name [dict get $decision $window] [dict get $decision $levels]
 }
 
 # WIRE LOADS
@@ -263,84 +291,37 @@ proc modelparameters::words {line} {
 }
 
 # ARRAYS AND SAMPLER
-# One transient holds three parts. The attenuation part samples a differential DC input through both
-# samplers at the sampling code, opens them and steps the code to 0 and then to 1023 with the
-# comparator in reset, while pairs of copies beside it sample +-d at each gain level and keep the
-# sampling code. The capacitance part steps the top plate of one side at the sampling code,
-# once with the sampler, comparator and wiring on it and once with the array alone. The tracking
-# part ramps five single-ended copies through their levels with SAMPLE high, so that each top plate
-# lags its source by a few mV.
-proc modelparameters::arrays {context} {
-    variable level_offsets
+# Two transients. The short one holds two parts. Pairs of copies of the input path sample +-d at
+# each gain level and keep the sampling code, so that their held differences give the samplers' own
+# gain while the top plates stay inside the rails. The capacitance part steps the top plate of one
+# side at the sampling code, once with the sampler, comparator and wiring on it and once with the
+# array alone. The long transient holds the attenuation copy, which samples a differential DC input,
+# opens the samplers and steps the code to 0 and then to 1023 with the comparator in reset, and the
+# tracking part.
+proc modelparameters::sampling {context} {
     variable gain_levels
     set vdd [dict get $context vdd]
-    set vref [dict get $context vref]
     set common [expr {$vdd / 2}]
-    set difference 0.1
-    set sample_fall 20e-9
-    set code_times {0 50e-9 150e-9}
-    set codes {512 0 1023}
-    set reads {45e-9 140e-9 240e-9}
-    set settle 10e-9
+    set read 45e-9
     set step_start 10e-9
     set step 10e-3
-    set slope 0.3e6
-    set crossing 240e-9
-    set stop 250e-9
-    set levels [lmap offset $level_offsets {expr {$common + $offset}}]
+    set stop 50e-9
 
-    set body {}
-    lappend body "* SUPPLIES" \
-        "vdda vdda 0 [modelparameters::number $vdd]" \
-        "vddd vddd 0 [modelparameters::number $vdd]" \
-        "vref_source vref_pin 0 [modelparameters::number $vref]" \
-        "rref vref_pin vref 1" \
-        "vcm vcm 0 [modelparameters::number $common]" {}
-
-    # ATTENUATION AND SAMPLING GAIN
-    # The gain pairs sample +-d at each level and keep the sampling code, so that their held
-    # differences give the samplers' own gain while the top plates stay inside the rails.
+    # SAMPLING GAIN
+    # The copy at 0.1 V stands in for the attenuation copy of the long transient, so that SAMPLE
+    # carries the load, and falls at the rate, that the gains have always been measured with.
     set sampling_p "vddd [lrepeat 9 0]"
     set sampling_n "0 [lrepeat 9 vddd]"
-    lappend body "* ATTENUATION AND SAMPLING GAIN" \
-        [modelparameters::steps vsample_source sample_in [list 0 $sample_fall] [list $vdd 0]] \
-        "xsample_buffer sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4" \
-        "vckc_source ckc_in 0 0" \
-        "xckc_buffer ckc_in 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_4" \
-        "cwiresample sample 0 [dict get $context wire sample]" \
-        "cwireckc ckc 0 [dict get $context wire ckc]"
-    foreach side {p n} {
-        foreach bit {9 8 7 6 5 4 3 2 1 0} {
-            set drive [lmap code $codes {
-                set value [expr {($code >> $bit) & 1}]
-                expr {($side eq "n" ? 1 - $value : $value) * $vdd}
-            }]
-            lappend body [modelparameters::steps vd$side${bit}_source d$side${bit}_in $code_times $drive] \
-                "xd$side${bit}_buffer d$side${bit}_in 0 0 vddd vddd d$side$bit sky130_fd_sc_hd__buf_2"
-        }
-    }
-    set stepped_p "dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0"
-    set stepped_n "dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0"
-    set copies [list {} $difference $stepped_p $stepped_n]
+    set body [modelparameters::array_supplies $context]
+    lappend body "* SAMPLING GAIN" {*}[modelparameters::sampling_clock $context]
+    set copies [list stand_in_ 0.1]
     set index 0
     foreach level $gain_levels {
         incr index
-        lappend copies gain_plus${index}_ $level $sampling_p $sampling_n gain_minus${index}_ -$level $sampling_p $sampling_n
+        lappend copies gain_plus${index}_ $level gain_minus${index}_ -$level
     }
-    foreach {prefix input drive_p drive_n} $copies {
-        lappend body \
-            "v${prefix}inp_source ${prefix}inp_source 0 [modelparameters::number [expr {$common + $input / 2}]]" \
-            "v${prefix}inn_source ${prefix}inn_source 0 [modelparameters::number [expr {$common - $input / 2}]]" \
-            "r${prefix}inp ${prefix}inp_source ${prefix}vinp 1k" \
-            "r${prefix}inn ${prefix}inn_source ${prefix}vinn 1k" \
-            "x${prefix}samplep ${prefix}vinp ${prefix}topp sample vdda 0 sampler" \
-            "x${prefix}samplen ${prefix}vinn ${prefix}topn sample vdda 0 sampler" \
-            "x${prefix}arrayp ${prefix}topp [join $drive_p] vref 0 cdac" \
-            "x${prefix}arrayn ${prefix}topn [join $drive_n] vref 0 cdac" \
-            "x${prefix}comparator ${prefix}topp ${prefix}topn ckc ${prefix}cmp ${prefix}cmpb vdda 0 comparator" \
-            "x${prefix}cmpload 0 ${prefix}cmp 0 0 vddd vddd ${prefix}cmp_sampled sky130_fd_sc_hd__dfxtp_1" \
-            "c${prefix}wiretopp ${prefix}topp 0 [dict get $context wire top]" \
-            "c${prefix}wiretopn ${prefix}topn 0 [dict get $context wire top]"
+    foreach {prefix input} $copies {
+        lappend body {*}[modelparameters::input_path $context $prefix $input $sampling_p $sampling_n]
     }
     lappend body {}
 
@@ -355,9 +336,73 @@ proc modelparameters::arrays {context} {
         "xcap_comparator cap_top vcm ckc cap_q cap_qb vdda 0 comparator" \
         "ccap_wire cap_top 0 [dict get $context wire top]" \
         [modelparameters::steps vunits_top units_top [list 0 $step_start] $stepped 1e-9] \
-        "xunits_array units_top [join $sampling_n] vref 0 cdac" {}
+        "xunits_array units_top [join $sampling_n] vref 0 cdac"
+
+    set vectors {v(sample) i(vcap_top) i(vunits_top)}
+    for {set index 1} {$index <= [llength $gain_levels]} {incr index} {
+        foreach sign {plus minus} {
+            lappend vectors v(gain_${sign}${index}_topp) v(gain_${sign}${index}_topn)
+        }
+    }
+    set title "model parameters: sampling gain and top-plate capacitance"
+    set table [modelparameters::array_run $context sampling $title $body $vectors $stop]
+    set times [waveform::column $table time]
+
+    # READINGS
+    modelparameters::sample_fall $times [waveform::column $table v(sample)] $vdd $read
+    set held_plus {}
+    set held_minus {}
+    for {set index 1} {$index <= [llength $gain_levels]} {incr index} {
+        foreach sign {plus minus} {
+            set values [lmap top_p [waveform::column $table v(gain_${sign}${index}_topp)] \
+                top_n [waveform::column $table v(gain_${sign}${index}_topn)] {expr {$top_p - $top_n}}]
+            lappend held_$sign [waveform::value_at $times $values $read]
+        }
+    }
+    set gains [modelparameters::gain_table $gain_levels $held_plus $held_minus]
+
+    set window [list [expr {$step_start - 5e-9}] [expr {$step_start + 35e-9}]]
+    set c_top [modelparameters::capacitance $times [waveform::column $table i(vcap_top)] {*}$window $step]
+    set c_array [modelparameters::capacitance $times [waveform::column $table i(vunits_top)] {*}$window $step]
+    return [dict create gain_levels_v $gain_levels gains $gains c_top_f $c_top c_array_f $c_array]
+}
+
+proc modelparameters::arrays {context} {
+    variable level_offsets
+    set vdd [dict get $context vdd]
+    set vref [dict get $context vref]
+    set common [expr {$vdd / 2}]
+    set difference 0.1
+    set code_times {0 50e-9 150e-9}
+    set codes {512 0 1023}
+    set reads {45e-9 140e-9 240e-9}
+    set settle 10e-9
+    set stop 250e-9
+
+    # ATTENUATION
+    set body [modelparameters::array_supplies $context]
+    lappend body "* ATTENUATION" {*}[modelparameters::sampling_clock $context]
+    foreach side {p n} {
+        foreach bit {9 8 7 6 5 4 3 2 1 0} {
+            set drive [lmap code $codes {
+                set value [expr {($code >> $bit) & 1}]
+                expr {($side eq "n" ? 1 - $value : $value) * $vdd}
+            }]
+            lappend body [modelparameters::steps vd$side${bit}_source d$side${bit}_in $code_times $drive] \
+                "xd$side${bit}_buffer d$side${bit}_in 0 0 vddd vddd d$side$bit sky130_fd_sc_hd__buf_2"
+        }
+    }
+    lappend body {*}[modelparameters::input_path $context {} $difference \
+        "dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0" "dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0"] {}
+    set vectors {v(topp) v(topn) v(sample)}
 
     # TRACKING DELAY
+    # The copies stay in the long transient with their crossing at 240 ns, because the lag settles
+    # slowly: 95 ns into the ramp it was still 4e-4 short of its final value at ss_cold.
+    set slope 0.3e6
+    set crossing 240e-9
+    set sampling_n "0 [lrepeat 9 vddd]"
+    set levels [lmap offset $level_offsets {expr {$common + $offset}}]
     lappend body "* TRACKING DELAY" \
         "vsample_on_source sample_on_in 0 [modelparameters::number $vdd]" \
         "xsample_on_buffer sample_on_in 0 0 vddd vddd sample_on sky130_fd_sc_hd__buf_4"
@@ -373,36 +418,15 @@ proc modelparameters::arrays {context} {
             "xtrack${index}_array track${index}_top [join $sampling_n] vref 0 cdac" \
             "xtrack${index}_comparator track${index}_top vcm ckc track${index}_q track${index}_qb vdda 0 comparator" \
             "ctrack${index}_wire track${index}_top 0 [dict get $context wire top]"
-    }
-
-    set vectors {v(topp) v(topn) v(sample) i(vcap_top) i(vunits_top)}
-    for {set index 1} {$index <= [llength $gain_levels]} {incr index} {
-        foreach sign {plus minus} {
-            lappend vectors v(gain_${sign}${index}_topp) v(gain_${sign}${index}_topn)
-        }
-    }
-    foreach index {1 2 3 4 5} {
         lappend vectors v(track${index}_source) v(track${index}_top)
     }
-    lappend body {} ".control" \
-        "save [join $vectors]" \
-        "tran 0.1n [modelparameters::number $stop]" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata arrays.dat [join $vectors]" \
-        ".endc"
 
-    set title "model parameters: array attenuation, top-plate capacitance, tracking delay"
-    set deck [modelparameters::write_deck $context arrays $title [join $body \n]]
-    spicedeck::run $deck
-    set table [waveform::read_table [file join [dict get $context folder] arrays.dat]]
+    set title "model parameters: array attenuation, tracking delay"
+    set table [modelparameters::array_run $context arrays $title $body $vectors $stop]
     set times [waveform::column $table time]
 
     # READINGS
-    set sample_falls [waveform::cross $times [waveform::column $table v(sample)] [expr {$vdd / 2}] fall]
-    if {[llength $sample_falls] != 1 || [lindex $sample_falls 0] > [lindex $code_times 1]} {
-        error "SAMPLE did not fall once before the first code step"
-    }
+    modelparameters::sample_fall $times [waveform::column $table v(sample)] $vdd [lindex $code_times 1]
     set differences [lmap plus [waveform::column $table v(topp)] minus [waveform::column $table v(topn)] {expr {$plus - $minus}}]
     set held_differences {}
     foreach at $reads {
@@ -419,28 +443,71 @@ proc modelparameters::arrays {context} {
     set alpha [modelparameters::attenuation [lindex $codes 1] [lindex $held_differences 1] \
         [lindex $codes 2] [lindex $held_differences 2] $vref]
 
-    set held_plus {}
-    set held_minus {}
-    for {set index 1} {$index <= [llength $gain_levels]} {incr index} {
-        foreach sign {plus minus} {
-            set values [lmap top_p [waveform::column $table v(gain_${sign}${index}_topp)] \
-                top_n [waveform::column $table v(gain_${sign}${index}_topn)] {expr {$top_p - $top_n}}]
-            lappend held_$sign [waveform::value_at $times $values [lindex $reads 0]]
-        }
-    }
-    set gains [modelparameters::gain_table $gain_levels $held_plus $held_minus]
-
-    set window [list [expr {$step_start - 5e-9}] [expr {$step_start + 35e-9}]]
-    set c_top [modelparameters::capacitance $times [waveform::column $table i(vcap_top)] {*}$window $step]
-    set c_array [modelparameters::capacitance $times [waveform::column $table i(vunits_top)] {*}$window $step]
-
     set delays {}
     foreach index {1 2 3 4 5} level $levels {
         lappend delays [modelparameters::tracking_delay $times [waveform::column $table v(track${index}_source)] \
             [waveform::column $table v(track${index}_top)] $level]
     }
-    return [dict create alpha $alpha gain_levels_v $gain_levels gains $gains c_top_f $c_top c_array_f $c_array \
-        tau_levels_v $levels tau_s $delays]
+    return [dict create alpha $alpha tau_levels_v $levels tau_s $delays]
+}
+
+proc modelparameters::array_supplies {context} {
+    set vdd [dict get $context vdd]
+    list "* SUPPLIES" \
+        "vdda vdda 0 [modelparameters::number $vdd]" \
+        "vddd vddd 0 [modelparameters::number $vdd]" \
+        "vref_source vref_pin 0 [modelparameters::number [dict get $context vref]]" \
+        "rref vref_pin vref 1" \
+        "vcm vcm 0 [modelparameters::number [expr {$vdd / 2}]]" {}
+}
+
+# SAMPLE falls at 20 ns, and CKC stays low so that every comparator is held in reset.
+proc modelparameters::sampling_clock {context} {
+    list [modelparameters::steps vsample_source sample_in {0 20e-9} [list [dict get $context vdd] 0]] \
+        "xsample_buffer sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4" \
+        "vckc_source ckc_in 0 0" \
+        "xckc_buffer ckc_in 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_4" \
+        "cwiresample sample 0 [dict get $context wire sample]" \
+        "cwireckc ckc 0 [dict get $context wire ckc]"
+}
+
+# One copy of the converter's input path, its sources input/2 either side of the common mode.
+proc modelparameters::input_path {context prefix input drive_p drive_n} {
+    set common [expr {[dict get $context vdd] / 2}]
+    list \
+        "v${prefix}inp_source ${prefix}inp_source 0 [modelparameters::number [expr {$common + $input / 2}]]" \
+        "v${prefix}inn_source ${prefix}inn_source 0 [modelparameters::number [expr {$common - $input / 2}]]" \
+        "r${prefix}inp ${prefix}inp_source ${prefix}vinp 1k" \
+        "r${prefix}inn ${prefix}inn_source ${prefix}vinn 1k" \
+        "x${prefix}samplep ${prefix}vinp ${prefix}topp sample vdda 0 sampler" \
+        "x${prefix}samplen ${prefix}vinn ${prefix}topn sample vdda 0 sampler" \
+        "x${prefix}arrayp ${prefix}topp [join $drive_p] vref 0 cdac" \
+        "x${prefix}arrayn ${prefix}topn [join $drive_n] vref 0 cdac" \
+        "x${prefix}comparator ${prefix}topp ${prefix}topn ckc ${prefix}cmp ${prefix}cmpb vdda 0 comparator" \
+        "x${prefix}cmpload 0 ${prefix}cmp 0 0 vddd vddd ${prefix}cmp_sampled sky130_fd_sc_hd__dfxtp_1" \
+        "c${prefix}wiretopp ${prefix}topp 0 [dict get $context wire top]" \
+        "c${prefix}wiretopn ${prefix}topn 0 [dict get $context wire top]"
+}
+
+# Both array decks take a 0.1 ns largest step.
+proc modelparameters::array_run {context name title body vectors stop} {
+    lappend body {} ".control" \
+        "set num_threads=1" \
+        "save [join $vectors]" \
+        "tran 0.1n [modelparameters::number $stop]" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $name.dat [join $vectors]" \
+        ".endc"
+    spicedeck::run [modelparameters::write_deck $context $name $title [join $body \n]]
+    return [waveform::read_table [file join [dict get $context folder] $name.dat]]
+}
+
+proc modelparameters::sample_fall {times sample vdd before} {
+    set falls [waveform::cross $times $sample [expr {$vdd / 2}] fall]
+    if {[llength $falls] != 1 || [lindex $falls 0] > $before} {
+        error "SAMPLE did not fall once before [format %.4g $before] s"
+    }
 }
 
 # Odd gain g(d) = (held(+d) - held(-d)) / 2d at each level d, from the differences that the sampler
@@ -543,7 +610,7 @@ proc modelparameters::tracking_delay {times source top level} {
 # COMPARATOR FIXTURE
 # As in the comparator bench: CKC through a kit buffer, each input through 1 kOhm into about 4 pF
 # of MIM, and Q loaded by a kit flip-flop. The inputs change 28 ns before each CKC rise.
-proc modelparameters::comparator_deck {context name title differences stop step saves} {
+proc modelparameters::comparator_deck {context name title differences stop step saves {largest {}}} {
     variable period
     set vdd [dict get $context vdd]
     set common [expr {$vdd / 2}]
@@ -575,8 +642,9 @@ proc modelparameters::comparator_deck {context name title differences stop step 
         "xcomparator inp inn ckc q qb vdda 0 comparator" \
         "xff 0 q 0 0 vddd vddd qff sky130_fd_sc_hd__dfxtp_1" {} \
         ".control" \
+        "set num_threads=1" \
         "save [join $saves]" \
-        "tran [modelparameters::number $step] [modelparameters::number $stop]" \
+        "tran [modelparameters::number $step] [modelparameters::number $stop][expr {$largest eq {} ? {} : " 0 [modelparameters::number $largest]"}]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata $name.dat [join $saves]" \
@@ -592,7 +660,8 @@ proc modelparameters::comparator_deck {context name title differences stop step 
 # level that read low there. A pass that started just below that level read high from its first
 # level at ss_cold, because a fresh run's flip can lie tens of microvolts from the last one's. The
 # first cycle of a pass repeats its first level and is not read, because the first decision after
-# the operating point starts from other internal node voltages.
+# the operating point starts from other internal node voltages. The passes read decisions and no
+# edges, so they take a 1 ns largest step, as the code-offset search does.
 proc modelparameters::offset {context} {
     variable period
     set vdd [dict get $context vdd]
@@ -604,7 +673,7 @@ proc modelparameters::offset {context} {
         set differences [linsert $levels 0 [lindex $levels 0]]
         set stop [expr {40e-9 + [llength $differences] * $period}]
         set table [modelparameters::comparator_deck $context offset$pass \
-            "model parameters: comparator offset, pass $pass" $differences $stop 50e-12 {v(ckc) v(q)}]
+            "model parameters: comparator offset, pass $pass" $differences $stop 50e-12 {v(ckc) v(q)} 1e-9]
         set numbers [lrange [lsearch -all $differences *] 1 end]
         set decisions [adcmeasure::levels_after $table v(ckc) v(q) $vdd [lmap number $numbers {expr {$number + 1}}]]
         set flip [modelparameters::staircase_flip $decisions]
@@ -1099,6 +1168,7 @@ proc modelparameters::noise {context name integration levels} {
         "hfn out middle vfn 1" \
         "hfp middle 0 vfp -1" {} \
         ".control" \
+        "set num_threads=1" \
         "set wr_singlescale" \
         "set wr_vecnames"]
     set index 0

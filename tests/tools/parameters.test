@@ -356,4 +356,53 @@ test wire-loads-missing {a net without a wire load is an error} -body {
     modelparameters::wire_loads [file join $cases core_wires_no_ckc.spice]
 } -returnCodes error -match glob -result {*no wire load on CKC}
 
+# TASKS AND COLLECTION
+test tasks-needs {each run waits for exactly the results that it reads} -body {
+    set needs {}
+    foreach {name need command} [modelparameters::tasks {}] {
+        lappend needs $name $need
+    }
+    set needs
+} -result {sampling {} arrays {} offset {} kick {sampling arrays} decision offset noise decision noise_regeneration decision}
+
+# Results as the graph returns them, with the regeneration window's noise the larger.
+set task_results [dict create \
+    sampling {gain_levels_v {0.1 1.1} gains {1.01 1.02} c_top_f 4e-12 c_array_f 3.7e-12} \
+    arrays {alpha 0.98 tau_levels_v {0.9} tau_s {5e-9}} \
+    kick {code_offsets {{32 0.01} {992 -0.01}} offset_array_v 0.0 kick_v -0.01} \
+    offset 0.2e-3 \
+    decision {decision_t0_s 1e-9 decision_tau_s 1e-10 decision_v1_v 0.01 integration_s 3e-10 noise_levels {1 0.9} regeneration_s 8e-10 regeneration_levels {0.9 0.8}} \
+    noise {noise_v 0.4e-3 noise_psd_v2_hz 1e-15 noise_integration_s 3e-10 noise_method m} \
+    noise_regeneration {noise_v 0.5e-3 noise_psd_v2_hz 2e-15 noise_integration_s 8e-10 noise_method m}]
+
+test collect-noise {the larger noise estimate is the model's, and both are kept} -body {
+    set parameters [modelparameters::collect {weights {weights_p {1 1} dummy_units 1}} $task_results]
+    lmap key {noise_v noise_estimate_v noise_regeneration_v noise_regeneration_s noise_integration_s alpha offset_v} {
+        dict get $parameters $key
+    }
+} -result {0.0005 0.4e-3 0.5e-3 8e-10 3e-10 0.98 0.2e-3}
+
+test collect-internal {the decision's windows stay out of the parameters} -body {
+    set parameters [modelparameters::collect {weights {}} $task_results]
+    lmap key {integration_s noise_levels regeneration_s regeneration_levels weights_p} {dict exists $parameters $key}
+} -result {0 0 0 0 0}
+
+test collect-missing {a result that is not there is an error} -body {
+    modelparameters::collect {weights {}} [dict remove $task_results arrays]
+} -returnCodes error -match glob -result {*arrays*}
+
+# SAMPLE EDGE
+set edge_t {0 19e-9 20e-9 21e-9 50e-9}
+test sample-fall {one fall before the reading passes} -body {
+    modelparameters::sample_fall $edge_t {1.8 1.8 0.9 0 0} 1.8 45e-9
+} -result {}
+
+test sample-late {a fall after the reading is an error} -body {
+    modelparameters::sample_fall $edge_t {1.8 1.8 0.9 0 0} 1.8 15e-9
+} -returnCodes error -match glob -result {SAMPLE did not fall once before 1.5e-08 s}
+
+test sample-twice {a SAMPLE that falls twice is an error} -body {
+    modelparameters::sample_fall $edge_t {1.8 0 1.8 0 0} 1.8 45e-9
+} -returnCodes error -match glob -result {SAMPLE did not fall once*}
+
 cleanupTests

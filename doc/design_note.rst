@@ -144,6 +144,90 @@ comparator bench with its input set to ±0.02 mV, so the systematic offset of th
 the 150 fF top-plate budget. The comparator's noise is estimated from .noise for the model (see the
 model's parameters below).
 
+Offset bench step
+~~~~~~~~~~~~~~~~~
+
+The offset bench reads one decision a cycle and no edge, so its transient takes a 1 ns largest
+step (``tran 50p TSTOP 0 1n``), as the model's code-offset search already did, and the model's own
+offset staircase does the same. Before the change the bench forced a 50 ps step. Both steps ran the
+30 fixed-seed samples at tt (``signoff sim signoff/miniwakeadc.toml offset --corner tt --samples 30
+-j 3``) on the drawn cell and on copies of the project with each planted comparator fault applied
+and rebuilt (``make netlists layout``), extracted with capacitance only. The offsets in mV:
+
+.. csv-table:: Offset of each sample with a 50 ps and a 1 ns largest step (mV)
+   :header: "Sample", "Drawn, 50 ps", "Drawn, 1 ns", "Pair at minimum length, 50 ps", "Pair at minimum length, 1 ns", "Switches at default size, 50 ps", "Switches at default size, 1 ns"
+
+   1, 1.25, 1.25, 1.65, 1.65, 20.65, 20.55
+   2, 2.35, 2.35, -4.55, -4.55, 19.05, 19.05
+   3, 3.35, 3.35, 9.55, 9.55, 5.05, 5.05
+   4, 0.15, 0.15, 5.15, 5.15, 13.95, 13.95
+   5, 1.05, 1.05, 2.55, 2.55, -4.65, -4.65
+   6, 3.45, 3.45, 0.15, 0.15, 8.05, 8.05
+   7, -1.15, -1.15, -0.15, -0.15, -11.55, -11.55
+   8, -0.95, -0.95, -2.35, -2.35, -29.75, -29.65
+   9, 3.85, 3.85, -0.75, -0.75, -2.55, -2.55
+   10, 0.35, 0.35, -0.15, -0.15, 3.85, 3.85
+   11, 1.15, 1.15, 16.85, 16.85, 8.55, 8.55
+   12, -7.05, -7.05, -13.45, -13.45, 5.95, 5.95
+   13, 6.15, 6.15, 3.45, 3.45, -13.55, -13.55
+   14, -2.85, -2.85, -4.15, -4.25, -12.85, -12.85
+   15, -1.15, -1.15, 2.05, 2.05, -2.45, -2.45
+   16, -0.75, -0.75, 1.65, 1.65, 11.75, 11.75
+   17, -2.85, -2.85, 17.05, 17.05, -10.55, -10.55
+   18, 1.65, 1.65, -7.55, -7.55, 12.55, 12.55
+   19, -0.75, -0.75, 2.65, 2.65, -14.55, -14.55
+   20, 6.35, 6.35, 3.05, 3.05, -5.75, -5.75
+   21, 0.45, 0.45, -6.05, -6.05, 12.85, 12.85
+   22, -0.25, -0.25, -1.75, -1.75, 7.85, 7.85
+   23, 0.95, 0.95, -5.35, -5.35, -6.25, -6.25
+   24, -6.45, -6.45, -9.05, -9.15, 15.85, 15.85
+   25, 7.95, 7.95, -2.15, -2.15, 4.25, 4.25
+   26, -3.65, -3.65, -1.75, -1.75, 0.15, 0.15
+   27, -2.75, -2.75, -16.25, -16.25, 0.15, 0.15
+   28, 4.75, 4.75, -2.75, -2.75, -7.65, -7.65
+   29, 2.75, 2.75, 6.85, 6.85, -9.15, -9.15
+   30, 0.75, 0.75, -4.15, -4.15, 6.75, 6.75
+
+On the drawn cell every sample gives the same offset. With each fault two samples move by one
+0.1 mV step of the last pass (samples 14 and 24 with the input pair at minimum length, 1 and 8 with
+the switches at default size), and no other sample moves. Both faults stay far above the 6 mV
+limit, so both are still caught.
+
+.. list-table:: Offset sigma and run time of the 30 samples (three ngspice runs at a time)
+   :header-rows: 1
+
+   * - Comparator
+     - Sigma, 50 ps (mV)
+     - Sigma, 1 ns (mV)
+     - CPU a sample, 50 ps (s)
+     - CPU a sample, 1 ns (s)
+     - Wall time of 30, 50 ps
+     - Wall time of 30, 1 ns
+   * - drawn
+     - 3.4527
+     - 3.4527
+     - 26.1
+     - 6.0
+     - 4 min 26 s
+     - 1 min 4 s
+   * - input pair at minimum length
+     - 7.2140
+     - 7.2201
+     - 27.7
+     - 5.5
+     - 4 min 46 s
+     - 57 s
+   * - switches at default size
+     - 11.6721
+     - 11.6573
+     - 27.1
+     - 5.1
+     - 4 min 40 s
+     - 54 s
+
+The CPU time is user and system time of the whole run over 30. The machine was shared with other
+simulations throughout, so the wall times are those of a loaded machine.
+
 Skew corners and wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -998,6 +1082,11 @@ The model (``model/adc_core.sv`` around ``rtl/sar_logic.sv`` itself, joined in
 Every bench that runs the model measures its parameters itself, at its own corner, with
 ``bench/model/parameters.tcl`` through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` (comparator
 extracted with capacitance only, the rest schematic). No result is shared between benches.
+The decks run side by side, at most three ngspice processes at a time and one thread each, and a
+deck starts as soon as the results that it needs are in: the code-offset search waits for α and
+the gains, the decision-time run for the offset, and both noise runs for the decision-time run. The
+DC set and the ramp bench run their transistor conversion in the same pool, first, because it is
+the longest run.
 
 .. list-table::
    :header-rows: 1
@@ -1114,6 +1203,64 @@ Until then the model takes the larger figure, which is above the 0.35 mV budget 
 
 The kickback residue that a decision leaves for the next sample is below 0.034 LSB (the kickback
 bench above), so the model carries no memory from one decision to the next.
+
+Array decks
+~~~~~~~~~~~
+
+The array parameters come from two transients with a 0.1 ns largest step. The sampling deck runs
+for 50 ns and holds the twelve gain copies, the two capacitance copies and one more copy at 0.1 V,
+which stands in for the attenuation copy on SAMPLE. SAMPLE is driven by one kit buffer in both
+decks, so its fall, and the switches' charge with it, follows the number of samplers on it, and
+the stand-in keeps that load as it was. The arrays deck runs for 250 ns and holds the attenuation
+copy and the five tracking copies. Until both decks were split off, one transient held all 33
+arrays for 250 ns.
+
+The tracking copies stay in the long deck because the lag behind a ramp settles slowly. With the
+crossing moved to 45 ns, in a 50 ns deck, τ came out up to 1.0% short at ss_cold (8.962 against
+9.055 ns at VDDA/2), and with the crossing at 95 ns the two upper levels were still 2.5e-4 and
+3.7e-4 short (scratch runs of the deck on the ss_cold netlist that signoff wrote for the model
+bench).
+
+The two decks against the single one, from ``signoff sim signoff/miniwakeadc.toml dcset --corner
+tt --samples 0`` and ``... model --corner ss_cold,ff_hot`` and ``... model --corner ss_hot``, each
+once with the single deck and once with the two (the parameters as each run wrote them for the
+model). Each cell holds the single deck's value, the two decks' value and the relative difference.
+
+.. csv-table:: Array parameters, single deck against the sampling and arrays decks
+   :header: "Parameter", "tt", "ss_cold", "ss_hot", "ff_hot"
+
+   "α", "0.9716629, 0.9716627, -1.8e-07", "0.9772169, 0.9772168, -8.2e-08", "0.9771214, 0.9771213, -1.2e-07", "0.9643591, 0.9643589, -2.6e-07"
+   "g at 0.1 V", "1.0140807, 1.0140805, -1.7e-07", "1.0027799, 1.0027809, +9.5e-07", "1.0092408, 1.0092403, -4.5e-07", "1.0201735, 1.0201733, -2.1e-07"
+   "g at 0.3 V", "1.0136995, 1.0136994, -1.6e-07", "1.0039246, 1.0039198, -4.8e-06", "1.0089295, 1.0089292, -2.9e-07", "1.0201164, 1.0201162, -2.1e-07"
+   "g at 0.5 V", "1.0129591, 1.0129590, -1.3e-07", "1.0048365, 1.0048369, +4.3e-07", "1.0085108, 1.0085107, -1.7e-07", "1.0198721, 1.0198719, -2.0e-07"
+   "g at 0.7 V", "1.0122123, 1.0122122, -9.5e-08", "1.0054079, 1.0054086, +6.5e-07", "1.0082009, 1.0082008, -1.1e-07", "1.0194292, 1.0194290, -1.8e-07"
+   "g at 0.9 V", "1.0116315, 1.0116314, -7.6e-08", "1.0057863, 1.0057819, -4.4e-06", "1.0079939, 1.0079938, -8.1e-08", "1.0187692, 1.0187691, -1.6e-07"
+   "g at 1.1 V", "1.0112428, 1.0112427, -6.0e-08", "1.0060389, 1.0060406, +1.8e-06", "1.0078474, 1.0078474, -6.4e-08", "1.0180641, 1.0180640, -1.3e-07"
+   "C_top (pF)", "4.081995, 4.082281, +7.0e-05", "5.118344, 5.118838, +9.7e-05", "5.118873, 5.119474, +1.2e-04", "3.221220, 3.221355, +4.2e-05"
+   "τ at -0.55 V (ns)", "4.468594, 4.468605, +2.3e-06", "5.572108, 5.572090, -3.4e-06", "5.770829, 5.770831, +3.4e-07", "3.549766, 3.549762, -1.2e-06"
+   "τ at -0.275 V (ns)", "4.607608, 4.607618, +2.2e-06", "5.815330, 5.815311, -3.2e-06", "6.100754, 6.100755, +3.2e-07", "3.636764, 3.636760, -1.1e-06"
+   "τ at 0 V (ns)", "4.956385, 4.956395, +2.0e-06", "9.054933, 9.054914, -2.1e-06", "7.379174, 7.379176, +2.6e-07", "3.737750, 3.737746, -1.1e-06"
+   "τ at +0.275 V (ns)", "5.533783, 5.533793, +1.8e-06", "7.591686, 7.591667, -2.5e-06", "7.632092, 7.632094, +2.5e-07", "4.027403, 4.027399, -1.0e-06"
+   "τ at +0.55 V (ns)", "5.164742, 5.164752, +2.0e-06", "6.576622, 6.576604, -2.8e-06", "6.828434, 6.828436, +2.5e-07", "4.046680, 4.046676, -1.1e-06"
+
+α, every g(Δ) and τ agree within 5e-6. C_top lies 4e-5 to 1.2e-4 above the single deck's figure,
+so at ss_hot it misses the 1e-4 that the split was held to. The capacitance copies share VREF and
+its 1 Ohm with every other copy, so the charge they take in their window also holds some of what
+the sampling edge and the tracking ramps move through VREF. With the capacitance copies on a VREF
+source of their own, C_top at ss_hot is 5.1208 pF, 3.8e-4 above the single deck (a scratch run),
+and with the tracking copies added back to the sampling deck it is 5.11887 pF, 1.4e-7 off. C_top
+therefore carries a few parts in 10^4 of coupling in every deck so far. It sets only the model's
+kT/C noise, which moves by 6e-5 of itself.
+
+The same runs also took the offset staircase's 1 ns largest step (see the comparator's offset
+above). It found the same offset at tt, ss_cold and ff_hot, and at ss_hot +0.005 mV against
+-0.005 mV, one step of its last pass. The decision-time run is centred on that offset, so at
+ss_hot t0 went from 1.1744 to 1.1741 ns, τr from 178.70 to 179.02 ps and the regeneration
+window's noise estimate from 0.5174 to 0.5175 mV. The model bench at ss_hot prints the same
+figures otherwise, apart from c_top_pf (5.1189 and 5.1195 pF). sndr_db stays at 58.71 dB, and
+every seed's figure is the same. At ss_cold the kick moved from -7.7831 to -7.7836 mV (6.5e-5),
+and two seeds' SNDR moved by 0.01 and 0.05 dB, so the mean went from 57.86 to 57.87 dB. At tt
+the DC set's codes and the model's are the same.
 
 Agreement and noise seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -27,8 +27,8 @@ Comparator
 - ngspice drops the vectors of one transient when the next one starts a new plot, so the offset
   bench lost its earlier results. It carries them across in control variables.
 - A near-metastable decision read 3.40 ns with a 10 ps step and 2.23 ns with 100 ps. The comparator
-  bench keeps a 10 ps step. The offset bench uses 50 ps, which gave the same offset as 20 ps on one
-  sample.
+  bench keeps a 10 ps step. The offset bench used 50 ps, which gave the same offset as 20 ps on one
+  sample. It now takes a 1 ns largest step, because it reads decisions and no edges.
 - A deck run by hand in plain ngspice gave other mismatch draws than the same seed under signoff
   (7.05 against 7.95 mV), because signoff selects ngspice's hsa compatibility mode. A run by hand
   needs ``set ngbehavior=hsa`` in its start-up file.
@@ -178,6 +178,15 @@ Model
   place of 24 um, left the model's SNDR at ss_hot at 58.8 dB, inside the row, so it was not
   planted. The decimal slip in the pMOS length (3.5 um for 0.35 um) gives 54.0 dB and is the
   planted fault.
+- The tracking copies were first moved into the 50 ns sampling deck with their ramps crossing at
+  45 ns. τ came out up to 1.0% short at ss_cold, because the lag behind a ramp was still settling,
+  and with the crossing at 95 ns the two upper levels were still 4e-4 short. The tracking copies
+  now run in the 250 ns arrays deck with the attenuation copy, crossing at 240 ns as before.
+- With the tracking copies gone from it, the sampling deck's C_top rose by up to 1.2e-4 (ss_hot),
+  over the 1e-4 agreement that the split was held to. The capacitance copies share VREF and its
+  1 Ohm with the other copies, and the tracking ramps had moved VREF during the capacitance window.
+  On a VREF source of its own the figure rises by 3.8e-4. This is not fixed. C_top sets only the
+  model's kT/C noise.
 
 Logic
 -----

@@ -308,8 +308,8 @@ proc modelparameters::sampling {context} {
     set stop 50e-9
 
     # SAMPLING GAIN
-    # The copy at 0.1 V stands in for the attenuation copy of the long transient, so that SAMPLE
-    # carries the load, and falls at the rate, that the gains have always been measured with.
+    # The copy at 0.1 V stands in for the attenuation copy of the long transient. SAMPLE then
+    # carries the same load, and falls at the same rate, as when one transient held every copy.
     set sampling_p "vddd [lrepeat 9 0]"
     set sampling_n "0 [lrepeat 9 vddd]"
     set body [modelparameters::array_supplies $context]

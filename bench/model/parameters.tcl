@@ -35,6 +35,12 @@ proc modelparameters::measure {folder header netlist vdd vref root} {
 
     set result [modelparameters::weights $netlist]
     set result [dict merge $result [modelparameters::arrays $context]]
+
+    # The steady ramp's delay misses what the sampling edge adds, so tau comes from the edge, and
+    # the ramp's figure is kept for comparison.
+    dict set result tau_ramp_s [dict get $result tau_s]
+    spicedeck::run [modelparameters::sampling_edge_deck $context]
+    set result [dict merge $result [modelparameters::sampling_edge $context]]
     set result [dict merge $result [modelparameters::code_offsets $context [dict get $result alpha] \
         [dict get $result gain_levels_v] [dict get $result gains]]]
     set offset [modelparameters::offset $context]
@@ -1280,4 +1286,173 @@ proc modelparameters::integrate_noise {frequencies densities integration} {
     }
     set tail [expr {[lindex $densities end] / (2 * $pi * $pi * $integration * $integration * $last)}]
     return [expr {$sum + $tail}]
+}
+
+# TRACKING DELAY AT THE SAMPLING EDGE
+# Ten single-ended copies of the input path (1 kOhm, sampler, array at the sampling code, comparator
+# in reset and its flip-flop load) track ramps of +slope and -slope through each of the five levels.
+# SAMPLE falls as the co-simulated logic drives it after the clock edge, through the kit buffer and
+# the wire load of the converter, and every ramp passes its level at that clock edge, because the
+# model takes the input and its slope there. The held error against the level is then the
+# switch's static error less tau(v) times the slope, so the fixed delay from the edge to the real
+# opening falls into tau and the static part cancels between the two slopes.
+namespace eval modelparameters {
+    variable edge_slope 6.6e5
+    variable edge_time 120e-9
+    variable edge_read 25e-9
+    variable logic_netlist [file normalize [file join [file dirname [info script]] .. common sar_logic_cosim.spice]]
+}
+
+# Delay from the clock's crossing to the start of SAMPLE's fall at the logic's bridge, and the
+# bridge's fall time, {delay fall}, from the co-simulation netlist.
+proc modelparameters::logic_edge {path} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {name pattern} {
+        input {\.model\s+\S+\s+adc_bridge\(.*\mrise_delay\s*=\s*([^\s)]+)}
+        logic {\.model\s+\S+\s+d_cosim\M.*\mdelay\s*=\s*([^\s)]+)}
+        output {\.model\s+\S+\s+dac_bridge\(.*\mt_fall\s*=\s*([^\s)]+)}
+    } {
+        set matches [regexp -all -inline -line -nocase $pattern $text]
+        if {[llength $matches] != 2} {
+            error "$path holds [expr {[llength $matches] / 2}] $name models with a delay, not one"
+        }
+        dict set found $name [modelparameters::spice_value [lindex $matches 1]]
+    }
+    return [list [expr {[dict get $found input] + [dict get $found logic]}] [dict get $found output]]
+}
+
+# A SPICE number with its scale suffix.
+proc modelparameters::spice_value {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?$} $text -> number suffix]} {
+        error "'$text' is not a SPICE number"
+    }
+    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    return [expr {$number * $scale}]
+}
+
+proc modelparameters::sampling_edge_deck {context} {
+    variable level_offsets
+    variable edge_slope
+    variable edge_time
+    variable edge_read
+    variable logic_netlist
+    set vdd [dict get $context vdd]
+    set vref [dict get $context vref]
+    set common [expr {$vdd / 2}]
+    set stop [expr {$edge_time + $edge_read + 2e-9}]
+    lassign [modelparameters::logic_edge $logic_netlist] delay fall
+    set fall_start [expr {$edge_time + $delay}]
+
+    set body {}
+    lappend body "* SUPPLIES" \
+        "vdda vdda 0 [modelparameters::number $vdd]" \
+        "vddd vddd 0 [modelparameters::number $vdd]" \
+        "vref_source vref_pin 0 [modelparameters::number $vref]" \
+        "rref vref_pin vref 1" \
+        "vcm vcm 0 [modelparameters::number $common]" {} \
+        "* SAMPLE AND CKC" \
+        [modelparameters::steps vsample_source sample_in [list 0 $fall_start] [list $vdd 0] $fall] \
+        "xsample_buffer sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4" \
+        "vckc_source ckc_in 0 0" \
+        "xckc_buffer ckc_in 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_4" \
+        "cwiresample sample 0 [dict get $context wire sample]" \
+        "cwireckc ckc 0 [dict get $context wire ckc]" {}
+
+    set drive "0 [lrepeat 9 vddd]"
+    set vectors {v(sample)}
+    set index 0
+    foreach offset $level_offsets {
+        incr index
+        set level [expr {$common + $offset}]
+        foreach name {rise fall} sign {1 -1} {
+            set copy edge_${name}$index
+            set slope [expr {$sign * $edge_slope}]
+            set start [expr {$level - $slope * $edge_time}]
+            set end [expr {$level + $slope * ($stop - $edge_time)}]
+            lappend body "* LEVEL $index, [string toupper $name]" \
+                "v${copy}_source ${copy}_source 0 pwl(0 [modelparameters::number $start] [modelparameters::number $stop] [modelparameters::number $end])" \
+                "r$copy ${copy}_source ${copy}_vin 1k" \
+                "x${copy}_sampler ${copy}_vin ${copy}_top sample vdda 0 sampler" \
+                "x${copy}_array ${copy}_top [join $drive] vref 0 cdac" \
+                "x${copy}_comparator ${copy}_top vcm ckc ${copy}_q ${copy}_qb vdda 0 comparator" \
+                "x${copy}_cmpload 0 ${copy}_q 0 0 vddd vddd ${copy}_q_sampled sky130_fd_sc_hd__dfxtp_1" \
+                "c${copy}_wire ${copy}_top 0 [dict get $context wire top]"
+            lappend vectors v(${copy}_top)
+        }
+    }
+    lappend body {} ".control" \
+        "save [join $vectors]" \
+        "tran 0.1n [modelparameters::number $stop]" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata sampling_edge.dat [join $vectors]" \
+        ".endc"
+    return [modelparameters::write_deck $context sampling_edge \
+        "model parameters: tracking delay at the sampling edge" [join $body \n]]
+}
+
+proc modelparameters::sampling_edge {context} {
+    variable level_offsets
+    variable edge_slope
+    variable edge_time
+    variable edge_read
+    set vdd [dict get $context vdd]
+    set common [expr {$vdd / 2}]
+    set table [waveform::read_table [file join [dict get $context folder] sampling_edge.dat]]
+    set times [waveform::column $table time]
+
+    set falls [waveform::cross $times [waveform::column $table v(sample)] [expr {$vdd / 2}] fall]
+    if {[llength $falls] != 1 || [lindex $falls 0] < $edge_time || [lindex $falls 0] > $edge_time + 2e-9} {
+        error "SAMPLE did not fall once within 2 ns of the clock edge"
+    }
+    set read [expr {$edge_time + $edge_read}]
+    set levels {}
+    set delays {}
+    set statics {}
+    set index 0
+    foreach offset $level_offsets {
+        incr index
+        set level [expr {$common + $offset}]
+        set held {}
+        foreach name {rise fall} {
+            set top [waveform::column $table v(edge_${name}${index}_top)]
+            set value [waveform::value_at $times $top $read]
+            set moved [expr {$value - [waveform::value_at $times $top [expr {$read - 10e-9}]]}]
+            if {abs($moved) > 0.1e-3} {
+                error "the held top plate at [format %.4g $level] V ($name) still moved by [format %.3g $moved] V in the 10 ns before its reading"
+            }
+            lappend held $value
+        }
+        lassign [modelparameters::edge_delay $level $edge_slope {*}$held] delay static
+        lappend levels $level
+        lappend delays $delay
+        lappend statics $static
+    }
+    return [dict create tau_levels_v $levels tau_s $delays tau_static_v $statics]
+}
+
+# tau and the static error from the top plate held on a ramp of +slope and one of -slope, both at
+# level when the model samples, by held = level + static - tau dv/dt, returned as {tau static}.
+proc modelparameters::edge_delay {level slope rising falling} {
+    foreach value [list $level $slope $rising $falling] {
+        if {![modelparameters::is_number $value]} {
+            error "the tracking delay needs numbers, not '$value'"
+        }
+    }
+    if {$slope <= 0} {
+        error "the ramps need a positive slope, not $slope"
+    }
+    set delay [expr {($falling - $rising) / (2.0 * $slope)}]
+    set static [expr {($rising + $falling) / 2.0 - $level}]
+    if {$delay <= 0 || $delay > 100e-9} {
+        error "the held top plates give a tracking delay of [format %.3g $delay] s at [format %.4g $level] V, not 0 to 100 ns"
+    }
+    return [list $delay $static]
 }

@@ -80,6 +80,29 @@ test tracking-outside {a level that the ramp never reaches is an error} -body {
     modelparameters::tracking_delay $ramp_t $ramp_source $ramp_top 0.5
 } -returnCodes error -match glob -result {*0 times, not once*}
 
+# TRACKING DELAY AT THE SAMPLING EDGE
+# At 0.9 V, with 6 ns of delay and 1 mV of static error, ramps of +-6.6e5 V/s hold
+# 0.9 + 0.001 -+ 3.96 mV, as the model's tracked = vin - tau dv/dt.
+test edge-delay-known {tau and the static error back from the two held values} -body {
+    lmap value [modelparameters::edge_delay 0.9 6.6e5 0.89704 0.90496] {format %.4g $value}
+} -result {6e-09 0.001}
+
+test edge-delay-swapped {held values of the wrong slopes are an error} -body {
+    modelparameters::edge_delay 0.9 6.6e5 0.90496 0.89704
+} -returnCodes error -match glob -result {*not 0 to 100 ns*}
+
+test edge-delay-garbled {a held value that is not a number is an error} -body {
+    modelparameters::edge_delay 0.9 6.6e5 0.89704 0.90496V
+} -returnCodes error -match glob -result {*needs numbers*}
+
+test logic-edge-known {clock bridge and logic delay, then the output bridge's fall} -body {
+    lmap value [modelparameters::logic_edge [file join $cases logic_edge.spice]] {format %.3g $value}
+} -result {1.2e-10 3e-10}
+
+test logic-edge-missing {a netlist without its output bridge is an error} -body {
+    modelparameters::logic_edge [file join $cases logic_edge_no_output.spice]
+} -returnCodes error -match glob -result {*0 output models*}
+
 # STAIRCASE
 test staircase-flip {the first high level after the lows} -body {
     modelparameters::staircase_flip {0 0 0 1 1}

@@ -1,0 +1,6 @@
+.subckt logic CLK SAMPLE
+ainputs [CLK] [clk_d] logic_in
+.model logic_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=10p)
+alogic [clk_d] [SAMPLE] logic_rtl
+.model logic_rtl d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=0.1n
+.ends logic

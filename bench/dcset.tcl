@@ -53,12 +53,15 @@ set run [adcmodel::convert $program $parameter_file \
     [dict create kind levels levels $levels_file vcm [expr {$vdd / 2}]] [llength $inputs]]
 
 set difference 0.0
+set worst 0
 set index 0
 foreach code $codes model_code [dict get $run codes] input $inputs {
     set difference [expr {$difference + abs($model_code - $code)}]
+    set worst [expr {max($worst, abs($model_code - $code))}]
     puts "model_code_[incr index] = $model_code"
 }
 puts "model_error_lsb = [format %.4g [expr {$difference / [llength $codes]}]]"
+puts "model_max_difference_lsb = $worst"
 
 # SLOPES
 # The attenuation alone against the transistors' slope, and the model's whole slope, with its

@@ -5,9 +5,13 @@ source [file join [file dirname [info script]] common command.tcl]
 # of the converter's own full scale (alpha VREF), or a ramp that overdrives both ends for a
 # histogram. unit_sigma draws every unit capacitor, `draws` times from mismatch_seed on. Every draw
 # runs once for each noise seed (a comma-separated list) and, for a sine, once with noise off.
+# noise_scale multiplies the comparator noise that the model runs with, to show the margin.
 set options [command_options [dict create stimulus sine amplitude_dbfs -1 cycles 103 conversions 1024 \
-    unit_sigma 0 mismatch_seed 1 draws 1 noise_seeds 1,2,3,4,5,6,7,8] $argv]
+    unit_sigma 0 mismatch_seed 1 draws 1 noise_seeds 1,2,3,4,5,6,7,8 noise_scale 1] $argv]
 dict with options {}
+if {![string is double -strict $noise_scale] || $noise_scale <= 0 || [regexp -nocase {nan|inf} $noise_scale]} {
+    error "noise scale '$noise_scale' is not a positive number"
+}
 set sample_rate 1e6
 set seeds [split $noise_seeds ,]
 foreach seed $seeds {
@@ -18,6 +22,7 @@ foreach seed $seeds {
 
 # PARAMETERS FROM THE BLOCKS AT THIS CORNER
 set parameters [modelparameters::measure $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd $vref $root]
+dict set parameters noise_v [expr {$noise_scale * [dict get $parameters noise_v]}]
 set alpha [dict get $parameters alpha]
 set full_scale [expr {$alpha * $vref}]
 # Every parameter is printed, so that a record shows what its model ran with.
@@ -32,11 +37,16 @@ puts "noise_estimate_mv = [format %.4f [expr {1e3 * [dict get $parameters noise_
 puts "noise_window_ns = [format %.3f [expr {1e9 * [dict get $parameters noise_integration_s]}]]"
 puts "noise_estimate_regeneration_mv = [format %.4f [expr {1e3 * [dict get $parameters noise_regeneration_v]}]]"
 puts "noise_regeneration_window_ns = [format %.3f [expr {1e9 * [dict get $parameters noise_regeneration_s]}]]"
+puts "noise_used_mv = [format %.4f [expr {1e3 * [dict get $parameters noise_v]}]]"
 puts "decision_t0_ns = [format %.4f [expr {1e9 * [dict get $parameters decision_t0_s]}]]"
 puts "decision_tau_ps = [format %.2f [expr {1e12 * [dict get $parameters decision_tau_s]}]]"
 set index 0
 foreach delay [dict get $parameters tau_s] {
     puts "tau_[incr index]_ns = [format %.3f [expr {1e9 * $delay}]]"
+}
+set index 0
+foreach delay [dict get $parameters tau_ramp_s] {
+    puts "tau_ramp_[incr index]_ns = [format %.3f [expr {1e9 * $delay}]]"
 }
 puts "tau_spread_ns = [format %.3f [expr {1e9 * ([tcl::mathfunc::max {*}[dict get $parameters tau_s]] - [tcl::mathfunc::min {*}[dict get $parameters tau_s]])}]]"
 

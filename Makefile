@@ -5,7 +5,7 @@ CONFIG := signoff/miniwakeadc.toml
 JOBS ?= $(shell nproc)
 
 .PHONY: all views netlists rtl typical test test-tools test-rtl pending signoff blocks crossings comparator-rc layout layout-png \
-	records ramp plots flow clean
+	records ramp sines sines-model plots flow clean
 
 all: views typical
 
@@ -133,10 +133,12 @@ records: views
 		--out build/records/spectrum > build/records/spectrum.log 2>&1
 	-signoff sim $(RECORDS) model_linearity --corner tt,ss_hot -j 2 --out build/records/linearity \
 		> build/records/linearity.log 2>&1
+	-signoff sim $(RECORDS) model_noise_1p5 model_noise_2 --corner ss_hot -j 2 --out build/records/noise \
+		> build/records/noise.log 2>&1
 	-signoff sim $(RECORDS) balanced --corner ss_hot --out build/records/balanced > build/records/balanced.log 2>&1
 	-signoff sim $(RECORDS) balanced --corner ss_hot --schematic --out build/records/balanced_schematic \
 		> build/records/balanced_schematic.log 2>&1
-	@grep -h '^model_\|^balanced' build/records/spectrum.log build/records/linearity.log \
+	@grep -h '^model_\|^balanced' build/records/spectrum.log build/records/linearity.log build/records/noise.log \
 		build/records/balanced.log build/records/balanced_schematic.log
 	@for corner in $$(echo $(RECORD_CORNERS) | tr , ' '); do \
 		grep -q "^sndr_db = " build/records/spectrum/spec/model_spectrum/$$corner/command.log || { echo "no spectrum at $$corner"; exit 1; }; \
@@ -148,6 +150,30 @@ ramp: views
 	-signoff sim $(RECORDS) ramp --corner ss_hot --out build/records/ramp > build/records/ramp.log 2>&1
 	@cat build/records/ramp.log
 	@grep -q '^ramp ss_hot: .*max_difference_lsb=' build/records/ramp.log || { echo "the ramp run gave no figures"; exit 1; }
+
+# The whole converter and the noise-off model on coherent sines at ss_cold, near fs/10 and near
+# Nyquist (about 40 minutes). sines-model runs the model again on the transistor codes that sines
+# kept, so that a change of the model is judged on the same codes.
+SINES := sine_tenth sine_nyquist
+
+sines: views
+	@mkdir -p build/records
+	-signoff sim $(RECORDS) $(SINES) --corner ss_cold -j 2 --out build/records/sines > build/records/sines.log 2>&1
+	@cat build/records/sines.log
+	@for bench in $(SINES); do \
+		grep -q "^$$bench ss_cold: .*model_sndr_difference_db=" build/records/sines.log || { echo "$$bench gave no figures"; exit 1; }; \
+	done
+
+sines-model: views
+	@for bench in $(SINES); do \
+		test -s build/records/sines/spec/$$bench/ss_cold/transistors.txt || { echo "run make sines first"; exit 1; }; \
+	done
+	-signoff sim $(RECORDS) $(patsubst %,%_model,$(SINES)) --corner ss_cold -j 2 --out build/records/sines_model \
+		> build/records/sines_model.log 2>&1
+	@cat build/records/sines_model.log
+	@for bench in $(SINES); do \
+		grep -q "^$${bench}_model ss_cold: .*model_sndr_difference_db=" build/records/sines_model.log || { echo "$${bench}_model gave no figures"; exit 1; }; \
+	done
 
 # DATASHEET PLOTS
 # matplotlib is installed from PyPI into a virtual environment under build/.

@@ -13,9 +13,11 @@ set frames [expr {$conversions + 1}]
 
 # PARAMETERS FROM THE BLOCKS AT THIS CORNER
 set parameters [modelparameters::measure $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd $vref $root]
-set index 0
-foreach delay [dict get $parameters tau_s] {
-    puts "tau_[incr index]_ns = [format %.3f [expr {1e9 * $delay}]]"
+foreach key {tau_s tau_ramp_s} name {tau tau_ramp} {
+    set index 0
+    foreach delay [dict get $parameters $key] {
+        puts "${name}_[incr index]_ns = [format %.3f [expr {1e9 * $delay}]]"
+    }
 }
 
 # TRANSISTORS

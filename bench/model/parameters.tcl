@@ -1359,18 +1359,22 @@ proc modelparameters::sampling_edge_deck {context} {
         "vcm vcm 0 [modelparameters::number $common]" {} \
         "* SAMPLE AND CKC" \
         [modelparameters::steps vsample_source sample_in [list 0 $fall_start] [list $vdd 0] $fall] \
-        "xsample_buffer sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4" \
         "vckc_source ckc_in 0 0" \
         "xckc_buffer ckc_in 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_4" \
-        "cwiresample sample 0 [dict get $context wire sample]" \
         "cwireckc ckc 0 [dict get $context wire ckc]" {}
 
+    # Each level's two copies share one SAMPLE buffer and its wire load, as the P and N samplers
+    # of the converter do, so that the edge is as slow as there.
     set drive "0 [lrepeat 9 vddd]"
-    set vectors {v(sample)}
+    set vectors {}
     set index 0
     foreach offset $level_offsets {
         incr index
         set level [expr {$common + $offset}]
+        lappend body "* SAMPLE, LEVEL $index" \
+            "xsample_buffer$index sample_in 0 0 vddd vddd sample$index sky130_fd_sc_hd__buf_4" \
+            "cwiresample$index sample$index 0 [dict get $context wire sample]"
+        lappend vectors v(sample$index)
         foreach name {rise fall} sign {1 -1} {
             set copy edge_${name}$index
             set slope [expr {$sign * $edge_slope}]
@@ -1379,7 +1383,7 @@ proc modelparameters::sampling_edge_deck {context} {
             lappend body "* LEVEL $index, [string toupper $name]" \
                 "v${copy}_source ${copy}_source 0 pwl(0 [modelparameters::number $start] [modelparameters::number $stop] [modelparameters::number $end])" \
                 "r$copy ${copy}_source ${copy}_vin 1k" \
-                "x${copy}_sampler ${copy}_vin ${copy}_top sample vdda 0 sampler" \
+                "x${copy}_sampler ${copy}_vin ${copy}_top sample$index vdda 0 sampler" \
                 "x${copy}_array ${copy}_top [join $drive] vref 0 cdac" \
                 "x${copy}_comparator ${copy}_top vcm ckc ${copy}_q ${copy}_qb vdda 0 comparator" \
                 "x${copy}_cmpload 0 ${copy}_q 0 0 vddd vddd ${copy}_q_sampled sky130_fd_sc_hd__dfxtp_1" \
@@ -1408,10 +1412,6 @@ proc modelparameters::sampling_edge {context} {
     set table [waveform::read_table [file join [dict get $context folder] sampling_edge.dat]]
     set times [waveform::column $table time]
 
-    set falls [waveform::cross $times [waveform::column $table v(sample)] [expr {$vdd / 2}] fall]
-    if {[llength $falls] != 1 || [lindex $falls 0] < $edge_time || [lindex $falls 0] > $edge_time + 2e-9} {
-        error "SAMPLE did not fall once within 2 ns of the clock edge"
-    }
     set read [expr {$edge_time + $edge_read}]
     set levels {}
     set delays {}
@@ -1420,6 +1420,10 @@ proc modelparameters::sampling_edge {context} {
     foreach offset $level_offsets {
         incr index
         set level [expr {$common + $offset}]
+        set falls [waveform::cross $times [waveform::column $table v(sample$index)] [expr {$vdd / 2}] fall]
+        if {[llength $falls] != 1 || [lindex $falls 0] < $edge_time || [lindex $falls 0] > $edge_time + 2e-9} {
+            error "SAMPLE of level $index did not fall once within 2 ns of the clock edge"
+        }
         set held {}
         foreach name {rise fall} {
             set top [waveform::column $table v(edge_${name}${index}_top)]

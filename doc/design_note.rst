@@ -1014,9 +1014,16 @@ extracted with capacitance only, the rest schematic). No result is shared betwee
    * - C_top
      - Charge into one top plate for a 10 mV step, sampler, comparator and wiring included.
    * - τ(v)
-     - Five single-ended copies of the input path (1 kOhm, sampler, array) are ramped through
-       VDDA/2 - 0.55 V to VDDA/2 + 0.55 V with SAMPLE high. τ is the lag over the slope. An AC
-       group-delay run at tt agreed within 0.1% (scratch run).
+     - Ten single-ended copies of the input path (1 kOhm, sampler, array at the sampling code,
+       comparator in reset with its flip-flop load, the converter's wiring) track ramps of
+       +6.6e5 V/s and -6.6e5 V/s, each pair through one of the levels VDDA/2 - 0.55, -0.275, 0,
+       +0.275 and +0.55 V at the same clock edge. SAMPLE falls after that edge as the co-simulated
+       logic makes it (bridge and logic delays read from its netlist) through a kit buffer that
+       the pair shares, as the P and N samplers share theirs. Each top plate is read 25 ns after
+       the edge, before CKC would rise. The held value is v + e - τ dv/dt, so
+       τ = (held(-s) - held(+s)) / 2s and the static error e cancels. The model takes v and
+       dv/dt at that clock edge, so the delay from the edge to the switch's real opening is part
+       of τ.
    * - offset_array, kick
      - On one copy of the converter's analog path, a successive-approximation search of the input
        difference at which the decision flips, with the arrays at codes 32, 512 and 992. Each read
@@ -1098,6 +1105,54 @@ four corners (comparator extracted, the rest schematic):
      - 0.551, 1.34
      - 0.500, 0.75
 
+The τ row of that table is the lag behind a steady ramp with SAMPLE held high, which the model
+took until the tracking term was measured at the sampling edge. That lag leaves out what the edge
+adds in proportion to the slope: the delay from the clock edge through the logic's bridges and the
+SAMPLE buffer to the switch's opening, and any slope-dependent charge that the opening switch
+leaves. The parameter runs now print both figures, tau_N_ns from the edge and tau_ramp_N_ns from
+the steady ramp, on the same netlist (comparator and arrays extracted, capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - ss_cold, edge (ns)
+     - ss_cold, steady ramp (ns)
+     - ss_hot, edge (ns)
+     - ss_hot, steady ramp (ns)
+   * - VDDA/2 - 0.55 V
+     - 6.175
+     - 5.572
+     - 6.230
+     - 5.771
+   * - VDDA/2 - 0.275 V
+     - 6.455
+     - 5.815
+     - 6.598
+     - 6.101
+   * - VDDA/2
+     - 9.838
+     - 9.055
+     - 7.865
+     - 7.379
+   * - VDDA/2 + 0.275 V
+     - 8.084
+     - 7.592
+     - 7.967
+     - 7.632
+   * - VDDA/2 + 0.55 V
+     - 6.984
+     - 6.577
+     - 7.082
+     - 6.828
+
+The ss_cold columns come from ``make sines-model`` and the ss_hot columns from ``signoff sim
+signoff/miniwakeadc.toml model --corner ss_hot``. The edge adds 0.25 to 0.78 ns. The spread over the
+range grows at ss_cold (3.66 ns against 3.48 ns) and shrinks at ss_hot (1.74 ns against
+1.86 ns). In a scratch run of the edge deck at ss_cold the
+static part of the held error, which cancels between the two slopes, was -2.3 mV to +4.3 mV over
+the five levels.
+
 The samplers' gain falls with the input difference at tt, ss_hot and ff_hot and rises with it at
 ss_cold, by 0.2% to 0.3% over the table. A single gain taken at ±1 V therefore missed an S-shaped
 static error of up to about ±0.3 LSB. With α alone the model's slope is 1.9% off the
@@ -1174,6 +1229,36 @@ only) and the comparator as drawn now, where the model bench runs at ss_hot alon
 - At ss_hot the mean SNDR meets the 56 dB row by 2.5 dB and misses the 59 dB stretch by 0.5 dB
   (0.3 dB in the CI run). With noise off the model reaches 60.55 dB, so comparator noise and kT/C together cost about
   2 dB there.
+
+The model bench prints noise_used_mv, the comparator noise that the model runs with (the larger of
+the two .noise estimates), and its option -noise_scale multiplies that figure. Neither estimate is
+known to bound the true noise, so the margin of the SNDR row is given at 1.5 and 2 times the noise.
+All three runs are at ss_hot with τ from the sampling edge, comparator and arrays extracted
+(capacitance only): ``signoff sim signoff/miniwakeadc.toml model --corner ss_hot`` for 1.0, and
+``signoff sim records/records.toml model_noise_1p5 model_noise_2 --corner ss_hot`` for the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Noise scale
+     - Noise used (mV rms)
+     - SNDR, mean of seeds 1 to 8 (dB)
+     - Lowest and highest seed (dB)
+   * - 1.0
+     - 0.517
+     - 58.72
+     - 58.58, 58.83
+   * - 1.5
+     - 0.776
+     - 57.24
+     - 56.86, 57.63
+   * - 2.0
+     - 1.035
+     - 55.88
+     - 55.50, 56.20
+
+With noise off the model gives 60.54 dB in all three runs. The 56 dB row holds at 1.5 times the
+noise by 1.24 dB and fails at twice the noise by 0.12 dB.
 
 Late decisions
 ~~~~~~~~~~~~~~
@@ -1271,13 +1356,63 @@ the mean over noise seeds 1 to 8, and each histogram draw takes noise seed 1.
   row model_sndr runs with the netlist's equal units, as the specification asks for parameters
   from the blocks as simulated.
 
-**Ramp run (R10).** ``make ramp`` converts a ±1 V triangle at ±6.6e5 V/s on the whole converter at
-ss_hot (comparator extracted with capacitance only, 12 conversions after the first) and on the model
-with the same input and its own parameters. The run was made on the release 2a80e62, whose model
-had one gain and its noise on. The bench now runs the model with noise off. Every model code is
-within 1 LSB of the transistor code (mean difference 0.17 LSB). With τ(v) set to zero the model
-misses by up to 3 LSB, so the tracking term carries about 2.8 LSB at this slope and is right
-within the 1 LSB that the run can resolve.
+**Ramp.** The ramp bench converts a ±1 V triangle at ±6.6e5 V/s (the steepest slope of a -1 dBFS
+sine near fs/10) on the whole converter and on the noise-off model with the same input and its own
+parameters, and compares the 12 codes after the first. It runs in the converter's configuration at
+ss_hot, where the project's row model_agreement_ramp holds its largest code difference to 1 LSB,
+and ``make ramp`` runs it alone. ``signoff sim signoff/miniwakeadc.toml ramp --corner ss_hot``
+(comparator and arrays extracted, capacitance only, τ from the sampling edge) gives every model
+code equal to the transistor code, and up to 3 LSB off with τ(v) set to zero. The planted
+tracking_sign adds the tracking error where the model must subtract it, and on that run's
+parameters and input it moves every model code by 4 or 5 LSB, while on the parameters of a DC-set
+run at tt it leaves all seven model codes unchanged, because the DC set has no slope.
+
+**Sines.** ``make sines`` converts a coherent -1 dBFS sine (of α VREF from the bench's own
+parameter run, 1.0451 V peak at ss_cold) near fs/10 (7 cycles in 64 conversions, 109.4 kHz) and
+near Nyquist (31 cycles in 64, 484.4 kHz) on the whole converter at ss_cold, and the noise-off
+model on the same input. ngspice's sin() and the model's sine both start at phase 0 at time 0, and
+both clocks rise at T/2 + n T, so every frame samples the same point of the input. The first frame
+after reset is not read. The transistor codes are kept, and ``make sines-model`` runs the model
+again on them, so a change of the model is judged on the same codes. Each transistor run took
+about 18 minutes, the two side by side on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At ss_cold, comparator and arrays extracted (capacitance only)
+     - Near fs/10
+     - Near Nyquist
+   * - Transistors, SNDR (dB)
+     - 58.94
+     - 49.78
+   * - Model, τ from the steady ramp, SNDR (dB)
+     - 59.75
+     - 50.80
+   * - Difference, model less transistors (dB)
+     - +0.81
+     - +1.01
+   * - Largest code difference (LSB)
+     - 1
+     - 2
+   * - Model, τ from the sampling edge, SNDR (dB)
+     - 59.29
+     - 50.14
+   * - Difference, model less transistors (dB)
+     - +0.35
+     - +0.36
+   * - Largest code difference (LSB)
+     - 1
+     - 1
+
+The first three rows come from ``make sines`` and the last three from ``make sines-model`` on its
+codes. With τ from the sampling edge both sines agree within the 1 dB aim, where the sine near
+Nyquist missed it by 0.01 dB before. The model still reads slightly better than the transistors at
+both frequencies. With τ set to zero the same model gives 60.02 dB and 61.50 dB (scratch runs of
+the model on the parameters of ``make sines-model``), so the 9 dB that the transistors lose near
+Nyquist is the samplers' tracking error, which the model now follows. The design review of the
+drawn arrays (R48) saw the model 3.1 dB and 2.7 dB better at ss_cold on runs that the project did
+not keep. On the present design the bench gives 0.81 dB and 1.01 dB with the old τ, so those gaps
+were not reproduced here.
 
 Logic verification
 ------------------

@@ -306,3 +306,18 @@ Converter with the drawn arrays
 - The DC set with the extracted arrays and the model's new parameter runs took about 17 minutes a
   corner in a loaded run, and the whole CI run 47 minutes. A mismatch sample of the DC set is
   judged on its transistor codes alone, so it no longer runs the model.
+
+Model's tracking term
+---------------------
+
+- The model took τ(v) as the lag behind a steady ramp with SAMPLE held high, which leaves out the
+  delay from the clock edge to the switch's opening and whatever the opening adds in proportion to
+  the slope. On coherent sines at ss_cold the noise-off model read 0.81 dB (near fs/10) and
+  1.01 dB (near Nyquist) better than the transistors (``make sines``). τ now comes from the top
+  plate held at the real SAMPLE edge on ramps of both slopes, 0.25 to 0.78 ns more than the steady
+  ramp's, and the model reads 0.35 and 0.36 dB better on the same transistor codes
+  (``make sines-model``).
+- The first sampling-edge deck drove all ten of its samplers from one SAMPLE buffer, so its edge
+  was slower than the converter's, where one buffer drives two samplers, and τ read 0.05 to
+  0.21 ns low at ss_cold (two scratch runs of the deck). Each level's two copies now share one
+  buffer and one wire load, as the P and N samplers do.

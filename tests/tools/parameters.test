@@ -99,6 +99,10 @@ test logic-edge-known {clock bridge and logic delay, then the output bridge's fa
     lmap value [modelparameters::logic_edge [file join $cases logic_edge.spice]] {format %.3g $value}
 } -result {1.2e-10 3e-10}
 
+test spice-value-garbled {a number with an unknown suffix is an error} -body {
+    modelparameters::spice_value 10x
+} -returnCodes error -match glob -result {*not a SPICE number*}
+
 test logic-edge-missing {a netlist without its output bridge is an error} -body {
     modelparameters::logic_edge [file join $cases logic_edge_no_output.spice]
 } -returnCodes error -match glob -result {*0 output models*}

@@ -1230,6 +1230,40 @@ only) and the comparator as drawn now, where the model bench runs at ss_hot alon
   (0.3 dB in the CI run). With noise off the model reaches 60.55 dB, so comparator noise and kT/C together cost about
   2 dB there.
 
+The mean over seven codes lets one code far off pass, and the DC set's inputs have no slope, so
+they never use τ. The dcset bench therefore also prints model_max_difference_lsb, the largest code
+difference, which the project's row model_agreement_worst holds to 1 LSB at every corner, and the
+ramp bench below holds the tracking term at ss_hot. ``signoff sim signoff/miniwakeadc.toml dcset
+--corner CORNER --samples 0`` with τ from the sampling edge (comparator and arrays extracted,
+capacitance only) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - model_error_lsb, noise off
+     - 0.286
+     - 0.143
+     - 0
+     - 0.143
+   * - model_max_difference_lsb, noise off
+     - 1
+     - 1
+     - 0
+     - 1
+   * - Codes that differ, transistors against model
+     - 184 and 183, 676 and 675
+     - 188 and 187
+     -
+     - 1009 and 1010
+
+Every difference is one code, so the row is met at every corner, at its limit at tt, ss_cold and
+ff_hot.
+
 The model bench prints noise_used_mv, the comparator noise that the model runs with (the larger of
 the two .noise estimates), and its option -noise_scale multiplies that figure. Neither estimate is
 known to bound the true noise, so the margin of the SNDR row is given at 1.5 and 2 times the noise.

@@ -54,9 +54,11 @@ estimated wiring on each top plate, and the comparator as drawn then.
 | Wake-up, PD release to a code within 3 LSB (us) | comparator and arrays extracted (capacitance only) | 2 | 1.18 | 1.18 | 1.18 | 1.18 | met |
 | Power-down current, VDDA + VREF (uA) | comparator and arrays extracted (capacitance only) | 1 | | | | 0.151 | met |
 | Active current at 1 MS/s, VDDA + VREF (uA) | comparator and arrays extracted (capacitance only) | 120 | 28.9 | | | | met |
-| Model SNDR, -1 dBFS near fs/10, 1024 conversions, mean of noise seeds 1 to 8 (dB) | model | 56 | | | 58.71 | | met |
+| Model SNDR, -1 dBFS near fs/10, 1024 conversions, mean of noise seeds 1 to 8, comparator noise the larger of two .noise estimates (dB) | model | 56 | | | 58.71 | | met |
 | Model SNDR, stretch, same mean (dB) | model | 59 | | | 58.71 | | missed |
 | Model against transistors on the DC set, noise off, mean code difference (LSB) | model | 1 | 0.29 | 0.14 | 0 | 0.14 | met |
+| Model against transistors on the DC set, noise off, largest code difference (LSB) | model, `signoff sim` runs outside CI | 1 | 1 | 1 | 0 | 1 | met |
+| Model against transistors on a triangle at 6.6e5 V/s, noise off, largest code difference (LSB) | model, a `signoff sim` run outside CI | 1 | | | 0 | | met |
 | Logic bench, failed checks | RTL on the model | 0 | 0 | | | | met |
 | Logic reset test, unknown outputs | RTL on the model | 0 | 0 | | | | met |
 | SAR logic, worst setup slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate (ns) | routed, OpenRCX | 0 | 1.062, 2.269 | | | | met |
@@ -68,7 +70,12 @@ estimated wiring on each top plate, and the comparator as drawn then.
 
 The model's SNDR is the mean of noise seeds 1 to 8 (58.60 to 58.90 dB, 60.44 dB with the
 comparator noise and kT/C off), and the stretch is judged on that mean, so it is missed and
-listed. The release's 59.42 dB was one seed with the smaller of the two comparator noise estimates
+listed. The model now takes its tracking delay τ(v) from the top plate held at the real sampling
+edge, and a `signoff sim` run of the model bench at ss_hot with it gives 58.72 dB (0.517 mV rms of
+comparator noise), 57.24 dB with 1.5 times that noise and 55.88 dB with twice it (see the design
+note). The two rows on the largest code difference and the planted tracking slip below were added
+after the CI run, and their figures come from `signoff sim` runs of the DC set and the ramp.
+The release's 59.42 dB was one seed with the smaller of the two comparator noise estimates
 that the model now takes. `signoff run signoff/comparator.toml` holds the drawn comparator alone to
 the 4 ns decision time at the four corners (1.23 to 1.83 ns, capacitance only), and its schematic
 gives 0.92, 1.06, 1.34 and 0.85 ns (`signoff sim signoff/miniwakeadc.toml comparator --schematic`).
@@ -105,12 +112,15 @@ off. CI runs three configurations:
   change no device or net. It ends SIGNOFF PASS.
 - `signoff/miniwakeadc.toml` holds the whole converter to the specification's rows and the
   project's own. Every row is met, and it ends SIGNOFF PASS, because the rows on the pending list
-  are the project's own aims, budgets and a stretch row, which gate nothing. Its five planted faults
+  are the project's own aims, budgets and a stretch row, which gate nothing. Its six planted faults
   are caught: the input pair at minimum length (offset sigma 7.21 mV) and the switches under it at
   the symbol's default size (11.67 mV) by offset_sigma, the sampler's pMOS drawn 3.5 um long by the
   model's SNDR at ss_hot (53.33 dB), a power-down synchroniser clocked like an ordinary one by the
   logic bench (8 failed checks), and the release synchroniser left out by the flow bench's
-  structural check (20 faults).
+  structural check (20 faults). The sixth, the model's tracking error added where it must be
+  subtracted, is caught by the ramp row. It was checked by running the patched model on the
+  parameters and input of a ramp run at ss_hot (every code 4 or 5 LSB off), not yet by
+  `signoff run`.
 
 `signoff/pending` is the one list of what is not met. It holds the model's missed SNDR stretch,
 the comparator's decision-time aims, the array's MSB time constant against its budget, the pairs of
@@ -126,8 +136,10 @@ make test   # the measurement and logic tests, then signoff run on both configur
 
 `make layout` draws the comparator and one capacitor array into build/layout/ and `make layout-png`
 renders doc/comparator_layout.png and doc/cdac_layout.png. `make records` runs the model's long
-spectra at every corner, its INL and DNL over drawn unit capacitors and a balanced-input comparator
-run, `make ramp` runs the whole converter against the model on ramps at ss_hot, and `make plots`
+spectra at every corner, its INL and DNL over drawn unit capacitors, its SNDR at ss_hot with 1.5
+and 2 times its comparator noise and a balanced-input comparator run, `make ramp` runs the whole converter against the model on ramps at ss_hot (a bench of the
+converter's configuration), `make sines` runs it on coherent sines near fs/10 and near Nyquist at
+ss_cold, `make sines-model` runs the model again on the codes that `make sines` kept, and `make plots`
 turns them, with a wake-up run, into the datasheet's plots (it installs matplotlib from PyPI into
 build/venv). `make flow` runs the OpenROAD flow alone. `make blocks` runs the block benches of the
 sampler, the arrays and the divider, `make crossings` runs the comparator, the block benches and
@@ -162,6 +174,7 @@ about half of a dcset run. A mismatch sample of dcset runs the transistors alone
 | dcset | 4 corners | 844 to 996 s |
 | dcset | 5 mismatch samples at tt | 361 to 418 s |
 | model | ss_hot, and once more for its planted fault | 557 s |
+| ramp | ss_hot, and once more for its planted fault | about 510 s (one `signoff sim` run outside CI, on a shared machine) |
 | wake | 4 corners | 244 to 344 s |
 | flow | once, no corner (the OpenROAD flow, timing, structure, KLayout DRC and the power estimate), and once more for its planted fault | 222 s |
 | powerdown | ff_hot | 141 s |
@@ -185,10 +198,10 @@ about 4 minutes.
 | spice/ | the analog core that joins the leaves, with estimated wire loads |
 | rtl/ | SAR logic |
 | layout/ | the Magic scripts that draw the comparator and the capacitor array |
-| bench/ | ngspice decks, the command benches (DC set, model, logic, flow, ramp), the model's parameter runs and the shared bench netlists |
+| bench/ | ngspice decks, the command benches (DC set, model, logic, flow, ramp, sines), the model's parameter runs and the shared bench netlists |
 | model/ | the real-number model of the analog core, around rtl/sar_logic.sv |
 | flow/ | the OpenROAD flow script, its settings and constraints |
-| records/ | the configuration of the records too long for CI, used by `make records` and `make ramp` |
+| records/ | the configuration of the records too long for CI, used by `make records`, `make ramp` and `make sines` |
 | tools/ | Tcl measurements, the array's schematic generator and the plot generators |
 | tests/ | tests of the measurements, the model's parameter arithmetic and the logic read, their cases, and the planted faults |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |

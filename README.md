@@ -184,7 +184,7 @@ about half of a dcset run. A mismatch sample of dcset runs the transistors alone
 | cdac_weights | 4 corners, and 4 more for its planted fault | 14 to 17 s |
 | logic | once, no corner, and once more for its planted fault | 6 s |
 
-The sampling-edge deck of the tracking delay adds about 30 s to every parameter run (28 to 32 s
+The sampling-edge deck of the tracking delay adds about 30 s to every parameter run (28 to 39 s
 in single runs outside CI). The extracted arrays made the transistor part of dcset at tt about 1.4 times longer (195 s before,
 271 to 275 s after, in two single runs outside CI on a shared machine), and the model's gain table
 doubled its arrays run. A whole run of `.ci/run` on a clean clone, with the three configurations, their DRC, LVS and extraction, and every planted fault, took 45 minutes on 8 cores (215 CPU minutes), over the 20 minutes aimed at. The five planted faults alone took 21 minutes, because the two comparator faults each rerun the 30 offset samples. `make crossings` took about 55 minutes with two jobs, the

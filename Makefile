@@ -152,7 +152,7 @@ ramp: views
 	@grep -q '^ramp ss_hot: .*max_difference_lsb=' build/records/ramp.log || { echo "the ramp run gave no figures"; exit 1; }
 
 # The whole converter and the noise-off model on coherent sines at ss_cold, near fs/10 and near
-# Nyquist (about 40 minutes). sines-model runs the model again on the transistor codes that sines
+# Nyquist (about 25 minutes). sines-model runs the model again on the transistor codes that sines
 # kept, so that a change of the model is judged on the same codes.
 SINES := sine_tenth sine_nyquist
 

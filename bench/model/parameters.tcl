@@ -48,6 +48,7 @@ proc modelparameters::tasks {context} {
     list \
         sampling {} [list modelparameters::sampling $context] \
         arrays {} [list modelparameters::arrays $context] \
+        edge {} [list modelparameters::edge_tracking $context] \
         offset {} [list modelparameters::offset $context] \
         kick {sampling arrays} [list modelparameters::kick $context] \
         decision {offset} [list modelparameters::decision $context] \
@@ -57,7 +58,7 @@ proc modelparameters::tasks {context} {
 
 proc modelparameters::collect {context results} {
     set result [dict get $context weights]
-    set result [dict merge $result [dict get $results sampling] [dict get $results arrays]]
+    set result [dict merge $result [dict get $results sampling] [dict get $results arrays] [dict get $results edge]]
     set result [dict merge $result [dict get $results kick]]
     dict set result offset_v [dict get $results offset]
     set decision [dict get $results decision]
@@ -77,6 +78,11 @@ proc modelparameters::collect {context results} {
 
 proc modelparameters::kick {context sampling arrays} {
     modelparameters::code_offsets $context [dict get $arrays alpha] [dict get $sampling gain_levels_v] [dict get $sampling gains]
+}
+
+proc modelparameters::edge_tracking {context} {
+    spicedeck::run [modelparameters::sampling_edge_deck $context]
+    modelparameters::sampling_edge $context
 }
 
 proc modelparameters::window_noise {context name window levels decision} {
@@ -296,8 +302,8 @@ proc modelparameters::words {line} {
 # gain while the top plates stay inside the rails. The capacitance part steps the top plate of one
 # side at the sampling code, once with the sampler, comparator and wiring on it and once with the
 # array alone. The long transient holds the attenuation copy, which samples a differential DC input,
-# opens the samplers and steps the code to 0 and then to 1023 with the comparator in reset, and the
-# tracking part.
+# opens the samplers and steps the code to 0 and then to 1023 with the comparator in reset. The
+# tracking delay has a transient of its own at the sampling edge.
 proc modelparameters::sampling {context} {
     variable gain_levels
     set vdd [dict get $context vdd]
@@ -368,7 +374,6 @@ proc modelparameters::sampling {context} {
 }
 
 proc modelparameters::arrays {context} {
-    variable level_offsets
     set vdd [dict get $context vdd]
     set vref [dict get $context vref]
     set common [expr {$vdd / 2}]
@@ -396,32 +401,7 @@ proc modelparameters::arrays {context} {
         "dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0" "dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0"] {}
     set vectors {v(topp) v(topn) v(sample)}
 
-    # TRACKING DELAY
-    # The copies stay in the long transient with their crossing at 240 ns, because the lag settles
-    # slowly: 95 ns into the ramp it was still 4e-4 short of its final value at ss_cold.
-    set slope 0.3e6
-    set crossing 240e-9
-    set sampling_n "0 [lrepeat 9 vddd]"
-    set levels [lmap offset $level_offsets {expr {$common + $offset}}]
-    lappend body "* TRACKING DELAY" \
-        "vsample_on_source sample_on_in 0 [modelparameters::number $vdd]" \
-        "xsample_on_buffer sample_on_in 0 0 vddd vddd sample_on sky130_fd_sc_hd__buf_4"
-    set index 0
-    foreach level $levels {
-        incr index
-        set start [expr {$level - $slope * $crossing}]
-        set end [expr {$level + $slope * ($stop - $crossing)}]
-        lappend body \
-            "vtrack${index}_source track${index}_source 0 pwl(0 [modelparameters::number $start] [modelparameters::number $stop] [modelparameters::number $end])" \
-            "rtrack$index track${index}_source track${index}_vin 1k" \
-            "xtrack${index}_sampler track${index}_vin track${index}_top sample_on vdda 0 sampler" \
-            "xtrack${index}_array track${index}_top [join $sampling_n] vref 0 cdac" \
-            "xtrack${index}_comparator track${index}_top vcm ckc track${index}_q track${index}_qb vdda 0 comparator" \
-            "ctrack${index}_wire track${index}_top 0 [dict get $context wire top]"
-        lappend vectors v(track${index}_source) v(track${index}_top)
-    }
-
-    set title "model parameters: array attenuation, tracking delay"
+    set title "model parameters: array attenuation"
     set table [modelparameters::array_run $context arrays $title $body $vectors $stop]
     set times [waveform::column $table time]
 
@@ -443,12 +423,7 @@ proc modelparameters::arrays {context} {
     set alpha [modelparameters::attenuation [lindex $codes 1] [lindex $held_differences 1] \
         [lindex $codes 2] [lindex $held_differences 2] $vref]
 
-    set delays {}
-    foreach index {1 2 3 4 5} level $levels {
-        lappend delays [modelparameters::tracking_delay $times [waveform::column $table v(track${index}_source)] \
-            [waveform::column $table v(track${index}_top)] $level]
-    }
-    return [dict create alpha $alpha tau_levels_v $levels tau_s $delays]
+    return [dict create alpha $alpha]
 }
 
 proc modelparameters::array_supplies {context} {
@@ -585,26 +560,6 @@ proc modelparameters::capacitance {times currents start stop step} {
         error "a step of $step V drew [format %.3g $charge] C, so the capacitance is not positive"
     }
     return $capacitance
-}
-
-# Lag of the top plate behind a steady ramp, as a time, at the moment the source crosses level.
-proc modelparameters::tracking_delay {times source top level} {
-    set crossings [waveform::cross $times $source $level either]
-    if {[llength $crossings] != 1} {
-        error "the ramp crosses [format %.4g $level] V [llength $crossings] times, not once"
-    }
-    set at [lindex $crossings 0]
-    set lag [expr {$level - [waveform::value_at $times $top $at]}]
-    set earlier [expr {$at - 1e-9}]
-    set slope [expr {($level - [waveform::value_at $times $source $earlier]) / 1e-9}]
-    if {$slope == 0} {
-        error "the source is flat at [format %.4g $level] V"
-    }
-    set delay [expr {$lag / $slope}]
-    if {$delay <= 0} {
-        error "the top plate leads the ramp at [format %.4g $level] V"
-    }
-    return $delay
 }
 
 # COMPARATOR FIXTURE
@@ -1350,4 +1305,177 @@ proc modelparameters::integrate_noise {frequencies densities integration} {
     }
     set tail [expr {[lindex $densities end] / (2 * $pi * $pi * $integration * $integration * $last)}]
     return [expr {$sum + $tail}]
+}
+
+# TRACKING DELAY AT THE SAMPLING EDGE
+# Ten single-ended copies of the input path (1 kOhm, sampler, array at the sampling code, comparator
+# in reset and its flip-flop load) track ramps of +slope and -slope through each of the five levels.
+# SAMPLE falls as the co-simulated logic drives it after the clock edge, through the kit buffer and
+# the wire load of the converter, and every ramp passes its level at that clock edge, because the
+# model takes the input and its slope there. The held error against the level is then the
+# switch's static error less tau(v) times the slope, so the fixed delay from the edge to the real
+# opening falls into tau and the static part cancels between the two slopes.
+namespace eval modelparameters {
+    variable edge_slope 6.6e5
+    variable edge_time 120e-9
+    variable edge_read 25e-9
+    variable logic_netlist [file normalize [file join [file dirname [info script]] .. common sar_logic_cosim.spice]]
+}
+
+# Delay from the clock's crossing to the start of SAMPLE's fall at the logic's bridge, and the
+# bridge's fall time, {delay fall}, from the co-simulation netlist.
+proc modelparameters::logic_edge {path} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {name pattern} {
+        input {\.model\s+\S+\s+adc_bridge\(.*\mrise_delay\s*=\s*([^\s)]+)}
+        logic {\.model\s+\S+\s+d_cosim\M.*\mdelay\s*=\s*([^\s)]+)}
+        output {\.model\s+\S+\s+dac_bridge\(.*\mt_fall\s*=\s*([^\s)]+)}
+    } {
+        set matches [regexp -all -inline -line -nocase $pattern $text]
+        if {[llength $matches] != 2} {
+            error "$path holds [expr {[llength $matches] / 2}] $name models with a delay, not one"
+        }
+        dict set found $name [modelparameters::spice_value [lindex $matches 1]]
+    }
+    return [list [expr {[dict get $found input] + [dict get $found logic]}] [dict get $found output]]
+}
+
+# A SPICE number with its scale suffix.
+proc modelparameters::spice_value {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?$} $text -> number suffix]} {
+        error "'$text' is not a SPICE number"
+    }
+    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    return [expr {$number * $scale}]
+}
+
+proc modelparameters::sampling_edge_deck {context} {
+    variable level_offsets
+    variable edge_slope
+    variable edge_time
+    variable edge_read
+    variable logic_netlist
+    set vdd [dict get $context vdd]
+    set vref [dict get $context vref]
+    set common [expr {$vdd / 2}]
+    set stop [expr {$edge_time + $edge_read + 2e-9}]
+    lassign [modelparameters::logic_edge $logic_netlist] delay fall
+    set fall_start [expr {$edge_time + $delay}]
+
+    set body {}
+    lappend body "* SUPPLIES" \
+        "vdda vdda 0 [modelparameters::number $vdd]" \
+        "vddd vddd 0 [modelparameters::number $vdd]" \
+        "vref_source vref_pin 0 [modelparameters::number $vref]" \
+        "rref vref_pin vref 1" \
+        "vcm vcm 0 [modelparameters::number $common]" {} \
+        "* SAMPLE AND CKC" \
+        [modelparameters::steps vsample_source sample_in [list 0 $fall_start] [list $vdd 0] $fall] \
+        "vckc_source ckc_in 0 0" \
+        "xckc_buffer ckc_in 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_4" \
+        "cwireckc ckc 0 [dict get $context wire ckc]" {}
+
+    # Each level's two copies share one SAMPLE buffer and its wire load, as the P and N samplers
+    # of the converter do, so that the edge is as slow as there.
+    set drive "0 [lrepeat 9 vddd]"
+    set vectors {}
+    set index 0
+    foreach offset $level_offsets {
+        incr index
+        set level [expr {$common + $offset}]
+        lappend body "* SAMPLE, LEVEL $index" \
+            "xsample_buffer$index sample_in 0 0 vddd vddd sample$index sky130_fd_sc_hd__buf_4" \
+            "cwiresample$index sample$index 0 [dict get $context wire sample]"
+        lappend vectors v(sample$index)
+        foreach name {rise fall} sign {1 -1} {
+            set copy edge_${name}$index
+            set slope [expr {$sign * $edge_slope}]
+            set start [expr {$level - $slope * $edge_time}]
+            set end [expr {$level + $slope * ($stop - $edge_time)}]
+            lappend body "* LEVEL $index, [string toupper $name]" \
+                "v${copy}_source ${copy}_source 0 pwl(0 [modelparameters::number $start] [modelparameters::number $stop] [modelparameters::number $end])" \
+                "r$copy ${copy}_source ${copy}_vin 1k" \
+                "x${copy}_sampler ${copy}_vin ${copy}_top sample$index vdda 0 sampler" \
+                "x${copy}_array ${copy}_top [join $drive] vref 0 cdac" \
+                "x${copy}_comparator ${copy}_top vcm ckc ${copy}_q ${copy}_qb vdda 0 comparator" \
+                "x${copy}_cmpload 0 ${copy}_q 0 0 vddd vddd ${copy}_q_sampled sky130_fd_sc_hd__dfxtp_1" \
+                "c${copy}_wire ${copy}_top 0 [dict get $context wire top]"
+            lappend vectors v(${copy}_top)
+        }
+    }
+    lappend body {} ".control" \
+        "save [join $vectors]" \
+        "tran 0.1n [modelparameters::number $stop]" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata sampling_edge.dat [join $vectors]" \
+        ".endc"
+    return [modelparameters::write_deck $context sampling_edge \
+        "model parameters: tracking delay at the sampling edge" [join $body \n]]
+}
+
+proc modelparameters::sampling_edge {context} {
+    variable level_offsets
+    variable edge_slope
+    variable edge_time
+    variable edge_read
+    set vdd [dict get $context vdd]
+    set common [expr {$vdd / 2}]
+    set table [waveform::read_table [file join [dict get $context folder] sampling_edge.dat]]
+    set times [waveform::column $table time]
+
+    set read [expr {$edge_time + $edge_read}]
+    set levels {}
+    set delays {}
+    set statics {}
+    set index 0
+    foreach offset $level_offsets {
+        incr index
+        set level [expr {$common + $offset}]
+        set falls [waveform::cross $times [waveform::column $table v(sample$index)] [expr {$vdd / 2}] fall]
+        if {[llength $falls] != 1 || [lindex $falls 0] < $edge_time || [lindex $falls 0] > $edge_time + 2e-9} {
+            error "SAMPLE of level $index did not fall once within 2 ns of the clock edge"
+        }
+        set held {}
+        foreach name {rise fall} {
+            set top [waveform::column $table v(edge_${name}${index}_top)]
+            set value [waveform::value_at $times $top $read]
+            set moved [expr {$value - [waveform::value_at $times $top [expr {$read - 10e-9}]]}]
+            if {abs($moved) > 0.1e-3} {
+                error "the held top plate at [format %.4g $level] V ($name) still moved by [format %.3g $moved] V in the 10 ns before its reading"
+            }
+            lappend held $value
+        }
+        lassign [modelparameters::edge_delay $level $edge_slope {*}$held] delay static
+        lappend levels $level
+        lappend delays $delay
+        lappend statics $static
+    }
+    return [dict create tau_levels_v $levels tau_s $delays tau_static_v $statics]
+}
+
+# tau and the static error from the top plate held on a ramp of +slope and one of -slope, both at
+# level when the model samples, by held = level + static - tau dv/dt, returned as {tau static}.
+proc modelparameters::edge_delay {level slope rising falling} {
+    foreach value [list $level $slope $rising $falling] {
+        if {![modelparameters::is_number $value]} {
+            error "the tracking delay needs numbers, not '$value'"
+        }
+    }
+    if {$slope <= 0} {
+        error "the ramps need a positive slope, not $slope"
+    }
+    set delay [expr {($falling - $rising) / (2.0 * $slope)}]
+    set static [expr {($rising + $falling) / 2.0 - $level}]
+    if {$delay <= 0 || $delay > 100e-9} {
+        error "the held top plates give a tracking delay of [format %.3g $delay] s at [format %.4g $level] V, not 0 to 100 ns"
+    }
+    return [list $delay $static]
 }

@@ -63,22 +63,32 @@ test capacitance-sign {a source that takes charge from a rising node is an error
     modelparameters::capacitance $pulse_t {0 0 1e-3 1e-3 0 0} 0 5e-9 0.1
 } -returnCodes error -match glob -result {*not positive*}
 
-# TRACKING DELAY
-# A 1 V/us ramp and a top plate 5 ns behind it.
-set ramp_t [lmap n {0 10 20 30 40 50 60 70 80 90 100} {expr {$n * 1e-9}}]
-set ramp_source [lmap t $ramp_t {expr {1e6 * $t}}]
-set ramp_top [lmap t $ramp_t {expr {1e6 * ($t - 5e-9)}}]
-test tracking-known {the lag over the slope is the delay} -body {
-    format %.3g [modelparameters::tracking_delay $ramp_t $ramp_source $ramp_top 0.055]
-} -result 5e-09
+# TRACKING DELAY AT THE SAMPLING EDGE
+# At 0.9 V, with 6 ns of delay and 1 mV of static error, ramps of +-6.6e5 V/s hold
+# 0.9 + 0.001 -+ 3.96 mV, as the model's tracked = vin - tau dv/dt.
+test edge-delay-known {tau and the static error back from the two held values} -body {
+    lmap value [modelparameters::edge_delay 0.9 6.6e5 0.89704 0.90496] {format %.4g $value}
+} -result {6e-09 0.001}
 
-test tracking-lead {a top plate ahead of the ramp is an error} -body {
-    modelparameters::tracking_delay $ramp_t $ramp_top $ramp_source 0.055
-} -returnCodes error -match glob -result {*leads the ramp*}
+test edge-delay-swapped {held values of the wrong slopes are an error} -body {
+    modelparameters::edge_delay 0.9 6.6e5 0.90496 0.89704
+} -returnCodes error -match glob -result {*not 0 to 100 ns*}
 
-test tracking-outside {a level that the ramp never reaches is an error} -body {
-    modelparameters::tracking_delay $ramp_t $ramp_source $ramp_top 0.5
-} -returnCodes error -match glob -result {*0 times, not once*}
+test edge-delay-garbled {a held value that is not a number is an error} -body {
+    modelparameters::edge_delay 0.9 6.6e5 0.89704 0.90496V
+} -returnCodes error -match glob -result {*needs numbers*}
+
+test logic-edge-known {clock bridge and logic delay, then the output bridge's fall} -body {
+    lmap value [modelparameters::logic_edge [file join $cases logic_edge.spice]] {format %.3g $value}
+} -result {1.2e-10 3e-10}
+
+test spice-value-garbled {a number with an unknown suffix is an error} -body {
+    modelparameters::spice_value 10x
+} -returnCodes error -match glob -result {*not a SPICE number*}
+
+test logic-edge-missing {a netlist without its output bridge is an error} -body {
+    modelparameters::logic_edge [file join $cases logic_edge_no_output.spice]
+} -returnCodes error -match glob -result {*0 output models*}
 
 # STAIRCASE
 test staircase-flip {the first high level after the lows} -body {
@@ -363,12 +373,13 @@ test tasks-needs {each run waits for exactly the results that it reads} -body {
         lappend needs $name $need
     }
     set needs
-} -result {sampling {} arrays {} offset {} kick {sampling arrays} decision offset noise decision noise_regeneration decision}
+} -result {sampling {} arrays {} edge {} offset {} kick {sampling arrays} decision offset noise decision noise_regeneration decision}
 
 # Results as the graph returns them, with the regeneration window's noise the larger.
 set task_results [dict create \
     sampling {gain_levels_v {0.1 1.1} gains {1.01 1.02} c_top_f 4e-12 c_array_f 3.7e-12} \
-    arrays {alpha 0.98 tau_levels_v {0.9} tau_s {5e-9}} \
+    arrays {alpha 0.98} \
+    edge {tau_levels_v {0.9} tau_s {5e-9} tau_static_v {1e-3}} \
     kick {code_offsets {{32 0.01} {992 -0.01}} offset_array_v 0.0 kick_v -0.01} \
     offset 0.2e-3 \
     decision {decision_t0_s 1e-9 decision_tau_s 1e-10 decision_v1_v 0.01 integration_s 3e-10 noise_levels {1 0.9} regeneration_s 8e-10 regeneration_levels {0.9 0.8}} \
@@ -377,10 +388,10 @@ set task_results [dict create \
 
 test collect-noise {the larger noise estimate is the model's, and both are kept} -body {
     set parameters [modelparameters::collect {weights {weights_p {1 1} dummy_units 1}} $task_results]
-    lmap key {noise_v noise_estimate_v noise_regeneration_v noise_regeneration_s noise_integration_s alpha offset_v} {
+    lmap key {noise_v noise_estimate_v noise_regeneration_v noise_regeneration_s noise_integration_s alpha offset_v tau_s} {
         dict get $parameters $key
     }
-} -result {0.0005 0.4e-3 0.5e-3 8e-10 3e-10 0.98 0.2e-3}
+} -result {0.0005 0.4e-3 0.5e-3 8e-10 3e-10 0.98 0.2e-3 5e-9}
 
 test collect-internal {the decision's windows stay out of the parameters} -body {
     set parameters [modelparameters::collect {weights {}} $task_results]

@@ -1294,8 +1294,9 @@ The τ row of that table is the lag behind a steady ramp with SAMPLE held high, 
 took until the tracking term was measured at the sampling edge. That lag leaves out what the edge
 adds in proportion to the slope: the delay from the clock edge through the logic's bridges and the
 SAMPLE buffer to the switch's opening, and any slope-dependent charge that the opening switch
-leaves. The parameter runs now print both figures, tau_N_ns from the edge and tau_ramp_N_ns from
-the steady ramp, on the same netlist (comparator and arrays extracted, capacitance only):
+leaves. Both figures were printed side by side on the same netlist (comparator and arrays
+extracted, capacitance only, before the array's metal1 shield), and the steady-ramp copies were
+then dropped from the attenuation deck, so the parameter runs print tau_N_ns from the edge alone:
 
 .. list-table::
    :header-rows: 1
@@ -1363,8 +1364,9 @@ for 50 ns and holds the twelve gain copies, the two capacitance copies and one m
 which stands in for the attenuation copy on SAMPLE. SAMPLE is driven by one kit buffer in both
 decks, so its fall, and the switches' charge with it, follows the number of samplers on it, and
 the stand-in keeps that load as it was. The arrays deck runs for 250 ns and holds the attenuation
-copy and the five tracking copies. Until both decks were split off, one transient held all 33
-arrays for 250 ns.
+copy and, for the comparison below, the five steady-ramp tracking copies. Until both decks were
+split off, one transient held all 33 arrays for 250 ns. Once τ came from the sampling edge, the
+steady-ramp copies were dropped, and the arrays deck holds the attenuation copy alone.
 
 The tracking copies stay in the long deck because the lag behind a ramp settles slowly. With the
 crossing moved to 45 ns, in a 50 ns deck, τ came out up to 1.0% short at ss_cold (8.962 against

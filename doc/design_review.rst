@@ -4,10 +4,10 @@ Design review
 The plan was read against the specification twice before design work, by reading and hand
 calculation only. The first cut was then read as built (R13 to R16), and the work on corners,
 layout, model and flow once more before it started (R17 to R21). The release 2a80e62 was read as
-built (R22 to R32), and the plan for the drawn arrays before they were drawn (R33, R34 and R37; R35
-and R36 belong to the bootstrapped sampler, which is not built yet). Each finding below gives the
-failing case, its severity, the fix taken into the design, and the test or run that shows the fix.
-"Now" marks a test or run that exists today, in CI unless it says otherwise, and the figures of the
+built (R22 to R32), the plan for the drawn arrays before they were drawn (R33, R34 and R37; R35
+and R36 belong to the bootstrapped sampler, which is not built yet), and the drawn arrays as built
+(R38 to R48). Each finding below gives the failing case, its severity, the fix taken into the
+design, and the test or run that shows the fix. "Now" marks a test or run that exists today, in CI unless it says otherwise, and the figures of the
 runs outside CI are recorded in the design note. Every finding has its test or run except the
 transistor sine of R29, which comes with the sampler work, and R24 is only partly drawn (see the
 pending list).
@@ -331,6 +331,55 @@ pending list).
      - stale text
      - The text is corrected from the drawn arrays' runs.
      - The design note's sections on the arrays.
+   * - R43
+     - The offset bench forced a 50 ps step, so each of its 30 samples took about 26 s, and each
+       comparator fault reran them one after another.
+     - CI time on one bench
+     - The offset bench and the model's offset staircase take a 1 ns largest step. Run against
+       the old step first: the drawn cell's 30 offsets are the same, and each fault moves two
+       samples by one 0.1 mV step. A sample now takes about 6 s.
+     - Now: offset_sigma and both comparator faults in CI; the comparison is in the design note.
+   * - R44
+     - The arrays deck simulated 33 extracted arrays for 250 ns at a forced 0.1 ns step, six
+       times in CI, while the gain pairs read at 45 ns agree with 240 ns.
+     - CI time in the parameter runs
+     - A 50 ns sampling deck holds the gain pairs and the capacitance copies, and the 250 ns
+       deck the attenuation copy alone. The parameter decks run as tasks side by side, three
+       ngspice processes at most, and the DC set's and the ramp's transistor runs join them.
+       α, every g(Δ) and τ agree with the single deck within 5e-6 at the four corners. C_top
+       agrees within 4e-5 to 1.2e-4, over the 1e-4 aimed at at ss_hot, because the old deck's
+       figure carried coupling through the shared VREF. This is listed.
+     - Now: dcset and model at their corners in CI; the comparison is in the design note.
+   * - R45
+     - The model's agreement used the DC set, which has no slope, so τ(v) was never used, and
+       the figure was a mean over seven codes.
+     - model row that cannot see the model
+     - dcset prints the largest code difference, held at 1 LSB at every corner, and the
+       whole-converter ramp at ss_hot is a bench of the converter's configuration with a row on
+       its largest difference. A planted slip adds the tracking error where it must subtract it.
+     - Now: model_agreement_worst, model_agreement_ramp and the fault tracking_sign in CI.
+   * - R46
+     - The model's SNDR row ran with the larger of two noise estimates, and the figure it ran with
+       was never printed.
+     - unbounded estimate
+     - The model bench prints noise_used_mv and takes a scale on it. The design note gives the
+       SNDR at ss_hot with 1.5 and 2 times that noise (57.24 and 55.88 dB, outside CI).
+     - Now: the model bench's printed figures in CI; the scaled runs in make records.
+   * - R47
+     - The README's run-time table came from a busy machine.
+     - stale run-time figures
+     - The table gives wall time and CPU minutes from an idle clean-clone run.
+     - The README's run-time table.
+   * - R48
+     - τ(v) was the lag behind a steady ramp with SAMPLE held high, which leaves out what the
+       sampling edge adds in proportion to the slope, so the model read better than the
+       transistors on sines.
+     - model untrue of the converter near Nyquist
+     - τ(v) comes from the held top plate at the real SAMPLE edge, with ramps of both signs at
+       five levels, SAMPLE falling as the logic drives it. On coherent 64-conversion sines at
+       ss_cold the noise-off model read 0.81 and 1.01 dB above the transistors (near fs/10 and
+       near Nyquist) before the change and 0.35 and 0.36 dB after it.
+     - Now, outside CI: make sines and make sines-model, recorded in the design note.
 
 The review also checked these and found them sound: the arrays hold the sampled common mode through
 every trial, the top plates stay between the two inputs, CKC gating is glitch-free, the switches

@@ -347,3 +347,15 @@ Model's tracking term
   was slower than the converter's, where one buffer drives two samplers, and τ read 0.05 to
   0.21 ns low at ss_cold (two scratch runs of the deck). Each level's two copies now share one
   buffer and one wire load, as the P and N samplers do.
+
+Run time
+--------
+
+- After the offset bench's 1 ns step, the split arrays decks and the parameter decks run side by
+  side, a whole CI run on an idle clean clone took 12 min 49 s and 72.2 CPU minutes, against the
+  12 minutes and the converter's 60 CPU minutes aimed at. The ramp row and its planted fault,
+  added in the same work, take about 7 of those CPU minutes.
+- A larger largest step in the whole-converter decks did not help. The DC set's deck at tt, run
+  alone with `.tran 0.5n STOP 0 1n` and `0 2n`, gave the same codes in 119 and 107 s against
+  115 s with the 0.5 ns step, because the clock edges and the error control set the steps. The
+  step was left as it was, and the run time stays listed.

@@ -25,28 +25,30 @@ SystemVerilog on sky130_fd_sc_hd.
 
 Every figure below comes from `signoff run` in the clean-clone CI run (`make test`), with ngspice
 at reltol 1e-4, unless the row names another run. The comparator and the capacitor arrays are
-simulated from their extracted layouts (Magic, capacitance only) in every bench that holds them.
-The samplers and the divider are schematics with junction areas, and the wiring between blocks is
-an estimated load (20 fF on each top plate). The SAR logic runs as RTL inside ngspice in every
-whole-converter bench. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high),
-ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C, passives low). "Release" rows are
-the same benches in the CI run of release 2a80e62, with the arrays as schematics and 40 fF of
-estimated wiring on each top plate, and the comparator as drawn then.
+simulated from their extracted layouts (Magic, capacitance only) in every bench that holds them,
+the arrays with the metal1 shield under their top plates. The samplers and the divider are
+schematics with junction areas, and the wiring between blocks is an estimated load (20 fF on each
+top plate). The SAR logic runs as RTL inside ngspice in every whole-converter bench. Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 85 C, passives high) and
+ff_hot (1.98 V, 85 C, passives low). "Release" rows are the same benches in the CI run of release
+2a80e62, with the arrays as schematics and 40 fF of estimated wiring on each top plate, and the
+comparator as drawn then.
 
 | Row | Source | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| DC set, worst distance from best-fit line (LSB) | comparator and arrays extracted (capacitance only) | 3 | 0.71 | 0.57 | 0.46 | 0.61 | met |
+| DC set, worst distance from best-fit line (LSB) | comparator and arrays extracted (capacitance only) | 3 | 0.68 | 0.43 | 0.29 | 0.43 | met |
 | DC set, worst distance from best-fit line (LSB) | release: arrays schematic | 3 | 0.71 | 0.71 | 0.61 | 0.57 | |
-| DC set, gain error (%) | comparator and arrays extracted (capacitance only) | reported | 4.74 | 3.55 | 3.44 | 6.18 | |
+| DC set, gain error (%) | comparator and arrays extracted (capacitance only) | reported | 5.22 | 3.83 | 3.87 | 6.88 | |
 | DC set, gain error (%) | release: arrays schematic | reported | 4.10 | 3.00 | 2.80 | 5.47 | |
-| DC set, offset (LSB) | comparator and arrays extracted (capacitance only) | reported | -0.07 | -0.07 | -0.21 | -0.21 | |
-| DC set, codes at -1.1 V and +1.1 V | comparator and arrays extracted (capacitance only) | within 1 and 1022 at ff_hot | 20, 1003 | 25, 998 | 26, 997 | 13, 1009 | met |
+| DC set, offset (LSB) | comparator and arrays extracted (capacitance only) | reported | -0.21 | -0.07 | -0.21 | -0.07 | |
+| DC set, codes at -1.1 V and +1.1 V | comparator and arrays extracted (capacitance only) | within 1 and 1022 at ff_hot | 18, 1005 | 24, 999 | 24, 999 | 10, 1013 | met |
 | DC set, codes at -1.1 V and +1.1 V | release: arrays schematic | | 23, 1000 | 28, 995 | 29, 994 | 17, 1006 | |
-| DC set under mismatch, worst of 5 fixed-seed samples (LSB) | comparator and arrays extracted (capacitance only) | 3 | 0.71 | | | | met |
-| Array attenuation α, the model's parameter run | comparator and arrays extracted (capacitance only) | reported | 0.9717 | 0.9772 | 0.9771 | 0.9644 | |
-| Array DNL, worst carry (LSB) | array extracted alone (capacitance only), `signoff run signoff/cdac.toml` outside CI | 0.5 | 0.224 | 0.178 | 0.178 | 0.286 | met |
-| Array top-plate wiring to every net but its bottom plates (fF) | same run, shield drawn | budget 85 | 78.9 | 78.9 | 78.9 | 78.9 | |
-| Array top plate to the substrate (fF) | same run, shield drawn | aim 5 | 2.07 | 2.07 | 2.07 | 2.07 | |
+| DC set under mismatch, worst of 5 fixed-seed samples (LSB) | comparator and arrays extracted (capacitance only) | 3 | 0.68 | | | | met |
+| Array attenuation α, the model's parameter run | comparator and arrays extracted (capacitance only) | reported | 0.9657 | 0.9724 | 0.9723 | 0.9568 | |
+| Array DNL, worst carry (LSB) | array extracted alone (capacitance only) | 0.5 | 0.224 | 0.178 | 0.178 | 0.286 | met |
+| Array bit-weight error, worst bit (LSB) | array extracted alone (capacitance only) | reported | 0.112 | 0.089 | 0.089 | 0.143 | |
+| Array top-plate wiring to every net but its bottom plates (fF) | array extracted alone (capacitance only) | budget 85 | 78.9 | 78.9 | 78.9 | 78.9 | |
+| Array top plate to the substrate (fF) | array extracted alone with its substrate contacts erased (capacitance only) | aim 5 | 2.07 | 2.07 | 2.07 | 2.07 | |
 | Comparator decision time at ±1.2 mV (ns) | extracted (capacitance only) | 4 | 1.23 | 1.56 | 1.83 | 1.10 | met |
 | Comparator decision time, stretch (ns) | extracted (capacitance only) | 2 | 1.23 | 1.56 | 1.83 | 1.10 | met |
 | Comparator decision time at ±1.2 mV (ns) | release: extracted (capacitance only) | 4 | 1.33 | 1.71 | 1.98 | 1.18 | |
@@ -54,12 +56,12 @@ estimated wiring on each top plate, and the comparator as drawn then.
 | Comparator offset sigma, 30 samples (mV) | extracted (capacitance only) | 6 | 3.45 | | | | met |
 | Wake-up, PD release to a code within 3 LSB (us) | comparator and arrays extracted (capacitance only) | 2 | 1.18 | 1.18 | 1.18 | 1.18 | met |
 | Power-down current, VDDA + VREF (uA) | comparator and arrays extracted (capacitance only) | 1 | | | | 0.151 | met |
-| Active current at 1 MS/s, VDDA + VREF (uA) | comparator and arrays extracted (capacitance only) | 120 | 28.9 | | | | met |
-| Model SNDR, -1 dBFS near fs/10, 1024 conversions, mean of noise seeds 1 to 8, comparator noise the larger of two .noise estimates (dB) | model | 56 | | | 58.71 | | met |
-| Model SNDR, stretch, same mean (dB) | model | 59 | | | 58.71 | | missed |
-| Model against transistors on the DC set, noise off, mean code difference (LSB) | model | 1 | 0.29 | 0.14 | 0 | 0.14 | met |
-| Model against transistors on the DC set, noise off, largest code difference (LSB) | model, `signoff sim` runs outside CI | 1 | 1 | 1 | 0 | 1 | met |
-| Model against transistors on a triangle at 6.6e5 V/s, noise off, largest code difference (LSB) | model, a `signoff sim` run outside CI | 1 | | | 0 | | met |
+| Active current at 1 MS/s, VDDA + VREF (uA) | comparator and arrays extracted (capacitance only) | 120 | 29.3 | | | | met |
+| Model SNDR, -1 dBFS near fs/10, 1024 conversions, mean of noise seeds 1 to 8, comparator noise the larger of two .noise estimates (dB) | model | 56 | | | 58.77 | | met |
+| Model SNDR, stretch, same mean (dB) | model | 59 | | | 58.77 | | missed |
+| Model against transistors on the DC set, noise off, mean code difference (LSB) | model | 1 | 0 | 0.14 | 0.14 | 0 | met |
+| Model against transistors on the DC set, noise off, largest code difference (LSB) | model | 1 | 0 | 1 | 1 | 0 | met |
+| Model against transistors on a triangle at 6.6e5 V/s, 12 conversions, noise off, largest code difference (LSB) | model | 1 | | | 0 | | met |
 | Logic bench, failed checks | RTL on the model | 0 | 0 | | | | met |
 | Logic reset test, unknown outputs | RTL on the model | 0 | 0 | | | | met |
 | SAR logic, worst setup slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate (ns) | routed, OpenRCX | 0 | 1.062, 2.269 | | | | met |
@@ -69,35 +71,35 @@ estimated wiring on each top plate, and the comparator as drawn then.
 | SAR logic, routing violations, antenna violations, KLayout DRC errors | routed | 0 | 0, 0, 0 | | | | met |
 | Logic power at 16 MHz, tt_025C_1v80, estimate (uW) | routed netlist, logic bench's activity | reported | 58.3 | | | | |
 
-The model's SNDR is the mean of noise seeds 1 to 8 (58.60 to 58.90 dB, 60.44 dB with the
+The model's SNDR is the mean of noise seeds 1 to 8 (58.65 to 58.94 dB, 60.73 dB with the
 comparator noise and kT/C off), and the stretch is judged on that mean, so it is missed and
-listed. The model now takes its tracking delay τ(v) from the top plate held at the real sampling
-edge, and a `signoff sim` run of the model bench at ss_hot with it gives 58.72 dB (0.517 mV rms of
-comparator noise), 57.24 dB with 1.5 times that noise and 55.88 dB with twice it (see the design
-note). The two rows on the largest code difference and the planted tracking slip below were added
-after the CI run, and their figures come from `signoff sim` runs of the DC set and the ramp.
-The release's 59.42 dB was one seed with the smaller of the two comparator noise estimates
-that the model now takes. `signoff run signoff/comparator.toml` holds the drawn comparator alone to
-the 4 ns decision time at the four corners (1.23 to 1.83 ns, capacitance only), and its schematic
-gives 0.92, 1.06, 1.34 and 0.85 ns (`signoff sim signoff/miniwakeadc.toml comparator --schematic`).
-The offset sigma draws the same fixed seeds as the release's 2.39 mV on another extracted netlist,
-so the change is one more sample of the spread. The drawn comparator is 13.68 um x 33.52 um
-(458 um2), and one drawn array with its drivers 91.88 um x 102.03 um (9,375 um2). The array's
-DNL, wiring and substrate rows come from `signoff run signoff/cdac.toml` on the array with its
-metal1 shield under the top plate, which the converter rows above predate. With the arrays drawn,
+listed. The model runs with 0.518 mV rms of comparator noise at ss_hot, the larger of two .noise
+estimates (0.442 mV over the first integration window, 0.518 mV over one that runs into
+regeneration). With 1.5 and 2 times that noise its SNDR falls to 57.24 and 55.88 dB (`make
+records` before the array's shield, see the design note), so the limit of 56 dB holds only up to
+about 1.9 times the estimate. The model takes its tracking delay τ(v) from the top plate held at
+the real SAMPLE edge, and on coherent 64-conversion sines at ss_cold it reads within 1 dB of the
+transistors (`make sines`, see below). The release's 59.42 dB was one seed with the smaller of the
+two comparator noise estimates.
+
+`signoff run signoff/comparator.toml` holds the drawn comparator alone to the 4 ns decision time at
+the four corners (1.23 to 1.83 ns, capacitance only), and its schematic gives 0.92, 1.06, 1.34 and
+0.85 ns (`signoff sim signoff/miniwakeadc.toml comparator --schematic`). The offset sigma draws the
+same fixed seeds as the release's 2.39 mV on another extracted netlist, so the change is one more
+sample of the spread. The drawn comparator is 13.68 um x 33.52 um (458 um2), and one drawn array
+with its drivers 91.88 um x 102.03 um (9,375 um2). The array's DNL, weight, wiring and substrate
+rows come from `signoff run signoff/cdac.toml`. The metal1 shield under the top plate adds 25 fF of
+wiring to VSS on each top plate, which lowers α by 0.5 to 0.8% against the landing before it
+(0.9644 to 0.9772), and the end codes at ff_hot move out to 10 and 1013. With the arrays drawn,
 each side's capacitance is 4.05 pF at tt, 5.08 pF at ss_cold and 3.19 pF at ff_hot, against 3.73,
 4.77 and 2.87 pF as schematics (`signoff sim signoff/miniwakeadc.toml cdac_block --corner
-tt,ss_cold,ff_hot`, a run outside CI). The release's α was 0.973 to 0.983 over the corners with the arrays
-as schematics, so the drawn arrays lowered it by under 1% in the CI run. The shield adds 25 fF to
-each top plate, and a DC set at ff_hot with it gives α = 0.957 and codes 10 and 1013 at ±1.1 V
-(`signoff sim signoff/miniwakeadc.toml dcset --corner ff_hot --samples 0`, outside CI). The divider and samplers are not drawn, and the datasheet
+tt,ss_cold,ff_hot`, a run outside CI). The divider and samplers are not drawn, and the datasheet
 gives an estimate of their area. The SAR logic goes through the stock OpenROAD flow into a
-62 um x 62 um block of 257 cells with taps. Its power is an estimate from the routed netlist simulated under
-the logic bench's testbench, and it is more than the analog core draws. The model rows run the
-real-number model with parameters that each bench measures itself at its corner (see the design
-note). The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
-gives the figures for an integrator, with the model's spectrum, INL and DNL and a wake-up on
-transistors.
+62 um x 62 um block of 257 cells with taps. Its power is an estimate from the routed netlist
+simulated under the logic bench's testbench, and it is more than the analog core draws. The model
+rows run the real-number model with parameters that each bench measures itself at its corner (see
+the design note). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the figures for an
+integrator, with the model's spectrum, INL and DNL and a wake-up on transistors.
 
 ## Sign-off
 
@@ -113,22 +115,23 @@ off. CI runs three configurations:
 - `signoff/cdac.toml` holds one drawn capacitor array to the same DRC and LVS, and the worst DNL
   at a bit's carry, from the bit weights of the extracted cell, to 0.5 LSB. Metal4 straps drawn as
   wide as the plates under them over the two centre columns are planted there and caught by that
-  row alone, because they change no device or net. It ends SIGNOFF PASS.
+  row alone at every corner (0.81 to 1.30 LSB), because they change no device or net. It ends
+  SIGNOFF PASS.
 - `signoff/miniwakeadc.toml` holds the whole converter to the specification's rows and the
   project's own. Every row is met, and it ends SIGNOFF PASS, because the rows on the pending list
   are the project's own aims, budgets and a stretch row, which gate nothing. Its six planted faults
-  are caught: the input pair at minimum length (offset sigma 7.21 mV) and the switches under it at
-  the symbol's default size (11.67 mV) by offset_sigma, the sampler's pMOS drawn 3.5 um long by the
-  model's SNDR at ss_hot (53.33 dB), a power-down synchroniser clocked like an ordinary one by the
-  logic bench (8 failed checks), and the release synchroniser left out by the flow bench's
-  structural check (20 faults). The sixth, the model's tracking error added where it must be
-  subtracted, is caught by the ramp row. It was checked by running the patched model on the
-  parameters and input of a ramp run at ss_hot (every code 4 or 5 LSB off), not yet by
-  `signoff run`.
+  are caught: the input pair at minimum length (offset sigma 7.22 mV) and the switches under it at
+  the symbol's default size (11.66 mV) by offset_sigma, the sampler's pMOS drawn 3.5 um long by the
+  model's SNDR at ss_hot (53.92 dB), a power-down synchroniser clocked like an ordinary one by the
+  logic bench (8 failed checks), the release synchroniser left out by the flow bench's structural
+  check (20 faults), and the model's tracking error added where it must be subtracted by the ramp
+  row (5 LSB). The DC set's mean agreement cannot see that last slip, because its inputs do not
+  move.
 
 `signoff/pending` is the one list of what is not met. It holds the model's missed SNDR stretch,
 the comparator's decision-time aims, the pairs of the comparator not yet drawn as matched halves,
-the two crossing corners where the DC set's parameter run stops, and the CI run time.
+the split arrays decks' top-plate capacitance against the single deck, the two crossing corners
+where the DC set's parameter run stops, and the CI run time.
 
 ## Use
 
@@ -167,32 +170,42 @@ which checks the tools and calls `make test`.
 
 ## Run time
 
-Time of one bench run, one ngspice thread, read from the run folders of the clean-clone CI run on
-8 cores (each run's own wall time while all cores were busy, so close to its CPU time). Every run
-of dcset at a corner and of model includes the block runs that measure the model's parameters,
-about half of a dcset run. A mismatch sample of dcset runs the transistors alone.
+A whole run of `.ci/run` on an idle clean clone of this landing, with nothing else on the machine
+and an empty HOME, took 12 min 49 s on 8 cores and 72.2 CPU minutes (user 4,229 s, system 102 s,
+from `time`). The converter's configuration took about 68 of those CPU minutes, and
+`signoff run` of the comparator's and the array's configurations 1.7 and 1.6 (31 s and 30 s each,
+rerun alone on the same clone). A 2-core machine would need at least 36 minutes, inside CI's
+120. The 12 minutes and the converter's 60 CPU minutes aimed at are missed, and listed. The
+review of the drawn arrays measured 20 min 45 s and 85 CPU minutes for the landing before, on an
+idle clean clone, without the ramp row and its planted fault.
 
-| Bench | Runs in CI | Time a run |
+Each bench run's wall time below is the span of its run folder's files in that CI run, while every
+core was busy. The DC set at a corner, the ramp and the model run their ngspice decks side by
+side, three processes at most beside the transistor run, so their CPU time is about twice their
+wall time. A mismatch sample of dcset runs the transistors alone.
+
+| Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| dcset | 4 corners | 844 to 996 s |
-| dcset | 5 mismatch samples at tt | 361 to 418 s |
-| model | ss_hot, and once more for its planted fault | 557 s |
-| ramp | ss_hot, and once more for its planted fault | about 510 s (one `signoff sim` run outside CI, on a shared machine) |
-| wake | 4 corners | 244 to 344 s |
-| flow | once, no corner (the OpenROAD flow, timing, structure, KLayout DRC and the power estimate), and once more for its planted fault | 222 s |
-| powerdown | ff_hot | 141 s |
-| active | tt | 128 s |
-| comparator | 4 corners in each configuration | 28 to 49 s |
-| offset | 30 samples at tt, and 30 more for each of the two comparator faults | 57 to 64 s |
-| cdac_weights | 4 corners, and 4 more for its planted fault | 14 to 17 s |
-| logic | once, no corner, and once more for its planted fault | 6 s |
+| dcset | 4 corners | 215 to 224 s |
+| dcset | 5 mismatch samples at tt | 134 to 158 s |
+| ramp | ss_hot, and once more for its planted fault | 215 to 220 s |
+| wake | 4 corners | 115 to 131 s |
+| model | ss_hot, and once more for its planted fault | 102 to 111 s |
+| flow | once, no corner (the OpenROAD flow, timing, structure, KLayout DRC and the power estimate), and once more for its planted fault | 135 to 151 s |
+| powerdown | ff_hot | 43 s |
+| active | tt | 57 s |
+| comparator | 4 corners in each configuration | 32 to 39 s |
+| offset | 30 samples at tt, and 30 more for each of the two comparator faults | 4 to 19 s a sample |
+| cdac_weights | 4 corners, and 4 more for its planted fault (the rerun alone) | 9 to 11 s |
+| logic | once, no corner, and once more for its planted fault | 4 to 5 s |
 
-The sampling-edge deck of the tracking delay adds about 30 s to every parameter run (28 to 39 s
-in single runs outside CI). The extracted arrays made the transistor part of dcset at tt about 1.4 times longer (195 s before,
-271 to 275 s after, in two single runs outside CI on a shared machine), and the model's gain table
-doubled its arrays run. A whole run of `.ci/run` on a clean clone, with the three configurations, their DRC, LVS and extraction, and every planted fault, took 45 minutes on 8 cores (215 CPU minutes), over the 20 minutes aimed at. The five planted faults alone took 21 minutes, because the two comparator faults each rerun the 30 offset samples. `make crossings` took about 55 minutes with two jobs, the
-kickback bench about 30 s a corner, `make records` about 25 minutes with eight jobs and `make ramp`
-about 4 minutes.
+The offset bench's 1 ns largest step cut a sample from about 26 s to 6 s, and the two comparator
+faults from 656 s each to under 3 minutes. On a quiet share of the machine the DC set at tt went
+from 6 min 59 s and 418 CPU seconds to 2 min 23 s and 327 CPU seconds, and the model bench at
+ss_hot from 4 min 55 s and 296 CPU seconds to 1 min 40 s and 176 CPU seconds, with the parameter
+decks split and run side by side (single `signoff sim` runs, see the design note). `make crossings`
+took about 55 minutes with two jobs before these cuts, the kickback bench about 30 s a corner, and
+`make sines` about 20 minutes with two jobs.
 
 ## Layout of the repository
 

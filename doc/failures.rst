@@ -354,7 +354,8 @@ Run time
 - After the offset bench's 1 ns step, the split arrays decks and the parameter decks run side by
   side, a whole CI run on an idle clean clone took 12 min 49 s and 72.2 CPU minutes, against the
   12 minutes and the converter's 60 CPU minutes aimed at. The ramp row and its planted fault,
-  added in the same work, take about 7 of those CPU minutes.
+  added in the same work, take about 12 of those CPU minutes (358 CPU seconds a run, a
+  single `signoff sim` run).
 - A larger largest step in the whole-converter decks did not help. The DC set's deck at tt, run
   alone with `.tran 0.5n STOP 0 1n` and `0 2n`, gave the same codes in 119 and 107 s against
   115 s with the 0.5 ns step, because the clock edges and the error control set the steps. The

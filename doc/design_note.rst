@@ -9,12 +9,10 @@ whole conversion. With the attenuation α = C_array / (C_array + C_top), the top
     TOPP - TOPN = (VINP - VINN) - 2 α VREF (c - 512) / 1024
 
 and a trial bit is kept when CMP is high. The register is then the offset-binary code. Full scale
-is about ±α VREF. In the clean-clone CI run with the drawn arrays, the DC set's slope puts it
-between ±0.942 VREF (ff_hot) and ±0.967 VREF (ss_hot), which clears the 0.917 at which ±1.1 V would
-clip. α is 0.964 to 0.977 in that run, and the samplers' gain and the comparator's code-dependent
-offset make up the rest (see the model's parameters). The shield under the top plates came after
-that run, and a DC set at ff_hot with it gives α = 0.957 and ±0.936 VREF (see the capacitor
-arrays).
+is about ±α VREF. In the clean-clone CI run with the drawn and shielded arrays, the DC set's slope
+puts it between ±0.936 VREF (ff_hot) and ±0.963 VREF (ss_cold), which clears the 0.917 at which
+±1.1 V would clip. α is 0.957 to 0.972 in that run, and the samplers' gain and the comparator's
+code-dependent offset make up the rest (see the model's parameters).
 
 Every analog block is dynamic or passive. The macro has no feedback amplifier and no self-biased
 block, so no stability or start-up row applies. The divider is the only block that must settle after
@@ -812,15 +810,14 @@ At ff_hot the end codes stay 13 codes inside 1 and 1022, and the project's rows 
 and dc_end_code_high hold them there. The α column is the model's parameter run in the same bench,
 whose decks then still added the old 40 fF to each top plate, so it read about 0.5% below the
 converter's and model_agreement read 1.29 to 1.71 LSB, over its 1 LSB limit. The decks now take
-every wire load from spice/adc_analog.spice. In the clean-clone CI run, with the comparator as
-drawn now, α is 0.9717, 0.9772, 0.9771 and 0.9644 at tt, ss_cold, ss_hot and ff_hot, and
-model_agreement 0.29, 0.14, 0 and 0.14 LSB (see the agreement table below).
+every wire load from spice/adc_analog.spice. In the clean-clone CI run of the landing before the
+shield, with the comparator as drawn now, α was 0.9717, 0.9772, 0.9771 and 0.9644 at tt, ss_cold,
+ss_hot and ff_hot.
 
-The shield adds 25.3 fF to each top plate. A DC set at ff_hot on the shielded arrays (``signoff sim
-signoff/miniwakeadc.toml dcset --corner ff_hot --samples 0``, outside CI) gives α = 0.9568 against
-0.9644 in the CI run, a gain error of +6.88%, a worst fit error of 0.43 LSB and end codes 10 and
-1013, so dc_end_code_low and dc_end_code_high hold with 9 codes to spare. model_agreement reads
-0 LSB there. The other corners have not been run with the shield.
+The shield adds 25.3 fF to each top plate. In the clean-clone CI run with it, α is 0.9657, 0.9724,
+0.9723 and 0.9568 at tt, ss_cold, ss_hot and ff_hot, the gain error +5.22%, +3.83%, +3.87% and
++6.88%, the worst fit error 0.68, 0.43, 0.29 and 0.43 LSB, and the end codes at ff_hot 10 and 1013,
+so dc_end_code_low and dc_end_code_high hold with 9 codes to spare.
 
 Common-mode divider
 -------------------
@@ -906,22 +903,22 @@ loads VCM with 2 pF, its outputs are clamped between VSS and VDDA, and it feeds 
 1 kOhm.
 
 - **DC set.** Seven inputs from -1.1 V to +1.1 V, one conversion each after one that is discarded.
-  The worst distance from the best-fit line is 0.71 LSB (tt), 0.57 LSB (ss_cold), 0.46 LSB
-  (ss_hot) and 0.61 LSB (ff_hot), with the comparator and the arrays extracted (capacitance only).
-  The gain error is +3.4% to +6.2%, which is the array attenuation and the samplers' gain, and the
-  offset -0.07 to -0.21 LSB. The end codes are 13 and 1009 at ff_hot, where the arrays are
+  The worst distance from the best-fit line is 0.68 LSB (tt), 0.43 LSB (ss_cold), 0.29 LSB
+  (ss_hot) and 0.43 LSB (ff_hot), with the comparator and the arrays extracted (capacitance only).
+  The gain error is +3.8% to +6.9%, which is the array attenuation and the samplers' gain, and the
+  offset -0.07 to -0.21 LSB. The end codes are 10 and 1013 at ff_hot, where the arrays are
   smallest. With the arrays as schematics and 40 fF of estimated wiring on each top plate (release
-  2a80e62), the gain error was +2.8% to +5.5% and the end codes at ff_hot 17 and 1006. In that run
-  the drawn arrays carried 53.6 fF of their own top-plate wiring (capacitance only, 78.9 fF with
-  the shield drawn since) and 20 fF stays estimated for the wiring between blocks, so the top
-  plate carries more than before and α is lower.
+  2a80e62), the gain error was +2.8% to +5.5% and the end codes at ff_hot 17 and 1006. The drawn
+  arrays carry 78.9 fF of their own top-plate wiring with the shield (capacitance only) and 20 fF
+  stays estimated for the wiring between blocks, so the top plate carries more than before and α
+  is lower.
 - **Wake-up.** The converter runs one frame, PD rises in the middle of a conversion and is held for
   1.75 us, long enough for VCM to fall to ground, and then PD is released 4 ns after a clock edge
   with +0.9 V at the input. The first conversion after release is already within 3 LSB of the third
   at every corner, so the wake-up time is that of the first EOC, 1.18 us.
 - **Power-down.** With ±1.1 V held at the input the analog supplies draw 0.151 uA at ff_hot. No
   input or top plate goes below -0.001 V once the first sample has been taken.
-- **Active current.** 28.9 uA at tt, of which the divider takes about 20 uA.
+- **Active current.** 29.3 uA at tt, of which the divider takes about 20 uA.
 
 These figures come from ``signoff run signoff/miniwakeadc.toml`` in the clean-clone CI run.
 
@@ -947,40 +944,40 @@ A mismatch sample is judged on its transistor codes alone and does not run the m
      - Offset (LSB)
      - Codes at ±1.1 V
    * - no mismatch
-     - 0.71
-     - 4.738
-     - -0.07
-     - 20, 1003
+     - 0.68
+     - 5.218
+     - -0.21
+     - 18, 1005
    * - 1
-     - 0.43
-     - 4.693
+     - 0.57
+     - 5.103
      - -0.50
-     - 20, 1002
+     - 18, 1004
    * - 2
-     - 0.71
-     - 4.738
+     - 0.43
+     - 5.195
      - 0.07
-     - 20, 1003
+     - 18, 1005
    * - 3
-     - 0.71
-     - 4.738
-     - 0.07
-     - 20, 1003
+     - 0.68
+     - 5.218
+     - 0.21
+     - 18, 1005
    * - 4
-     - 0.71
-     - 4.738
-     - -1.93
-     - 18, 1001
+     - 0.43
+     - 5.195
+     - -2.07
+     - 16, 1003
    * - 5
-     - 0.54
-     - 4.761
+     - 0.61
+     - 5.172
      - 2.64
-     - 23, 1006
+     - 21, 1008
 
-Across the five samples the offset has a mean of +0.07 LSB and a sigma of 1.65 LSB (-1.93 to
+Across the five samples the offset has a mean of +0.07 LSB and a sigma of 1.70 LSB (-2.07 to
 +2.64), close to the comparator's 3.45 mV (1.47 LSB) of offset sigma. The gain error spreads over
-0.07% (4.693% to 4.761%), so the units' mismatch moves the slope by less than a code over the
-range.
+0.12% (5.103% to 5.218%), so the units' mismatch moves the slope by about a code over the range.
+The table is the clean-clone CI run, with the array's shield drawn.
 
 Crossings
 ~~~~~~~~~
@@ -1425,8 +1422,9 @@ which the rows model_sndr and model_sndr_stretch judge, is the mean over the eig
 sndr_min_db, sndr_max_db and sndr_noise_off_db are printed beside it. Both benches ran as
 ``signoff sim signoff/miniwakeadc.toml dcset --corner CORNER --samples 0`` and ``... model
 --corner CORNER``, with the comparator extracted and the samplers, arrays and divider from their
-schematics. The last two rows are the clean-clone CI run, with the arrays extracted (capacitance
-only) and the comparator as drawn now, where the model bench runs at ss_hot alone.
+schematics. The last three rows are the clean-clone CI run, with the arrays extracted (capacitance
+only) and shielded, τ taken at the sampling edge and the comparator as drawn now, where the model
+bench runs at ss_hot alone.
 
 .. list-table::
    :header-rows: 1
@@ -1457,14 +1455,19 @@ only) and the comparator as drawn now, where the model bench runs at ss_hot alon
      - 60.55
      - 59.70
    * - model_error_lsb, noise off, CI run
-     - 0.286
-     - 0.143
      - 0
      - 0.143
+     - 0.143
+     - 0
+   * - model_max_difference_lsb, noise off, CI run
+     - 0
+     - 1
+     - 1
+     - 0
    * - SNDR, mean of seeds 1 to 8, CI run (dB)
      -
      -
-     - 58.71 (58.60 to 58.90, 60.44 noise off)
+     - 58.77 (58.65 to 58.94, 60.73 noise off)
      -
 
 - Each code difference is one code. At ss_cold the model's end codes lie one code outside the
@@ -1472,7 +1475,7 @@ only) and the comparator as drawn now, where the model bench runs at ss_hot alon
   mid-scale code falls on the other side of 511.5. Its offset at mid-scale is measured to
   0.125 mV, so that code is decided within the search's own resolution.
 - At ss_hot the mean SNDR meets the 56 dB row by 2.5 dB and misses the 59 dB stretch by 0.5 dB
-  (0.3 dB in the CI run). With noise off the model reaches 60.55 dB, so comparator noise and kT/C together cost about
+  (0.23 dB in the CI run). With noise off the model reaches 60.55 dB, so comparator noise and kT/C together cost about
   2 dB there.
 
 The mean over seven codes lets one code far off pass, and the DC set's inputs have no slope, so

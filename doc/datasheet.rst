@@ -229,71 +229,89 @@ signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
      - MS/s
      -
    * - DC set, worst distance from the best-fit line (seven inputs, ±1.1 V)
-     - 0.46
-     - 0.71
-     - 0.71
+     - 0.29
+     - 0.68
+     - 0.68
      - LSB
      - comparator and arrays extracted (capacitance only). Limit 3.
    * - DC set under mismatch, worst of 5 fixed-seed samples at tt
      - 
-     - 0.71
+     - 0.68
      - 
      - LSB
      - comparator and arrays extracted (capacitance only). Limit 3.
    * - Gain error (slope against 512/VREF codes a volt)
-     - 3.44
-     - 4.74
-     - 6.18
+     - 3.83
+     - 5.22
+     - 6.88
      - %
      - comparator and arrays extracted (capacitance only). Mostly the attenuation α and the samplers' gain.
    * - Offset
      - -0.21
-     - -0.07
+     - -0.21
      - -0.07
      - LSB
      - comparator and arrays extracted (capacitance only)
    * - Attenuation α of the arrays
-     - 0.964
+     - 0.957
+     - 0.966
      - 0.972
-     - 0.977
      - 
      - comparator and arrays extracted (capacitance only), the model's parameter run in the DC set
    * - SNDR, -1 dBFS near fs/10, mean of noise seeds 1 to 8
-     - 57.76
-     - 58.18
-     - 58.70
+     - 57.58
+     - 58.10
+     - 58.68
      - dB
-     - model, 4096 conversions, equal unit capacitors (``make records``, comparator and arrays extracted, capacitance only)
+     - model, 4096 conversions, equal unit capacitors (``make records``, comparator and arrays extracted (capacitance only)). The lowest is at ss_cold. There a transistor sine of 64 conversions near fs/10 (no noise) gives 57.53 dB, and the noise-off model 58.68 dB on the same input (``make sines``), so the model's figure at ss_cold may read up to 1.15 dB high.
    * - SNDR at ss_hot, -1 dBFS at 100.6 kHz, 1024 conversions, mean of noise seeds 1 to 8
      - 
-     - 58.71
+     - 58.77
      - 
      - dB
-     - model (CI), seeds from 58.60 to 58.90 dB, 60.44 dB with noise off. Limit 56, stretch 59 (missed).
-   * - SNDR with drawn unit capacitors, five draws, mean of noise seeds 1 to 8
-     - 56.02
+     - model (CI), seeds from 58.65 to 58.94 dB, 60.73 dB with noise off. Limit 56, stretch 59 (missed).
+   * - SNDR at ss_cold, -1 dBFS near Nyquist (484.4 kHz), 64 conversions
      - 
-     - 58.39
+     - 50.05
+     - 
      - dB
-     - model, 2.38% a unit from the kit's MIM mismatch (``make records``, comparator and arrays extracted, capacitance only)
+     - transistors, comparator and arrays extracted (capacitance only), no noise (``make sines``). The noise-off model gives 49.93 dB on the same input. The transmission-gate samplers' tracking error sets it.
+   * - SNDR with drawn unit capacitors, worst of five draws, mean of noise seeds 1 to 8
+     - 55.83
+     - 56.48
+     - 57.41
+     - dB
+     - model, 2.38% a unit from the kit's MIM mismatch (``make records``, comparator and arrays extracted (capacitance only)), lowest at ss_cold
    * - DNL, worst over five draws at tt and ss_hot
-     - 0.32
+     - 0.69
      - 
-     - 0.70
+     - 0.74
      - LSB
-     - model, ramp histogram of 33,000 conversions, drawn units, noise seed 1 (``make records``, comparator and arrays extracted, capacitance only). No missing code.
+     - model, ramp histogram of 33,000 conversions, drawn units, noise seed 1 (``make records``, comparator and arrays extracted (capacitance only)). No missing code.
    * - INL, worst over five draws at tt and ss_hot
-     - 0.39
+     - 0.65
      - 
-     - 0.87
+     - 0.85
      - LSB
      - model, as above
    * - Model against transistors on the DC set, mean code difference, model noise off
      - 0
-     - 0.29
-     - 0.29
+     - 0
+     - 0.14
      - LSB
      - model against comparator and arrays extracted (capacitance only), same corner. Limit 1.
+   * - Model against transistors on the DC set, largest code difference, model noise off
+     - 0
+     - 0
+     - 1
+     - LSB
+     - model against comparator and arrays extracted (capacitance only), same corner. Project row at 1 LSB.
+   * - Model against transistors on a triangle at 6.6e5 V/s, largest code difference, ss_hot
+     - 
+     - 0
+     - 
+     - LSB
+     - model against comparator and arrays extracted (capacitance only), 12 conversions. Project row at 1 LSB.
    * - Comparator decision time at ±1.2 mV, worst array common mode
      - 1.10
      - 1.23
@@ -318,16 +336,16 @@ signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
      - 0.53, 0.52
      - mV rms
      - extracted (capacitance only), the model's parameter runs (``make records``). Estimates: ngspice has no periodic noise analysis. The model takes the larger.
-   * - Sampling time constant, 1 kOhm source included, at VDDA/2 (typ) and over ±0.55 V about it (min, max)
-     - 3.55
-     - 4.96
-     - 9.06
+   * - Tracking delay at the sampling edge, 1 kOhm source included, at VDDA/2 (typ) and over ±0.55 V about it (min, max)
+     - 3.62
+     - 5.22
+     - 9.88
      - ns
-     - schematic samplers, arrays extracted (capacitance only), the model's parameter runs (``make records``). Spread over the range 0.50 to 3.48 ns.
+     - schematic samplers, arrays extracted (capacitance only), the model's parameter runs (``make records``). The held error over the input's slope, from the clock edge that ends sampling. Spread over the range 0.42 to 3.68 ns.
    * - Top-plate capacitance, each input
-     - 3.22
-     - 4.08
-     - 5.12
+     - 3.25
+     - 4.11
+     - 5.14
      - pF
      - comparator and arrays extracted (capacitance only), the model's parameter runs (``make records``)
    * - Wake-up, PD release to a code within 3 LSB of steady state
@@ -344,7 +362,7 @@ signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
      - comparator and arrays extracted (capacitance only). Limit 1.
    * - Active current at 1 MS/s, VDDA + VREF
      - 
-     - 28.9
+     - 29.3
      - 
      - uA
      - comparator and arrays extracted (capacitance only). Limit 120. Analog only, the divider about 20 uA of it.
@@ -358,10 +376,13 @@ signoff/miniwakeadc.toml`` in the clean-clone CI run of this release.
 The model's figures at ss_hot come with its parameters printed beside them, from the model bench
 in the clean-clone CI run. There the comparator's noise is estimated at 0.44 mV rms over the first
 integration window and 0.52 mV rms over a window that runs into regeneration, and the model takes
-the larger, because neither is known to be high or low. The sampler's time constant spreads by
-1.86 ns over the input range. In ``make records`` the model's SNDR at tt with equal units is
-58.18 dB, below the 60.96 dB of an ideal 10-bit quantiser at -1 dBFS, and the drawn units cost up
-to another 1.6 dB.
+the larger, because neither is known to be high or low. With 1.5 and 2 times that noise the mean
+SNDR at ss_hot is 57.26 and 55.89 dB (``make records``), so the 56 dB limit holds up to about 1.9
+times the estimate. The tracking delay spreads by 1.75 ns over the input range at ss_hot and
+3.68 ns at ss_cold. In ``make records`` the model's SNDR at tt with equal units is 58.10 dB, below
+the 60.96 dB of an ideal 10-bit quantiser at -1 dBFS, and the drawn units cost up to another
+1.8 dB. Near Nyquist the transmission-gate samplers' tracking error costs about 8 dB on
+transistors at ss_cold, so the converter is specified near fs/10.
 
 Area
 ----

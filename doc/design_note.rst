@@ -1516,8 +1516,9 @@ The model bench prints noise_used_mv, the comparator noise that the model runs w
 the two .noise estimates), and its option -noise_scale multiplies that figure. Neither estimate is
 known to bound the true noise, so the margin of the SNDR row is given at 1.5 and 2 times the noise.
 All three runs are at ss_hot with τ from the sampling edge, comparator and arrays extracted
-(capacitance only): ``signoff sim signoff/miniwakeadc.toml model --corner ss_hot`` for 1.0, and
-``signoff sim records/records.toml model_noise_1p5 model_noise_2 --corner ss_hot`` for the others.
+(capacitance only, the arrays shielded): the clean-clone CI run's model bench for 1.0, and ``make
+records`` (``signoff sim records/records.toml model_noise_1p5 model_noise_2 --corner ss_hot``) for
+the others.
 
 .. list-table::
    :header-rows: 1
@@ -1527,20 +1528,21 @@ All three runs are at ss_hot with τ from the sampling edge, comparator and arra
      - SNDR, mean of seeds 1 to 8 (dB)
      - Lowest and highest seed (dB)
    * - 1.0
-     - 0.517
-     - 58.72
-     - 58.58, 58.83
+     - 0.518
+     - 58.77
+     - 58.65, 58.94
    * - 1.5
      - 0.776
-     - 57.24
-     - 56.86, 57.63
+     - 57.26
+     - 57.06, 57.46
    * - 2.0
      - 1.035
-     - 55.88
-     - 55.50, 56.20
+     - 55.89
+     - 55.72, 56.18
 
-With noise off the model gives 60.54 dB in all three runs. The 56 dB row holds at 1.5 times the
-noise by 1.24 dB and fails at twice the noise by 0.12 dB.
+With noise off the model gives 60.73 dB in all three runs. The 56 dB row holds at 1.5 times the
+noise by 1.26 dB and fails at twice the noise by 0.11 dB. Before the shield the same runs gave
+58.72, 57.24 and 55.88 dB.
 
 Late decisions
 ~~~~~~~~~~~~~~
@@ -1570,6 +1572,10 @@ one copy with its output latch set low at the start and one with it set high:
      - each copy keeps its start state
      - both copies high
 
+The last ``make records``, on the shielded arrays, gave the slowest decision at 2.32 ns on the
+schematic and 2.14 ns extracted (capacitance only). A balanced decision starts from rounding, so
+its time moves between runs, and every run so far has stayed far inside the half cycle.
+
 The symmetric schematic resolves its first decision from rounding alone in 2.5 ns, towards the
 state that its output latch already holds, and each later decision follows the 6.5 uV that the
 previous decision's kick leaves on its input. The extracted cell resolves by its own small offset.
@@ -1584,9 +1590,10 @@ Model records
 
 ``make records`` runs the records that are too long for CI through ``records/records.toml``, and
 ``make ramp`` runs the whole converter against the model. Each bench measures its own parameters
-first. The spectra and histograms below come from one ``make records RECORD_JOBS=8`` on the present
-design, with the comparator and the arrays extracted (capacitance only). Each spectrum figure is
-the mean over noise seeds 1 to 8, and each histogram draw takes noise seed 1.
+first. The spectra and histograms below come from one ``make records RECORD_JOBS=2`` on the present
+design (18 minutes, beside ``make sines``), with the comparator and the arrays extracted
+(capacitance only, the arrays shielded) and τ from the sampling edge. Each spectrum figure is the
+mean over noise seeds 1 to 8, and each histogram draw takes noise seed 1.
 
 .. list-table::
    :header-rows: 1
@@ -1597,35 +1604,40 @@ the mean over noise seeds 1 to 8, and each histogram draw takes noise seed 1.
      - ss_hot
      - ff_hot
    * - SNDR, -1 dBFS at 409/4096 of fs, equal units (dB)
-     - 58.18
-     - 57.76
-     - 58.70
-     - 58.18
+     - 58.10
+     - 57.58
+     - 58.68
+     - 58.20
    * - Lowest and highest seed, equal units (dB)
-     - 58.10, 58.27
-     - 57.66, 57.88
-     - 58.55, 58.95
-     - 58.02, 58.25
+     - 57.99, 58.16
+     - 57.47, 57.67
+     - 58.57, 58.79
+     - 58.03, 58.39
    * - Equal units, noise off (dB)
-     - 59.77
-     - 59.00
-     - 60.62
-     - 59.95
+     - 59.79
+     - 58.74
+     - 60.54
+     - 60.00
    * - SNDR with drawn units, five draws (dB)
-     - 56.55 to 58.28
-     - 56.02 to 58.02
-     - 57.47 to 58.39
-     - 56.83 to 58.24
+     - 56.48 to 58.20
+     - 55.83 to 57.81
+     - 57.41 to 58.43
+     - 56.79 to 58.29
    * - Worst DNL over five draws (LSB)
-     - 0.32 to 0.61
+     - 0.38 to 0.74
      -
-     - 0.33 to 0.70
+     - 0.37 to 0.69
      -
    * - Worst INL over five draws (LSB)
-     - 0.54 to 0.87
+     - 0.50 to 0.85
      -
-     - 0.39 to 0.68
+     - 0.46 to 0.65
      -
+   * - Comparator noise the model runs with (mV rms)
+     - 0.521
+     - 0.474
+     - 0.518
+     - 0.528
 
 - The unit capacitors are drawn from the kit's own mismatch law for cap_mim_m3_1, 2.8% over the
   square root of the unit's area in um², with the kit's m3_dw of -0.025 um on each side: 2.38% for
@@ -1634,9 +1646,11 @@ the mean over noise seeds 1 to 8, and each histogram draw takes noise seed 1.
 - The histogram holds about 32 hits a code (33,000 conversions of a ramp 2% past each end), so
   about 0.18 LSB of each DNL figure is the histogram's own counting noise. No draw has a missing
   code.
-- The drawn units cost up to 1.7 dB of SNDR, and the worst draw at ss_cold comes to 56.02 dB. The CI
-  row model_sndr runs with the netlist's equal units, as the specification asks for parameters
-  from the blocks as simulated.
+- The drawn units cost up to 1.8 dB of SNDR, and the worst draw at ss_cold comes to 55.83 dB, under
+  the 56 dB that the specification asks of the model at ss_hot. The CI row model_sndr runs with the
+  netlist's equal units, as the specification asks for parameters from the blocks as simulated.
+  Against the landing before (τ from the steady ramp, no shield) the equal-unit figures moved by
+  -0.08 to +0.02 dB at tt, ss_hot and ff_hot and by -0.18 dB at ss_cold, where τ grew most.
 
 **Ramp.** The ramp bench converts a ±1 V triangle at ±6.6e5 V/s (the steepest slope of a -1 dBFS
 sine near fs/10) on the whole converter and on the noise-off model with the same input and its own

@@ -1710,6 +1710,39 @@ drawn arrays (R48) saw the model 3.1 dB and 2.7 dB better at ss_cold on runs tha
 not keep. On the present design the bench gives 0.81 dB and 1.01 dB with the old τ, so those gaps
 were not reproduced here.
 
+Both runs above came before the array's metal1 shield. ``make sines`` on the shielded arrays,
+with τ from the sampling edge, gives a different picture near fs/10:
+
+.. list-table::
+   :header-rows: 1
+
+   * - At ss_cold, arrays shielded (capacitance only)
+     - Near fs/10
+     - Near Nyquist
+   * - Amplitude, -1 dBFS of α VREF (V)
+     - 1.040
+     - 1.040
+   * - Transistors, SNDR (dB)
+     - 57.53
+     - 50.05
+   * - Model, τ from the sampling edge, SNDR (dB)
+     - 58.68
+     - 49.93
+   * - Difference, model less transistors (dB)
+     - +1.15
+     - -0.12
+   * - Largest code difference (LSB)
+     - 1
+     - 1
+
+Near fs/10 the model now misses the 1 dB aim by 0.15 dB. Ten of the 64 codes differ by one, and
+they do not follow the slope: mid-scale codes read one low in the model whether the input rises
+or falls, and codes near the top read one high. That is a static difference of about half an LSB
+that the DC set's seven codes (largest difference 1 LSB at ss_cold) cannot resolve, and with 64
+conversions a few single-code differences move the SNDR by a dB. The datasheet therefore gives
+the transistor figure beside the model's at ss_cold. Each transistor run took about 20 minutes
+with two side by side.
+
 Logic verification
 ------------------
 

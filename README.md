@@ -78,8 +78,10 @@ estimates (0.442 mV over the first integration window, 0.518 mV over one that ru
 regeneration). With 1.5 and 2 times that noise its SNDR falls to 57.24 and 55.88 dB (`make
 records` before the array's shield, see the design note), so the limit of 56 dB holds only up to
 about 1.9 times the estimate. The model takes its tracking delay τ(v) from the top plate held at
-the real SAMPLE edge, and on coherent 64-conversion sines at ss_cold it reads within 1 dB of the
-transistors (`make sines`, see below). The release's 59.42 dB was one seed with the smaller of the
+the real SAMPLE edge. On coherent 64-conversion sines at ss_cold (`make sines`, outside CI) the
+transistors give 57.53 dB near fs/10 and 50.05 dB near Nyquist, and the noise-off model on the
+same inputs 58.68 and 49.93 dB, so near fs/10 it reads 1.15 dB high, over the 1 dB aimed at and
+listed. The datasheet gives the transistor figures beside the model's. The release's 59.42 dB was one seed with the smaller of the
 two comparator noise estimates.
 
 `signoff run signoff/comparator.toml` holds the drawn comparator alone to the 4 ns decision time at
@@ -130,8 +132,9 @@ off. CI runs three configurations:
 
 `signoff/pending` is the one list of what is not met. It holds the model's missed SNDR stretch,
 the comparator's decision-time aims, the pairs of the comparator not yet drawn as matched halves,
-the split arrays decks' top-plate capacitance against the single deck, the two crossing corners
-where the DC set's parameter run stops, and the CI run time.
+the model's sine near fs/10 at ss_cold against the transistors, the split arrays decks' top-plate
+capacitance against the single deck, the two crossing corners where the DC set's parameter run
+stops, and the CI run time.
 
 ## Use
 

@@ -184,8 +184,8 @@ idle clean clone, without the ramp row and its planted fault.
 
 Each bench run's wall time below is the span of its run folder's files in that CI run, while every
 core was busy. The DC set at a corner, the ramp and the model run their ngspice decks side by
-side, three processes at most beside the transistor run, so their CPU time is about twice their
-wall time. A mismatch sample of dcset runs the transistors alone.
+side, three ngspice processes at most with the transistor run among them, so their CPU time is
+about twice their wall time. A mismatch sample of dcset runs the transistors alone.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|

@@ -1510,7 +1510,9 @@ capacitance only) gives:
      - 1009 and 1010
 
 Every difference is one code, so the row is met at every corner, at its limit at tt, ss_cold and
-ff_hot.
+ff_hot. Those runs came before the array's shield. In the clean-clone CI run with the shield the
+largest difference is 0, 1, 1 and 0 LSB at tt, ss_cold, ss_hot and ff_hot (186 against 187 at
+ss_cold and 837 against 836 at ss_hot, model first).
 
 The model bench prints noise_used_mv, the comparator noise that the model runs with (the larger of
 the two .noise estimates), and its option -noise_scale multiplies that figure. Neither estimate is
@@ -1661,7 +1663,8 @@ and ``make ramp`` runs it alone. ``signoff sim signoff/miniwakeadc.toml ramp --c
 code equal to the transistor code, and up to 3 LSB off with τ(v) set to zero. The planted
 tracking_sign adds the tracking error where the model must subtract it, and on that run's
 parameters and input it moves every model code by 4 or 5 LSB, while on the parameters of a DC-set
-run at tt it leaves all seven model codes unchanged, because the DC set has no slope.
+run at tt it leaves all seven model codes unchanged, because the DC set has no slope. In the
+clean-clone CI run, with the arrays shielded, the ramp row reads 0 LSB and its planted slip 5 LSB.
 
 **Sines.** ``make sines`` converts a coherent -1 dBFS sine (of α VREF from the bench's own
 parameter run, 1.0451 V peak at ss_cold) near fs/10 (7 cycles in 64 conversions, 109.4 kHz) and

@@ -93,9 +93,7 @@ proc modelparameters::window_noise {context name window levels decision} {
 # The decks take the estimated wiring between blocks from the analog core's own netlist, so that
 # the two cannot drift apart.
 proc modelparameters::wire_loads {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [modelparameters::read_text $path]
     set loads [dict create]
     foreach {name net} {top TOPP sample SAMPLE ckc CKC} {
         if {![regexp -line "^cwire\\S*\\s+$net\\s+VSS\\s+(\\S+)\\s*$" $text -> value]} {
@@ -130,6 +128,17 @@ proc modelparameters::is_number {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }
 
+# Whole text of a file, which must be there.
+proc modelparameters::read_text {path {kind {}}} {
+    if {![file readable $path]} {
+        error "[string trim "$kind $path"] is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Piecewise-linear source that holds each level from its time on and moves to it in edge seconds.
 proc modelparameters::steps {name node times levels {edge 0.2e-9}} {
     set points "0 [modelparameters::number [lindex $levels 0]]"
@@ -147,12 +156,7 @@ proc modelparameters::steps {name node times levels {edge 0.2e-9}} {
 # The netlist is the extracted one once the array is drawn: its wiring capacitors (C elements) and
 # the ring's units, with both plates on VSS, are not units and are left out.
 proc modelparameters::weights {netlist} {
-    if {![file readable $netlist]} {
-        error "netlist $netlist is missing"
-    }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
+    set text [modelparameters::read_text $netlist netlist]
 
     set lines {}
     foreach line [split $text \n] {
@@ -1156,9 +1160,7 @@ proc modelparameters::noise {context name integration levels} {
 
 # The comparator again, with FN and FP brought out as ports so that a source can hold them.
 proc modelparameters::held_comparator {netlist} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
+    set text [modelparameters::read_text $netlist netlist]
     set lines {}
     foreach line [split $text \n] {
         if {[string match +* [string trim $line]] && [llength $lines] > 0} {
@@ -1325,12 +1327,7 @@ namespace eval modelparameters {
 # Delay from the clock's crossing to the start of SAMPLE's fall at the logic's bridge, and the
 # bridge's fall time, {delay fall}, from the co-simulation netlist.
 proc modelparameters::logic_edge {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [modelparameters::read_text $path]
     set found {}
     foreach {name pattern} {
         input {\.model\s+\S+\s+adc_bridge\(.*\mrise_delay\s*=\s*([^\s)]+)}

@@ -352,7 +352,7 @@ Run time
 --------
 
 - After the offset bench's 1 ns step, the split arrays decks and the parameter decks run side by
-  side, a whole CI run on an idle clean clone took 12 min 49 s and 72.2 CPU minutes, against the
+  side, a whole CI run on an idle clean clone took 12 min 12 s and 67.7 CPU minutes, against the
   12 minutes and the converter's 60 CPU minutes aimed at. The ramp row and its planted fault,
   added in the same work, take about 12 of those CPU minutes (358 CPU seconds a run, a
   single `signoff sim` run).

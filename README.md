@@ -174,13 +174,13 @@ which checks the tools and calls `make test`.
 ## Run time
 
 A whole run of `.ci/run` on an idle clean clone of this landing, with nothing else on the machine
-and an empty HOME, took 12 min 49 s on 8 cores and 72.2 CPU minutes (user 4,229 s, system 102 s,
-from `time`). The converter's configuration took about 68 of those CPU minutes, and
+and an empty HOME, took 12 min 12 s on 8 cores and 67.7 CPU minutes (user 3,973 s, system 90 s,
+from `time`). The converter's configuration took about 64 of those CPU minutes, and
 `signoff run` of the comparator's and the array's configurations 1.7 and 1.6 (31 s and 30 s each,
-rerun alone on the same clone). A 2-core machine would need at least 36 minutes, inside CI's
-120. The 12 minutes and the converter's 60 CPU minutes aimed at are missed, and listed. The
-review of the drawn arrays measured 20 min 45 s and 85 CPU minutes for the landing before, on an
-idle clean clone, without the ramp row and its planted fault.
+rerun alone on a clone of the commit before). A 2-core machine would need at least 34 minutes,
+inside CI's 120. The 12 minutes and the converter's 60 CPU minutes aimed at are missed, and
+listed. The review of the drawn arrays measured 20 min 45 s and 85 CPU minutes for the landing
+before, on an idle clean clone, without the ramp row and its planted fault.
 
 Each bench run's wall time below is the span of its run folder's files in that CI run, while every
 core was busy. The DC set at a corner, the ramp and the model run their ngspice decks side by
@@ -189,18 +189,18 @@ about twice their wall time. A mismatch sample of dcset runs the transistors alo
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| dcset | 4 corners | 215 to 224 s |
-| dcset | 5 mismatch samples at tt | 134 to 158 s |
-| ramp | ss_hot, and once more for its planted fault | 215 to 220 s |
-| wake | 4 corners | 115 to 131 s |
-| model | ss_hot, and once more for its planted fault | 102 to 111 s |
-| flow | once, no corner (the OpenROAD flow, timing, structure, KLayout DRC and the power estimate), and once more for its planted fault | 135 to 151 s |
-| powerdown | ff_hot | 43 s |
-| active | tt | 57 s |
-| comparator | 4 corners in each configuration | 32 to 39 s |
-| offset | 30 samples at tt, and 30 more for each of the two comparator faults | 4 to 19 s a sample |
-| cdac_weights | 4 corners, and 4 more for its planted fault (the rerun alone) | 9 to 11 s |
-| logic | once, no corner, and once more for its planted fault | 4 to 5 s |
+| dcset | 4 corners | 221 to 227 s |
+| dcset | 5 mismatch samples at tt | 119 to 124 s |
+| ramp | ss_hot, and once more for its planted fault | 196 to 207 s |
+| wake | 4 corners | 113 to 124 s |
+| model | ss_hot, and once more for its planted fault | 88 to 93 s |
+| flow | once, no corner (the OpenROAD flow, timing, structure, KLayout DRC and the power estimate), and once more for its planted fault | 120 to 137 s |
+| powerdown | ff_hot | 34 s |
+| active | tt | 48 s |
+| comparator | 4 corners in each configuration | 14 to 36 s |
+| offset | 30 samples at tt, and 30 more for each of the two comparator faults | 4 to 20 s a sample |
+| cdac_weights | 4 corners, and 4 more for its planted fault | 8 s |
+| logic | once, no corner, and once more for its planted fault | 4 to 6 s |
 
 The offset bench's 1 ns largest step cut a sample from about 26 s to 6 s, and the two comparator
 faults from 656 s each to under 3 minutes. On a quiet share of the machine the DC set at tt went
